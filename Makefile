@@ -1,0 +1,50 @@
+# Lestrel: RTL builds, Icarus benches, unit tests and sign-off runs
+
+# The Icarus in /usr/bin is version 12, and ngspice's libvvp refuses a .vvp from
+# another major version, so we name version 13 by its path.
+IVERILOG ?= /usr/local/bin/iverilog
+VVP      ?= /usr/local/bin/vvp
+IVFLAGS  := -g2012 -Wall
+PYTHON   ?= python3
+
+RTL     := rtl/lestrel_backend.sv
+COSIM   := build/rtl/lestrel_cosim.vvp
+ENCODER := build/tb/encoder_tb.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl encoder-bench test check ramp clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/lestrel_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s lestrel_cosim -o $@ $^
+
+$(ENCODER): tb/encoder_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s encoder_tb -o $@ $^
+
+# Fail when the figure is missing, not only when the simulation exits with an error
+encoder-bench: $(ENCODER)
+	$(VVP) -n $< > build/tb/encoder.log; status=$$?; cat build/tb/encoder.log; \
+	test $$status -eq 0 && grep -q '^worst_bubble_error_lsb = [0-9]' build/tb/encoder.log
+
+# Unit tests of the model, measurements and trim procedure
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Unit tests, then every sign-off configuration, whole
+check: test rtl
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit $$?; \
+	done
+
+# Main job: the converter on a full-scale ramp at typical
+ramp: rtl
+	signoff sim signoff/lestrel.toml ramp --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+"""Trim taps bench: trip points of every comparator at every trim code, mismatch-free."""
+
+import concurrent.futures
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import numpy as np
+
+from converter import Environment, normal_stimulus, read_therm, run_deck
+from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError, trim_tap_figures
+from model.search import bisect_widening
+from model.trim import CODES, STEP_MV, choose_codes
+
+HALF_WIDTH_MV = 4.0
+RESOLUTION_MV = 0.1
+COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
+WORKERS = 4
+
+
+def search_code(code):
+    """Seven trip points with every comparator at one code, in a folder of its own."""
+    environment = Environment()
+    environment.folder = os.path.join(environment.folder, f"code{code}")
+    os.makedirs(environment.folder, exist_ok=True)
+    count = [0]
+
+    def one_pass(levels_mv):
+        count[0] += 1
+        stimulus, windows = normal_stimulus(environment.vdd, [code] * COMPARATORS, levels_mv)
+        record = run_deck(environment, stimulus, f"pass{count[0]}", [f"therm{k}" for k in range(COMPARATORS)],
+                          f"Lestrel trim taps, code {code}")
+        return read_therm(record, windows, COMPARATOR_LIST, environment.vdd)
+
+    # The seed is the nominal tap; a trip outside the bracket widens it and searches again.
+    seeds = np.asarray(THRESHOLDS_MV) + (code - 3.5) * STEP_MV
+    trips, half_width = bisect_widening(one_pass, seeds, HALF_WIDTH_MV, RESOLUTION_MV)
+    return trips, half_width, environment.clocks, environment.cpu_seconds
+
+
+def main():
+    Environment()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(search_code, range(CODES)))
+    trips = np.array([result[0] for result in results])
+    step_max, corrected = trim_tap_figures(trips)
+    defaults = choose_codes(trips[4], from_codes=[4] * COMPARATORS)
+
+    print(f"step_max_mv = {step_max:.3f}")
+    print(f"range_mv = {corrected:.3f}")
+    for comparator, code in zip(COMPARATOR_LIST, defaults):
+        print(f"default_code_c{comparator} = {code}")
+    steps = np.diff(trips, axis=0)
+    print(f"step_min_mv = {steps.min():.3f}")
+    print(f"widest_bracket_mv = {max(result[1] for result in results):.1f}")
+    print(f"simulated_clocks = {sum(result[2] for result in results)}")
+    print(f"cpu_seconds = {sum(result[3] for result in results):.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"trim_taps: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through the plan and reported only faults they could show. A second round
+checked the fixes, and a later reading of the plan added one more case. The table keeps every
+case that held, its severity, the fix or the reason for none, and the bench, test or run that
+covers it. Where a cover is not built yet, the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A single buffer tail with split degeneration needs 1.83 to 1.91 V at ss_cold, 1.71 V,
+       because the degeneration carries the whole output common mode.
+     - serious
+     - One PMOS tail per side with Rdeg between the sources, a wide L = 0.15 um pair, output
+       and ladder at 0.40 V. The tails copy a replica of one tail and its half of the pair,
+       because a plain diode mirror lost 20 to 59% of the current at L = 0.15 um.
+     - ``fe_op`` at ss_cold prints G and the worse tail's Vsd - Vdsat at +-300 mV (project row
+       ``tail_margin``, at least 50 mV) and the margins at +-400 and +-450 mV; ``track_ac`` and
+       ``settling`` at ss_cold.
+   * - 2
+     - Trim taps 8.0 mV apart read 8.1 to 8.35 mV against the 8.0 mV row once bisection error,
+       unequal pair currents and the buffer gain are counted.
+     - serious
+     - 7.5 mV steps input-referred, sub-ladder fractions set with the res_high_po head
+       resistance, ladder span set from the gain measured at tt.
+     - ``trim_taps`` at tt: ``step_max_mv`` and ``range_mv`` (rows ``trim_step``,
+       ``trim_range``).
+   * - 3
+     - Trip-point searches cost about 1,000 converter clocks a mismatch sample, over the CI
+       budget at 1 to 5 s of CPU a clock.
+     - serious
+     - Benches budgeted in clocks. The untrimmed scan runs through the test mode over +-32 mV
+       to 1 mV in six passes, the trimmed trip points are read from therm in normal mode in a
+       +-4 mV bracket, trim_taps runs its codes in parallel processes, and every search bench
+       sets ``minutes``.
+     - Every search bench prints ``simulated_clocks`` and ``cpu_seconds``; the CI script
+       prints the time of each step.
+   * - 4
+     - A decision within a microvolt of its trip leaves therm mid-rail at the back end's edge,
+       a bridge with two thresholds passes x, and a test-mode frame is garbled.
+     - serious
+     - Bridges that read therm use one threshold at vdd/2, and the back end passes therm
+       through two flop stages before the encoder and the scan register.
+     - ``near_trip`` at tt: a test-mode run with the input a microvolt either side of a trip
+       found with the T/H transparent prints ``undefined_scan_bits`` (project row
+       ``near_trip_scan``, none). The ramp at ss_hot with a sample within 10 uV of threshold 7
+       is not built.
+   * - 5
+     - Two equal 1.2 GHz poles give 772 MHz, and the buffer pole falls near 0.9 GHz at ss_hot.
+     - minor
+     - Each pole budgeted at ss_hot, buffer load at most 380 fF.
+     - ``track_ac`` at every corner (row ``track_bandwidth``).
+   * - 6
+     - Every I R level moves with the res_high_po corner, so the buffer and ladder common modes
+       part by up to 80 mV and the preamp pairs sit off balance at their trips.
+     - minor
+     - +-80 mV budgeted between buffer and ladder common modes; preamp sized for a gain of at
+       least 3 there; the decision bench drives the slices from the real buffer and ladder.
+     - ``decision`` at every corner; ``fe_op`` prints the buffer common mode and the preamp gain
+       at comparators 1, 4 and 7.
+   * - 7
+     - After a -400 mV decision about 5 fC lands on refp of comparator 7 at code 7, and with
+       4 kohm switches 1 mV remains after 2.5 ns.
+     - minor
+     - Tree sized for a time constant of at most 0.25 ns at the top tap at ss_cold.
+     - ``decision`` tests comparator 1 at code 0, 4 at code 4 and 7 at code 7, both
+       polarities, at every corner (row ``slice_decision``).
+   * - 8
+     - 6.02 N + 1.76 dB does not hold at 3 bits: an ideal quantizer gives 19.5 dB, and 19.2 to
+       19.6 dB on 64 samples.
+     - minor
+     - Budget from 19.5 dB; the model takes its sampling delay and gain from the benches.
+     - ``sine64`` prints ``sndr_ideal_db`` at the samples it takes; the model bench is not built.
+   * - 9
+     - A 200 fF hold node gives 0.22 mV of kT/C at 85 C.
+     - minor
+     - Budgeted.
+     - ``noise`` at every corner (stretch row ``hold_noise``).
+   * - 10
+     - Seven slices at 0.55 mA are 3.85 mA, not 3.55 mA.
+     - minor
+     - Budget corrected.
+     - ``sine64`` at tt prints ``power_mw`` (row ``power``).
+   * - 11
+     - With its own drains the buffer output carries 575 to 635 fF, and the tracking row lands
+       at 0.49 to 0.55 GHz at ss_hot.
+     - serious
+     - Hold node at most 160 fF, buffer pole at least 0.8 GHz with its drains, about 1.4 mA a
+       side. The hold node came out at 250 to 280 fF (the source follows the gate by only
+       about 0.56), and the buffer response peaking keeps the row met.
+     - ``track_ac`` at every corner; ``buffer_ac`` prints the buffer's pole into the seven
+       slices (project row ``buffer_pole``, at least 0.8 GHz).
+   * - 12
+     - Each preamp load carries both pairs' current, so the double-pair gain is 1.6, not 4.
+     - serious
+     - NMOS bleeds beside the load resistors take about 60% of the DC current.
+     - ``fe_op`` prints ``preamp_gain_c1``, ``_c4`` and ``_c7`` (project row ``preamp_gain``,
+       at least 3); ``decision`` at ss_hot and ff_cold.
+   * - 13
+     - A pass that restarts at t = 0 pays reset, first frame and flush, about 8,500 clocks in
+       all.
+     - serious
+     - Restarts budgeted; normal-mode searches hold the trim pins from the bench so they pay no
+       reset or serial load; trim_taps runs its codes in parallel.
+     - As finding 3.
+   * - 14
+     - Normal mode adds the T/H pedestal that the scan never sees, so a trimmed trip can land
+       3 to 5 mV from its seed, where bisection would return the bracket edge.
+     - minor
+     - A result within one resolution step of its bracket's edge is a failed search, which
+       widens the bracket and runs again.
+     - ``tests/test_trim.py`` (a trip 5 mV outside the bracket must fail); ``trim`` prints
+       ``seed_distance_max_mv``.
+   * - 15
+     - Separate tails put their noise into the signal through Rdeg/2, 0.26 to 0.41 mV.
+     - minor
+     - Budgeted, G near 1.
+     - ``noise`` at every corner.
+   * - 16
+     - The ramp's code-error count judges only samples 50 mV from every threshold, which on a
+       ramp of 100 mV codes are code centres or outer samples, so a threshold 60 mV off still
+       shows eight codes and no error.
+     - serious
+     - The ramp also counts every wrong code on samples at least 25 mV from all thresholds, and
+       the number of such samples in every code.
+     - ``ramp`` prints ``code_errors_inner`` (project row ``ramp_inner_codes``, none) and
+       ``judged_min_per_code`` (project row ``ramp_judged_samples``, at least 5);
+       ``tests/test_ramp_post.py`` plants the 60 mV case.

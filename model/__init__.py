@@ -1,0 +1,1 @@
+"""Behavioural model, measurements and trim procedure of the Lestrel flash ADC."""
