@@ -9,6 +9,7 @@ import numpy as np
 
 from converter import Environment, Stimulus, read_scan, read_therm, run_deck, scan_stimulus
 from model.measure import COMPARATORS, MeasurementError
+from model.search import staircase_trip
 from model.trim import DEFAULT_CODE, STEP_MV
 from model.waveform import sample
 
@@ -25,32 +26,18 @@ def main():
     codes = [DEFAULT_CODE] * COMPARATORS
 
     # trip with the T/H transparent, as in test mode: seven levels a pass across the bracket
-    low = (DEFAULT_CODE - 3.5) * STEP_MV - HALF_WIDTH_MV
-    high = low + 2 * HALF_WIDTH_MV
-    passes = 0
-    while high - low > RESOLUTION_MV:
-        passes += 1
-        levels = low + (high - low) * np.arange(1, LEVELS_A_PASS + 1) / (LEVELS_A_PASS + 1)
+    def one_pass(levels):
         stimulus = Stimulus(vdd, static_trim=codes, transparent=True)
         stimulus.hold(3, levels[0] / 1e3)
         windows = [stimulus.hold(2, level / 1e3) for level in levels]
         stimulus.hold(2, levels[-1] / 1e3)
-        record = run_deck(environment, stimulus, f"search{passes}", [f"therm{COMPARATOR - 1}"],
+        record = run_deck(environment, stimulus, f"search{environment.runs + 1}", [f"therm{COMPARATOR - 1}"],
                           "Lestrel near-trip scan, transparent trip search")
-        above = read_therm(record, windows, [COMPARATOR] * LEVELS_A_PASS, vdd)
-        # a trip outside the bracket moves the bracket, a bounded number of times
-        if above.all() or not above.any():
-            if passes > 8:
-                raise MeasurementError("the trip stays outside every bracket")
-            shift = 2 * HALF_WIDTH_MV if not above.any() else -2 * HALF_WIDTH_MV
-            low, high = low + shift, high + shift
-            continue
-        first_above = int(np.argmax(above))
-        if not above[first_above:].all():
-            raise MeasurementError(f"pass {passes}: decisions do not rise with the level")
-        low = levels[first_above - 1] if first_above > 0 else low
-        high = levels[first_above]
-    trip = 0.5 * (low + high)
+        return read_therm(record, windows, [COMPARATOR] * len(levels), vdd)
+
+    nominal = (DEFAULT_CODE - 3.5) * STEP_MV
+    trip, passes = staircase_trip(one_pass, nominal - HALF_WIDTH_MV, nominal + HALF_WIDTH_MV, LEVELS_A_PASS,
+                                  RESOLUTION_MV)
 
     # frames alternating a microvolt above and below the trip
     levels = [trip + (OFFSET_MV if index % 2 == 0 else -OFFSET_MV) for index in range(COMPARATORS)]

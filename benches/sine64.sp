@@ -21,7 +21,7 @@ vscan_in scan_in_s 0 0
 
 .options klu
 .save v(clkp) v(rst_n) v(vinp_s) v(vinn_s) v(code0) v(code1) v(code2) i(vdd) i(vrefp_source) i(vrefn_source)
-+ v(ibias) v(vrefp_s) v(vrefn_s)
++ v(ibias) v(vrefp_s) v(vrefn_s) v(vdd)
 .tran 20p {76*period}
 
 .control

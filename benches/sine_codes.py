@@ -31,11 +31,11 @@ def sine_figures(record, vdd):
     read = edges + LATENCY_CLOCKS * period
     bits = [logic_levels(sample(time, record[f"code{bit}"], read), vdd) for bit in range(3)]
     codes = bits[0] + 2 * bits[1] + 4 * bits[2]
+    # an ideal quantizer sampling the source at the clock edges, a reference for the 64-sample record
     ideal = ideal_code(1e3 * sample(time, record["vdiff"], edges))
     return {
         "sndr_tran_db": sndr_db(codes, CYCLES),
         "sndr_ideal_db": sndr_db(ideal, CYCLES),
-        "code_mismatches": int(np.sum(codes != ideal)),
     }
 
 

@@ -11,15 +11,16 @@ import numpy as np
 from converter import Environment, normal_stimulus, read_therm, run_deck
 from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError, trim_tap_figures
 from model.search import bisect_widening
-from model.trim import CODES, STEP_MV, choose_codes
+from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
 
+FIRST_HALF_WIDTH_MV = 16.0
 HALF_WIDTH_MV = 4.0
 RESOLUTION_MV = 0.1
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
-WORKERS = 4
+WORKERS = CODES - 1
 
 
-def search_code(code):
+def search_code(code, seeds, half_width_mv):
     """Seven trip points with every comparator at one code, in a folder of its own."""
     environment = Environment()
     environment.folder = os.path.join(environment.folder, f"code{code}")
@@ -33,16 +34,24 @@ def search_code(code):
                           f"Lestrel trim taps, code {code}")
         return read_therm(record, windows, COMPARATOR_LIST, environment.vdd)
 
-    # The seed is the nominal tap; a trip outside the bracket widens it and searches again.
-    seeds = np.asarray(THRESHOLDS_MV) + (code - 3.5) * STEP_MV
-    trips, half_width = bisect_widening(one_pass, seeds, HALF_WIDTH_MV, RESOLUTION_MV)
+    trips, half_width = bisect_widening(one_pass, seeds, half_width_mv, RESOLUTION_MV)
     return trips, half_width, environment.clocks, environment.cpu_seconds
 
 
 def main():
     Environment()
+
+    # The default code first, from the nominal taps in a wide bracket. Every other code is then
+    # seeded from it in parallel, at its own number of steps away.
+    nominal = np.asarray(THRESHOLDS_MV) + (DEFAULT_CODE - 3.5) * STEP_MV
+    first = search_code(DEFAULT_CODE, nominal, FIRST_HALF_WIDTH_MV)
+    others = [code for code in range(CODES) if code != DEFAULT_CODE]
+    seeds = [first[0] + (code - DEFAULT_CODE) * STEP_MV for code in others]
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(search_code, range(CODES)))
+        found = list(pool.map(search_code, others, seeds, [HALF_WIDTH_MV] * len(others)))
+    results = dict(zip(others, found))
+    results[DEFAULT_CODE] = first
+    results = [results[code] for code in range(CODES)]
     trips = np.array([result[0] for result in results])
     step_max, corrected = trim_tap_figures(trips)
     defaults = choose_codes(trips[4], from_codes=[4] * COMPARATORS)

@@ -54,3 +54,44 @@ def bisect_widening(decide, seeds_mv, half_width_mv, resolution_mv, widenings=2)
             if attempt == widenings:
                 raise
             half_width *= 2.0
+
+
+def staircase_trip(decide, low_mv, high_mv, levels_a_pass, resolution_mv, shifts=8):
+    """One comparator's trip, by passes of evenly spaced levels across the bracket.
+
+    decide(levels) returns one decision a level. Each pass narrows the bracket to the step where
+    the decisions turn. An edge is known once a decision has been taken there. Where every level
+    decides the same way and the edge beyond them is not known, the bracket keeps its width and
+    moves past the outer level, at most `shifts` times. Decisions that do not rise with the level
+    are an error.
+    """
+    if not (high_mv > low_mv and levels_a_pass >= 1 and resolution_mv > 0):
+        raise MeasurementError("a bracket, a level count and a resolution are needed")
+    low, high = float(low_mv), float(high_mv)
+    low_known = high_known = False
+    passes = 0
+    moved = 0
+    while high - low > resolution_mv or not (low_known and high_known):
+        passes += 1
+        levels = low + (high - low) * np.arange(1, levels_a_pass + 1) / (levels_a_pass + 1)
+        above = np.asarray(decide(levels))
+        if above.shape != levels.shape or above.dtype != bool:
+            raise MeasurementError("a pass must return one true or false decision a level")
+        if above.all() or not above.any():
+            width = high - low
+            if above.all():
+                low, high, high_known = (low if low_known else levels[0] - width), levels[0], True
+                moved += not low_known
+            else:
+                low, high, low_known = levels[-1], (high if high_known else levels[-1] + width), True
+                moved += not high_known
+            if moved > shifts:
+                raise MeasurementError("the trip stays outside every bracket")
+            continue
+        first_above = int(np.argmax(above))
+        if not above[first_above:].all():
+            raise MeasurementError(f"pass {passes}: decisions do not rise with the level")
+        if first_above > 0:
+            low, low_known = levels[first_above - 1], True
+        high, high_known = levels[first_above], True
+    return 0.5 * (low + high), passes
