@@ -15,7 +15,7 @@ from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, trim_word
 
 SCAN_HALF_WIDTH_MV = 32.0
 SCAN_RESOLUTION_MV = 1.0
-TRIMMED_HALF_WIDTH_MV = 4.0
+TRIMMED_HALF_WIDTH_MV = 12.0
 TRIMMED_RESOLUTION_MV = 0.25
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 
@@ -55,7 +55,9 @@ def main():
                           "Lestrel trim, trimmed normal-mode pass")
         return read_therm(record, windows, COMPARATOR_LIST, vdd)
 
-    # trimmed trip points in normal mode, seeded from the scan
+    # Trimmed trip points in normal mode, seeded from the scan. The held sample is about 2.5%
+    # larger than the transparent input, so the outer trips move 7 to 9 mV inward from their
+    # seeds, and the bracket is +-12 mV rather than +-4 mV.
     seeds = untrimmed + (np.asarray(codes) - DEFAULT_CODE) * STEP_MV
     trimmed, half_width = bisect_widening(trimmed_pass, seeds, TRIMMED_HALF_WIDTH_MV, TRIMMED_RESOLUTION_MV)
 

@@ -89,3 +89,21 @@ The first decision run at tt found comparators 1 and 7 more than 8 mV inside the
 trips, so every pass answered the same way and the search would have returned the bracket edge.
 The search raised the edge error, doubled the bracket and ran again, as it should. It cost nine
 more passes, so the decision bench now searches to 0.25 mV.
+
+### Trimmed trips far from their scan seeds
+
+The first whole run found every trimmed trip of comparators 1 and 7 8.1 to 8.4 mV from its seed
+(trim bench, tt, 8 mismatch samples, schematic), so the +-4 mV bracket of the plan hit its edge
+twice and each sample paid 18 normal-mode passes instead of 5. The outer trips move inward in
+normal mode because the held sample is about 2.5% larger than the transparent input (the T/H's
+held gain, 1.024 at tt in fe_op). The bracket is now +-12 mV, seven passes to 0.25 mV, and the
+edge rule still catches a trip outside it. The decision bench searches +-16 mV for the same
+reason.
+
+### Ladder dummies sized for the wrong sub-ladder
+
+The dummy sub-ladders at the ladder's ends were first sized for a sub-ladder of w = 0.35 um
+resistors (about 19.5 kohm), but the slice's sub-ladder uses w = 1 um and measures 7.2 kohm at
+tt. The ladder bench then showed the end segments 1.9% off an eighth of the span. The dummies
+are now w = 1 um, l = 9.95 um (half a sub-ladder, 3.6 kohm), and every segment is within
+0.001% (ladder bench, tt, schematic).
