@@ -3,13 +3,12 @@
 import os
 import subprocess
 import sys
-import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 import numpy as np
 
-from model.measure import COMPARATORS, MeasurementError
+from model.measure import MeasurementError
 from model.waveform import load_wrdata, logic_levels, sample
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -44,8 +43,9 @@ class Environment:
 class Stimulus:
     """Piecewise-constant differential input and logic controls, built clock by clock.
 
-    Every input step starts at a rising clock edge (the middle of the track phase is then a
-    quarter period away) and every control change starts 1 ns after a rising edge.
+    Every input step starts at a rising clock edge, where the T/H starts to track, and every
+    control change starts 1 ns after a rising edge. Clock c rises at (c + 0.5) periods and falls
+    (the sampling instant) at c + 1 periods.
     """
 
     def __init__(self, vdd, static_trim=None, transparent=False):
@@ -165,7 +165,6 @@ def run_deck(environment, stimulus, name, vectors, title):
     if os.path.exists(record):
         os.remove(record)
     write_deck(environment, deck, stimulus, os.path.basename(record), vectors, title)
-    started = time.process_time()
     before = os.times()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=environment.folder, stdout=handle,
@@ -174,7 +173,6 @@ def run_deck(environment, stimulus, name, vectors, title):
     environment.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
     environment.clocks += stimulus.clocks
     environment.runs += 1
-    del started
     if result.returncode != 0:
         raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
     with open(log) as handle:
@@ -184,6 +182,20 @@ def run_deck(environment, stimulus, name, vectors, title):
             raise MeasurementError(f"{deck}: ngspice says '{marker}'; see {log}")
     columns = load_wrdata(record, [f"{v}_v" for v in vectors])
     return {v: columns[f"{v}_v".lower()] for v in vectors} | {"time": columns["time"]}
+
+
+def print_cost(environment):
+    print(f"simulated_clocks = {environment.clocks}")
+    print(f"cpu_seconds = {environment.cpu_seconds:.0f}")
+
+
+def run_bench(name, main):
+    """Run a bench's main; a measurement that cannot be made fails the bench."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_bits(record, name, times, vdd):
@@ -196,7 +208,6 @@ def read_bits(record, name, times, vdd):
 # four clocks before its decision.
 FIRST_FRAME_CLOCK = 8
 FRAME_DECISION_LAG = 2
-TEST_WINDOW_START = 2
 
 
 def scan_stimulus(vdd, levels_mv):

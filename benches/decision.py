@@ -7,8 +7,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import Environment, Stimulus, normal_stimulus, read_therm, run_deck
-from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError
+from converter import Environment, Stimulus, normal_stimulus, print_cost, read_therm, run_bench, run_deck
+from model.measure import COMPARATORS, THRESHOLDS_MV
 from model.search import bisect_widening
 from model.trim import DEFAULT_CODE, STEP_MV
 
@@ -70,13 +70,8 @@ def main():
     else:
         print("decision: no overdrive tested was decided right every time", file=sys.stderr)
     print(f"wrong_decisions_all = {int(np.sum(~right))}")
-    print(f"simulated_clocks = {environment.clocks}")
-    print(f"cpu_seconds = {environment.cpu_seconds:.0f}")
+    print_cost(environment)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"decision: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("decision", main)

@@ -7,8 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import Environment, Stimulus, read_scan, read_therm, run_deck, scan_stimulus
-from model.measure import COMPARATORS, MeasurementError
+from converter import (Environment, Stimulus, print_cost, read_scan, read_therm, run_bench, run_deck,
+                       scan_stimulus)
+from model.measure import COMPARATORS
 from model.search import staircase_trip
 from model.trim import DEFAULT_CODE, STEP_MV
 from model.waveform import sample
@@ -54,13 +55,8 @@ def main():
     print(f"frames_read = {len(words)}")
     print(f"transparent_trip_mv = {trip:.4f}")
     print(f"search_passes = {passes}")
-    print(f"simulated_clocks = {environment.clocks}")
-    print(f"cpu_seconds = {environment.cpu_seconds:.0f}")
+    print_cost(environment)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"near_trip: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("near_trip", main)

@@ -5,10 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-import numpy as np
-
 from model.measure import MeasurementError, code_errors, codes_seen, judged_per_code
-from model.waveform import crossings, load_wrdata, logic_levels, sample
+from model.waveform import load_wrdata, sample, sampled_codes
 
 # code[2:0] is registered 2.5 clocks after the sampling edge; we read it half a clock later
 LATENCY_CLOCKS = 3.0
@@ -19,22 +17,8 @@ LOCKED_MARGIN_MV = 50.0
 
 
 def ramp_figures(record, vdd):
-    time = record["time"]
-    edges = crossings(time, record["clkp"], vdd / 2, rising=False)
-    release = crossings(time, record["rstn"], vdd / 2, rising=True)
-    if edges.size < 3:
-        raise MeasurementError("fewer than three clock edges in the record")
-    if release.size != 1:
-        raise MeasurementError(f"expected one reset release, found {release.size}")
-    period = float(np.median(np.diff(edges)))
-    first = release[0] + FLUSH_CLOCKS * period
-    edges = edges[(edges >= first) & (edges + LATENCY_CLOCKS * period <= time[-1])]
-    if edges.size == 0:
-        raise MeasurementError("no judged sample in the record")
-    vin_mv = 1e3 * sample(time, record["vdiff"], edges)
-    read = edges + LATENCY_CLOCKS * period
-    bits = [logic_levels(sample(time, record[f"code{bit}"], read), vdd) for bit in range(3)]
-    codes = bits[0] + 2 * bits[1] + 4 * bits[2]
+    edges, codes = sampled_codes(record, vdd, FLUSH_CLOCKS, LATENCY_CLOCKS)
+    vin_mv = 1e3 * sample(record["time"], record["vdiff"], edges)
     return {
         "samples": edges.size,
         "codes_seen": codes_seen(codes),

@@ -7,9 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import (PERIOD, Environment, normal_stimulus, read_bits, read_scan, read_therm, run_deck,
-                       scan_stimulus, trim_load_stimulus)
-from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError, dnl_lsb, worst_abs
+from converter import (PERIOD, Environment, normal_stimulus, print_cost, read_bits, read_scan, read_therm,
+                       run_bench, run_deck, scan_stimulus, trim_load_stimulus)
+from model.measure import COMPARATORS, THRESHOLDS_MV, dnl_lsb, worst_abs
 from model.search import bisect_widening
 from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, trim_word
 
@@ -74,13 +74,8 @@ def main():
     print(f"trimmed_bracket_mv = {half_width:.1f}")
     print(f"scan_passes = {passes['scan']}")
     print(f"trimmed_passes = {passes['trimmed']}")
-    print(f"simulated_clocks = {environment.clocks}")
-    print(f"cpu_seconds = {environment.cpu_seconds:.0f}")
+    print_cost(environment)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("trim", main)

@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import Environment, normal_stimulus, read_therm, run_deck
-from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError, trim_tap_figures
+from converter import Environment, normal_stimulus, read_therm, run_bench, run_deck
+from model.measure import COMPARATORS, THRESHOLDS_MV, trim_tap_figures
 from model.search import bisect_widening
 from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
 
@@ -68,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"trim_taps: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("trim_taps", main)

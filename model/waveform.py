@@ -59,3 +59,26 @@ def logic_levels(volts, vdd, margin=0.2):
         bad = volts[~(high | low)]
         raise MeasurementError(f"{bad.size} logic samples are neither 0 nor 1 (first {bad[0]:.3f} V)")
     return high.astype(int)
+
+
+def sampled_codes(record, vdd, flush_clocks, latency_clocks):
+    """Sampling instants after reset and the code that each one gave.
+
+    The instants are the falling edges of clkp from flush_clocks after the reset release on; each
+    code is read latency_clocks later from code0..code2. Edges whose code lies past the end of the
+    record are dropped.
+    """
+    time = record["time"]
+    edges = crossings(time, record["clkp"], vdd / 2, rising=False)
+    release = crossings(time, record["rstn"], vdd / 2, rising=True)
+    if edges.size < 3:
+        raise MeasurementError("fewer than three clock edges in the record")
+    if release.size != 1:
+        raise MeasurementError(f"expected one reset release, found {release.size}")
+    period = float(np.median(np.diff(edges)))
+    edges = edges[(edges >= release[0] + flush_clocks * period) & (edges + latency_clocks * period <= time[-1])]
+    if edges.size == 0:
+        raise MeasurementError("no sample after the reset flush")
+    read = edges + latency_clocks * period
+    bits = [logic_levels(sample(time, record[f"code{bit}"], read), vdd) for bit in range(3)]
+    return edges, bits[0] + 2 * bits[1] + 4 * bits[2]
