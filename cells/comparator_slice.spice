@@ -2,21 +2,22 @@
 
 .subckt comparator_slice vip vin tap_lo tap_hi refn trim0 trim1 trim2 lclk lclkb nbias therm vdd vss
 
-* Fine sub-ladder
-* Each resistor carries about 380 ohm of head and end resistance at w = 1 whatever its length,
-* so the 0.2375 and 0.075 span fractions are set on 380 + 325 l ohm (tt), not on length alone.
-* The width is 1 um rather than 0.35 um to keep the tap resistance, and the tree time constant, low.
-xrend_lo tap_lo fine0 vss sky130_fd_pr__res_high_po w=1 l=4.11
-xrstep1 fine0 fine1 vss sky130_fd_pr__res_high_po w=1 l=0.5
-xrstep2 fine1 fine2 vss sky130_fd_pr__res_high_po w=1 l=0.5
-xrstep3 fine2 fine3 vss sky130_fd_pr__res_high_po w=1 l=0.5
-xrstep4 fine3 fine4 vss sky130_fd_pr__res_high_po w=1 l=0.5
-xrstep5 fine4 fine5 vss sky130_fd_pr__res_high_po w=1 l=0.5
-xrstep6 fine5 fine6 vss sky130_fd_pr__res_high_po w=1 l=0.5
-xrstep7 fine6 fine7 vss sky130_fd_pr__res_high_po w=1 l=0.5
-xrend_hi fine7 tap_hi vss sky130_fd_pr__res_high_po w=1 l=4.11
+* Fine sub-ladder, 3.76 kohm from tap_lo to tap_hi (tt)
+* Each resistor carries about 200 ohm of head and end resistance at w = 2 whatever its length,
+* so the 0.2375 and 0.075 span fractions are set on 200.6 + 162.3 l ohm (tt), not on length
+* alone. The width is 2 um rather than 0.35 um to keep the tap resistance, and with it the tree
+* time constant, low.
+xrend_lo tap_lo fine0 vss sky130_fd_pr__res_high_po w=2 l=4.26
+xrstep1 fine0 fine1 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrstep2 fine1 fine2 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrstep3 fine2 fine3 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrstep4 fine3 fine4 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrstep5 fine4 fine5 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrstep6 fine5 fine6 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrstep7 fine6 fine7 vss sky130_fd_pr__res_high_po w=2 l=0.5
+xrend_hi fine7 tap_hi vss sky130_fd_pr__res_high_po w=2 l=4.26
 
-* Trim bit complements
+* Trim bit complements, minimum inverters
 xtrim0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim1_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -25,8 +26,8 @@ xtrim2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xtrim2_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tap tree, trim0 at the leaves
-* The taps sit at 0.25 to 0.6 V, where the PMOS halves barely conduct, so the NMOS halves are
-* sized for the tree time constant and the PMOS halves are kept small.
+* The taps sit at 0.25 to 0.6 V, where the PMOS halves barely conduct, so the NMOS halves set the
+* time constant. Wider NMOS made it slower (their junctions load every tree node), so W = 4.
 xleaf0_n fine0 trim0_b quad0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleaf0_p fine0 trim0 quad0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xleaf1_n fine1 trim0 quad0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,45 +61,48 @@ xroot1_p half1 trim2_b refp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * wire estimate
 crefp_wire refp vss 3f
 
-* PMOS bias
-* One unit mirror feeds the slice's PMOS diode. Tails use L = 0.45 so they stay in saturation at
-* the 0.15 to 0.2 V that the preamp leaves them at ss_cold (L = 0.5 sits on a model bin edge,
-* where DC sweeps lose convergence).
+* PMOS bias, one unit (25 uA) into the diode
+* Every tail is a width ratio of this diode at L = 0.45, long enough to hold its current and short
+* enough to stay saturated at the 0.13 V that preamp pair A leaves it at ss_cold. L = 0.5 is
+* avoided because it sits on a model bin edge where DC sweeps stop converging.
 xbias_unit bias_p nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.45 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbias_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.45 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* Preamp tails, 160 uA each
-xtail_a source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.45 nf=8 ad=16.24 as=20.3 pd=114.3 ps=142.9
-xtail_b source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.45 nf=8 ad=16.24 as=20.3 pd=114.3 ps=142.9
+* Preamp tails, about 185 uA each (ratio 8.2)
+xtail_a source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=196 l=0.45 nf=14 ad=28.42 as=32.48 pd=200.06 ps=228.64
+xtail_b source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=196 l=0.45 nf=14 ad=28.42 as=32.48 pd=200.06 ps=228.64
 
 * Preamp pairs, wells tied to their sources
-* W L = 4.2 um2 each for the offset budget, at about 2.9 uA/um (gm/Id near 12 at tt).
-xpair_a_sig pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xpair_a_ref pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xpair_b_sig pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xpair_b_ref pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* W L = 6.5 um2 each (offset), 2.6 uA/um for gm/Id near 12.5 at tt. L = 0.18 rather than 0.15
+* triples the output resistance at 80 uA (22 against 8 kohm at tt, 12.6 against 5 at ff_cold) for
+* 0.1 V more Vsg, which the tail can still afford.
+xpair_a_sig pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xpair_a_ref pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xpair_b_sig pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xpair_b_ref pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 * n-well estimate
 cwell_a source_a vss 15f
 cwell_b source_b vss 15f
 
 * Preamp loads, bleeds and gain boost
-* The L = 0.15 pair devices have only about 8 kohm of output resistance each, which alone caps
-* the gain near 2. A cross-coupled PMOS pair on a 50 uA tail cancels about 60% of the output
-* conductance (loop gain well below 1, so no hysteresis) and brings the gain back to about 5.
-* The bleeds take about 60% of the DC current so that the loads stay large at 0.35 V.
-xboost_tail boost_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.45 nf=2 ad=6.67 as=13.34 pd=46.58 ps=93.16
-xboost_p pre_p pre_n boost_source boost_source sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-xboost_n pre_n pre_p boost_source boost_source sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-xbleed_p pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.45 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xbleed_n pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.45 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xload_p pre_p vss vss sky130_fd_pr__res_high_po w=1 l=11.15
-xload_n pre_n vss vss sky130_fd_pr__res_high_po w=1 l=11.15
+* The bleeds take about 63% of each load's DC current (W L = 12.6 um2 for 2 mV of offset), so the
+* 4.7 kohm loads sit at 0.34 V. A small cross-coupled pair on a 20 uA tail cancels about a
+* quarter of the remaining output conductance (loop gain 0.23 to 0.33 over the corners, far from
+* latching), mainly to hold the gain at ff_cold, where the pair's own output resistance is lowest.
+xboost_tail boost_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.45 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xboost_p pre_p pre_n boost_source boost_source sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xboost_n pre_n pre_p boost_source boost_source sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbleed_p pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xbleed_n pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xload_p pre_p vss vss sky130_fd_pr__res_high_po w=1 l=13.2
+xload_n pre_n vss vss sky130_fd_pr__res_high_po w=1 l=13.2
 * wire estimate
 cpre_p_wire pre_p vss 3f
 cpre_n_wire pre_n vss 3f
 
 * Master latch, tracks while lclk is low
-xmaster_tail master_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.45 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 57 uA tail and 11.7 kohm loads give a 0 to 0.67 V swing around the 0.34 V slave input level.
+xmaster_tail master_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.45 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xmaster_clk_track master_track lclk master_tail master_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmaster_clk_hold master_hold lclkb master_tail master_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmaster_in_p master_p pre_n master_track master_track sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,18 +113,19 @@ xmaster_load_p master_p vss vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 xmaster_load_n master_n vss vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 
 * Slave latch, transparent while lclk is high
-xslave_tail slave_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.45 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* 34 uA is enough here because the slave has a half period to settle.
+xslave_tail slave_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.45 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 xslave_clk_track slave_track lclkb slave_tail slave_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_clk_hold slave_hold lclk slave_tail slave_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_in_p slave_p master_n slave_track slave_track sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xslave_in_n slave_n master_p slave_track slave_track sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xslave_cross_p slave_p slave_n slave_hold slave_hold sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xslave_cross_n slave_n slave_p slave_hold slave_hold sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xslave_load_p slave_p vss vss sky130_fd_pr__res_high_po w=0.35 l=14.7
-xslave_load_n slave_n vss vss sky130_fd_pr__res_high_po w=0.35 l=14.7
+xslave_load_p slave_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xslave_load_n slave_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
-* CML to CMOS
-xcmos_tail cmos_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.45 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* CML to CMOS, 23 uA pair into an NMOS mirror, then two inverters to the back end
+xcmos_tail cmos_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.45 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xcmos_in_p cmos_out slave_n cmos_tail cmos_tail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcmos_in_n cmos_mirror slave_p cmos_tail cmos_tail sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcmos_diode cmos_mirror cmos_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58

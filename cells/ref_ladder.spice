@@ -64,8 +64,8 @@ xseg7e tap7 vrefp vss sky130_fd_pr__res_high_po w=1.41 l=2
 * Every inner segment is bridged by two slice sub-ladders, each across two segments. The end
 * segments are bridged by one only, so each end gets a dummy across its single segment at half
 * a sub-ladder's resistance, which draws the same current and keeps all eight segments equal.
-xdummy_low vrefn tap1 vss sky130_fd_pr__res_high_po w=1 l=9.95
-xdummy_high tap7 vrefp vss sky130_fd_pr__res_high_po w=1 l=9.95
+xdummy_low vrefn tap1 vss sky130_fd_pr__res_high_po w=2 l=10.33
+xdummy_high tap7 vrefp vss sky130_fd_pr__res_high_po w=2 l=10.33
 
 * wire estimate, taps to the slices
 ctap1 tap1 vss 15f

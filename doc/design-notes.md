@@ -103,7 +103,8 @@ reason.
 ### Ladder dummies sized for the wrong sub-ladder
 
 The dummy sub-ladders at the ladder's ends were first sized for a sub-ladder of w = 0.35 um
-resistors (about 19.5 kohm), but the slice's sub-ladder uses w = 1 um and measures 7.2 kohm at
-tt. The ladder bench then showed the end segments 1.9% off an eighth of the span. The dummies
-are now w = 1 um, l = 9.95 um (half a sub-ladder, 3.6 kohm), and every segment is within
-0.001% (ladder bench, tt, schematic).
+resistors (about 19.5 kohm), but the slice's sub-ladder moved to wider resistors for the tree
+time constant. With a 7.2 kohm sub-ladder the ladder bench showed the end segments 1.9% off an
+eighth of the span. The dummies now follow the slice's w = 2 um sub-ladder (3.76 kohm at tt):
+w = 2 um, l = 10.33 um, half a sub-ladder, and every segment is within 0.003% of an eighth of
+the span (ladder bench, tt, schematic).
