@@ -71,9 +71,11 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - After a -400 mV decision about 5 fC lands on refp of comparator 7 at code 7, and with
        4 kohm switches 1 mV remains after 2.5 ns.
      - minor
-     - Tree sized for a time constant of at most 0.25 ns at the top tap at ss_cold.
+     - Tree sized for a time constant of at most 0.25 ns at the top tap at ss_cold, with the
+       sub-ladder in w = 2 um resistors (3.76 kohm).
      - ``decision`` tests comparator 1 at code 0, 4 at code 4 and 7 at code 7, both
-       polarities, at every corner (row ``slice_decision``).
+       polarities, at every corner (row ``slice_decision``); the block bench ``trim_tree``
+       prints the tree's time constant (163 ps at ss_cold).
    * - 8
      - 6.02 N + 1.76 dB does not hold at 3 bits: an ideal quantizer gives 19.5 dB, and 19.2 to
        19.6 dB on 64 samples.
@@ -102,7 +104,9 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
    * - 12
      - Each preamp load carries both pairs' current, so the double-pair gain is 1.6, not 4.
      - serious
-     - NMOS bleeds beside the load resistors take about 60% of the DC current.
+     - NMOS bleeds beside the load resistors take about 60% of the DC current. The pair's own
+       output resistance at L = 0.15 um still capped the gain near 2, so the pairs are
+       L = 0.18 um with a small cross-coupled gain boost.
      - ``fe_op`` prints ``preamp_gain_c1``, ``_c4`` and ``_c7`` (project row ``preamp_gain``,
        at least 3); ``decision`` at ss_hot and ff_cold.
    * - 13

@@ -48,6 +48,62 @@ tails at L = 0.15 um taking the rest. A tail at L = 0.25 um lowered the input at
 but raised it at 1.2 GHz through its larger drain. This is open. The tracking row still holds
 because the buffer response peaks.
 
+## Comparator slice and clock buffer
+
+### Preamp gain stuck near 2
+
+The first preamp (pairs at W = 28, L = 0.15, bleeds beside 6 kohm loads) gave a gain of 2.1 at
+tt instead of about 5 (slice_unit, schematic). The plan's estimate leaves out the pair's own
+output resistance. A pfet_01v8 at L = 0.15 and 80 uA has only 8 kohm at tt and 5 kohm at ff_cold,
+and each preamp output carries two of those drains, so the gain cannot pass gm ro / 2, about 4 at
+tt and 2.6 at ff_cold, even with ideal loads. The pairs are now L = 0.18 (W = 36), which nearly
+triples ro for about 0.1 V more Vsg, and a small cross-coupled PMOS pair on a 20 uA tail cancels
+about a quarter of the remaining output conductance. Pair A's tail keeps 0.13 V at ss_cold.
+
+### Strong gain boost spreads the gain over corners
+
+A larger cross-coupled pair (loop gain 0.65 at tt) gave 4.6 at tt but 9 at ss_hot with the
+bandwidth down to 200 MHz, because the conductance it cancels is mostly the pair's ro, which
+moves by a factor of 2.7 between ss_hot and ff_cold. The boost is now a loop gain of 0.23 to 0.33
+and the gain comes from the longer pair.
+
+### Bleeds sized by W/L against the L = 1 unit
+
+The first bleeds (W = 6, L = 1.7) carried 9 uA instead of 87 uA and the preamp output sat at
+0.76 V, because at the nbias gate voltage a short nfet does not scale with W/L against the
+W = 10, L = 1 unit. The bleeds are sized from the measured current (W = 36, L = 0.35, 111 to
+131 uA over the corners).
+
+### Bleed capacitance limits the bandwidth
+
+At Vds = 0.35 V the bleeds carry about 23 fF of channel charge each, a third of the preamp
+output's 64 fF at ss_hot. Strong-inversion bleeds cut it to about 9 fF, but every transient point
+then needed about 30 Newton iterations (a 50 s bench took 12 min), so we kept nbias-driven
+bleeds. The preamp bandwidth is 460 to 480 MHz at ss_cold and ss_hot against the 500 MHz budget.
+This is open.
+
+### DC sweeps stuck in gmin stepping
+
+With the PMOS tails at L = 0.5, every DC sweep point fell back to gmin stepping. L = 0.5 is a
+model bin edge for pfet_01v8, so the tails and the PMOS diode use L = 0.45. Some points with
+seven slices still came out of gmin stepping with a latched preamp that broke KCL at the input,
+so the block bench sets `.option rshunt=1e9` and prints the residual of every trip it finds.
+
+### Trim tree too slow
+
+With the sub-ladder in w = 0.35 um resistors (19.5 kohm) the tree time constant at the top tap
+was 380 ps at tt. At w = 2 um (3.76 kohm) it is 130 ps at tt and 163 ps at ss_cold (trim_tree,
+schematic). Wider switches made it worse through their junctions, so the NMOS halves stay at
+W = 4.
+
+### Block bench faults
+
+The decision check first used `!=`, which the ngspice control language does not know, and
+silently counted nothing (it now uses `ne`). The first bench read each decision one clock late.
+refp moved 0.33 to 0.40 mV at every decision, the same for both polarities, which is the latch
+clock's own kick and no memory, so memory is taken as half the difference between the two
+polarities (below 0.03 mV).
+
 ## Back end
 
 ### $isunknown of a concatenation in Icarus
@@ -82,6 +138,32 @@ about the same number of time points (tt, schematic). Verilator in place of Icar
 time. The back end only holds the trim during a normal-mode trip search, so those searches hold
 the trim pins from the bench and read therm directly. The back end stays in every run where it
 acts: the ramp, the test-mode scans and the sine.
+
+### Preamp gain below 3 with the real buffer and ladder
+
+The first converter-level fe_op read the preamp gain at the trips of comparators 1, 4 and 7 as
+2.10 to 2.15 at tt and 1.65 at ff_cold (first slice, schematic). This is the ro limit described
+under the slice above, and it led to the L = 0.18 pairs.
+
+### Buffer pole depends on what drives the buffer
+
+With the buffer inputs at AC ground its output pole is 2.53 GHz at tt, with the T/H tracking from
+500 ohm 2.04 GHz, and with the T/H holding 2.72 GHz, because the pair's Cgd returns output
+current to the gate. buffer_ac runs all three and reports the lowest.
+
+### Readings after the latch edge
+
+Reading the buffer output 0.25 ns before clk_th rises, as the block bench did, falls after the
+latch clock edge on the whole core, so the masters' kickback was in the reading. fe_op reads
+0.1 ns before the latch clock edge, and settling takes the end of hold at that edge.
+
+### Settling bias set by the operating point
+
+The buffer's 100 ns bias filter holds the state of the operating point through a 42 ns run. In
+the settling run whose operating point has 0.38 V of differential input, the tails start at 1.01
+and 1.53 mA instead of 1.42 mA, and the gain from the source reads 3 to 9% low. It only scales the
+settling error, which stays below 0.25 mV, but a bench that needs G under a full-scale signal
+must run for about 0.5 us first.
 
 ### Trip outside the first bracket
 
