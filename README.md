@@ -28,7 +28,63 @@ bench.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematic (no block is drawn yet), through the
+bench named, in one whole `signoff run` of this configuration. The mismatch rows take 8
+fixed-seed samples at tt. "Every corner" means tt, ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
+85 C) and ff_cold (1.89 V, -20 C), with the resistors and capacitors at their matching corner.
+
+| Row | Limit | Figure | Bench, corner |
+|---|---|---|---|
+| function_typical: ramp code errors | 0 | 0 | ramp, tt |
+| function_corners: ramp code errors | 0 | 0 at every corner | ramp |
+| all_codes | 8 | 8 at every corner | ramp |
+| dnl_trimmed | 0.2 LSB | 0.042 LSB worst of 8 samples | trim, tt |
+| dnl_untrimmed (stretch) | 0.35 LSB | 0.211 LSB worst of 8 samples | trim, tt |
+| trim_step | 8.0 mV | 7.50 mV | trim_taps, tt |
+| trim_range | 28 mV | 28.7 mV | trim_taps, tt |
+| track_bandwidth | 600 MHz | 1037 MHz (ff_cold) to 1354 MHz | track_ac |
+| buffer_settling | 12.5 mV | 0.05 (tt) to 0.17 mV (ss_hot) | settling |
+| slice_decision | 0 wrong | 0 at every corner at 3 mV | decision |
+| power | 18 mW | 13.9 mW | sine64, tt |
+| hold_noise (stretch, .noise estimate) | 0.5 mV | 0.33 to 0.40 mV (ss_hot) | noise |
+| bubble_tolerance | 1 LSB | 1 LSB | encoder (Icarus) |
+| sndr_model, model_agreement | 17.5 dB, 1 dB | not built (the model is pending) | |
+| logic_bench, logic_reset, flow_* | | not built (pending) | |
+
+The project adds rows of its own for the design review's cases. They hold at every corner
+unless a corner is named.
+
+| Row | Limit | Figure | Bench, corner |
+|---|---|---|---|
+| ramp_inner_codes: wrong codes 25 mV from every threshold | 0 | 0 at every corner | ramp |
+| ramp_judged_samples: fewest judged samples in a code | 5 | 10 | ramp |
+| tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 117 mV | fe_op, ss_cold |
+| buffer_pole | 0.8 GHz | 1.39 GHz (ss_hot) to 2.17 GHz | buffer_ac |
+| preamp_gain_c1, _c4, _c7 | 3 | 3.38 (ff_cold) to 5.93 | fe_op |
+| near_trip_scan: undefined scan bits | 0 | 0 | near_trip, tt |
+| trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt |
+
+Other figures of the same run: the sine at 97 MHz gives an SNDR of 19.13 dB on 64 samples
+(sine64, tt), where an ideal quantizer sampling the source at the clock edges gives 19.61 dB.
+The buffer gain G is 0.981 at tt and 0.936 to 1.052 over the corners, and its output common mode
+is 397 to 426 mV (fe_op).
+
+### Simulation cost
+
+The search benches print the clocks they simulate and the CPU seconds of their ngspice runs.
+A converter clock costs 1.8 to 3 s of CPU, the higher figure with the back end in d_cosim.
+
+| Bench | Clocks | CPU | Notes |
+|---|---|---|---|
+| ramp | 176 a corner | about 9 min a corner (tt, timed while designing) | back end in d_cosim |
+| trim | 566 a sample | 1,450 to 1,620 s a sample | 6 scan passes, a serial load, 7 normal-mode passes |
+| trim_taps | 1,218 | 4,053 s | the default code first, then 7 codes in parallel processes |
+| decision | 147 to 368 a corner | 374 to 1,066 s a corner | more where the trips lie outside the first bracket |
+| near_trip | 170 | 508 s | 5 search passes to 1 uV, then 7 frames |
+| sine64 | 76 | about 3 min (tt, timed while designing) | back end in d_cosim |
+
+A whole `signoff run` took 63 minutes on 8 cores (383 CPU minutes), against the 30 minutes
+that CI aims at. The trim bench sets the pace: its eight samples take 25 to 27 minutes each.
 
 ## Running it
 
