@@ -5,16 +5,27 @@
 IVERILOG ?= /usr/local/bin/iverilog
 VVP      ?= /usr/local/bin/vvp
 IVFLAGS  := -g2012 -Wall
-PYTHON   ?= python3
+# The unit tests and the benches' scripts run in the project's own environment, which the
+# first target that needs it builds, so a fresh clone needs nothing installed by hand.
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 
 RTL     := rtl/lestrel_backend.sv
 COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl encoder-bench test check ramp clean
+.PHONY: all venv rtl encoder-bench test check ramp clean
 
 all: rtl
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 rtl: $(COSIM)
 
@@ -32,19 +43,20 @@ encoder-bench: $(ENCODER)
 	test $$status -eq 0 && grep -q '^worst_bubble_error_lsb = [0-9]' build/tb/encoder.log
 
 # Unit tests of the model, measurements and trim procedure
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Unit tests, then every sign-off configuration, whole
 check: test rtl
-	@for config in $(CONFIGS); do \
+	@export PATH="$(abspath $(VENV))/bin:$$PATH"; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit $$?; \
 	done
 
 # Main job: the converter on a full-scale ramp at typical
-ramp: rtl
-	signoff sim signoff/lestrel.toml ramp --corner tt
+ramp: rtl venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/lestrel.toml ramp --corner tt
 
 clean:
 	rm -rf build
