@@ -15,7 +15,7 @@ COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl encoder-bench test check ramp clean
+.PHONY: all venv rtl encoder-bench test check ramp step-convergence clean
 
 all: rtl
 
@@ -57,6 +57,11 @@ check: test rtl
 # Main job: the converter on a full-scale ramp at typical
 ramp: rtl venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/lestrel.toml ramp --corner tt
+
+# Normal-mode and test-mode trips against the time step, at tt (outside CI, about an hour)
+step-convergence: rtl venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml step_convergence --corner tt
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml scan_step_convergence --corner tt
 
 clean:
 	rm -rf build

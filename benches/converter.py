@@ -1,26 +1,47 @@
-"""Converter decks for the command benches: input steps, control sequences, runs and records."""
+"""Converter runs for the command benches: one continuous transient a search, driven from Python."""
 
+import bisect
 import os
-import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 import numpy as np
 
-from model.measure import MeasurementError
-from model.waveform import load_wrdata, logic_levels, sample
+from model.measure import FRAME_CLOCKS, MeasurementError, therm_from_frames
+from model.waveform import logic_levels, sample
+from shared_spice import SharedSpice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 5e-9
 EDGE = 100e-12
 COMMON_MODE = 0.45
-# clocks with rst_n low at the start of every run
 RESET_CLOCKS = 2
+CONTROLS = ("rst_n", "test_mode", "trim_load", "scan_in")
+TRIM_PINS = 21
+
+# Largest time step and truncation-error tolerance. With the default trtol of 7 a 50 ps step
+# moved normal-mode trips by up to 4.5 mV, while with trtol = 1 they agree with a 5 ps step to
+# the search's 0.05 mV, at three quarters of the cost of a 20 ps step (make step-convergence).
+STEP = 50e-12
+STEP_OPTIONS = "trtol=1"
+
+# A level in normal mode is held two clocks. Its first sample settles the T/H and the preamp
+# after the previous comparator's level, and the second is decided on the next rising edge and
+# read from the slave 1.2 clocks after the window ends.
+HOLD_CLOCKS = 2
+READ_DELAY_CLOCKS = 1.2
+
+# Test-mode frames: with test_mode raised on clock RESET_CLOCKS, the first frame starts on
+# clock 8 and carries the decision of rising edge 6, so window j (8 clocks of one level)
+# starts on clock 2 + 8 j and its frame is shifted out on clocks 8 + 8 j to 15 + 8 j.
+FIRST_FRAME_CLOCK = 8
+FIRST_WINDOW_CLOCK = 2
 
 
 class Environment:
-    """The corner and files that signoff hands a command bench."""
+    """The corner and files that signoff hands a command bench, and what its runs cost."""
 
     def __init__(self):
         try:
@@ -40,148 +61,244 @@ class Environment:
         self.runs = 0
 
 
-class Stimulus:
-    """Piecewise-constant differential input and logic controls, built clock by clock.
+class Waveform:
+    """A source's value against time: steps with linear edges, appended in time order."""
 
-    Every input step starts at a rising clock edge, where the T/H starts to track, and every
-    control change starts 1 ns after a rising edge. Clock c rises at (c + 0.5) periods and falls
-    (the sampling instant) at c + 1 periods.
+    def __init__(self, value):
+        self.times = [0.0]
+        self.values = [float(value)]
+
+    def move(self, start, value, edge=EDGE):
+        if start < self.times[-1]:
+            raise MeasurementError(f"a source change at {start:.4e} s comes before one at {self.times[-1]:.4e} s")
+        self.times += [start, start + edge]
+        self.values += [self.values[-1], float(value)]
+
+    def __call__(self, when):
+        index = bisect.bisect_right(self.times, when)
+        if index >= len(self.times):
+            return self.values[-1]
+        if index == 0:
+            return self.values[0]
+        t0, t1 = self.times[index - 1], self.times[index]
+        v0, v1 = self.values[index - 1], self.values[index]
+        return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+
+
+def rising_edge(clock):
+    """Clock c rises (the T/H starts to track) at (c + 0.5) periods."""
+    return (clock + 0.5) * PERIOD
+
+
+def falling_edge(clock):
+    """Clock c falls (the sampling instant) at c + 1 periods."""
+    return (clock + 1.0) * PERIOD
+
+
+class ConverterSession:
+    """The whole converter in one transient, its inputs scheduled clock by clock.
+
+    With the back end, the controls rst_n, test_mode, trim_load and scan_in are sources and the
+    back end drives transparent and the trim pins. Without it, the bench holds transparent and
+    the trim pins itself, which halves the cost of a clock.
     """
 
-    def __init__(self, vdd, static_trim=None, transparent=False):
-        self.vdd = vdd
-        self.transparent = transparent
-        self.clocks = 0
-        self.levels = []                 # (first clock, volts)
-        self.static_trim = static_trim
-        self.controls = {name: [(0, 0)] for name in ("rst_n", "test_mode", "trim_load", "scan_in")}
-        self.hold(RESET_CLOCKS, 0.0)
-        self.set("rst_n", 1, at=RESET_CLOCKS)
+    def __init__(self, environment, name, vectors, backend, step=STEP, codes=None, transparent=False,
+                 options=STEP_OPTIONS):
+        self.environment = environment
+        self.vdd = environment.vdd
+        self.backend = backend
+        self.vectors = list(vectors)
+        self.simulated = 0.0
+        self.started = False
+        self.sources = {"vinp_source": Waveform(COMMON_MODE), "vinn_source": Waveform(COMMON_MODE)}
+        if backend:
+            for control in CONTROLS:
+                self.sources[f"v{control}"] = Waveform(0.0)
+            self.control("rst_n", 1, RESET_CLOCKS)
+        else:
+            self.sources["vtransparent"] = Waveform(self.vdd if transparent else 0.0)
+            for pin, level in enumerate(self._trim_levels(codes)):
+                self.sources[f"vtrim{pin}"] = Waveform(level)
+        deck = os.path.join(environment.folder, f"{name}.sp")
+        self._write_deck(deck, name, step, options)
+        before = time.process_time()
+        self.spice = SharedSpice(os.path.join(environment.folder, f"{name}.log"), self._source_value)
+        self.spice.load(deck)
+        environment.cpu_seconds += time.process_time() - before
+        environment.runs += 1
 
-    @property
-    def backend(self):
-        """The back end runs unless the trim pins are held by the bench."""
-        return self.static_trim is None
-
-    def set(self, name, value, at=None):
-        at = self.clocks if at is None else at
-        self.controls[name].append((at, int(value)))
-
-    def hold(self, clocks, volts):
-        self.levels.append((self.clocks, float(volts)))
-        start = self.clocks
-        self.clocks += clocks
-        return start
-
-    def rising_edge(self, clock):
-        return (clock + 0.5) * PERIOD
-
-    def falling_edge(self, clock):
-        return (clock + 1.0) * PERIOD
-
-    def _input_pwl(self, sign):
-        points = []
-        for index, (clock, volts) in enumerate(self.levels):
-            value = COMMON_MODE + sign * volts / 2
-            start = self.rising_edge(clock)
-            if index == 0:
-                points.append((0.0, value))
-            else:
-                points.append((start, points[-1][1]))
-                points.append((start + EDGE, value))
-        return " ".join(f"{t:.4e} {v:.6f}" for t, v in points)
-
-    def _control_pwl(self, name):
-        points = [(0.0, 0.0)]
-        for clock, value in sorted(self.controls[name]):
-            start = self.rising_edge(clock) + 1e-9
-            points.append((start, points[-1][1]))
-            points.append((start + EDGE, value * self.vdd))
-        return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-
-    def sources(self):
+    # deck
+    def _write_deck(self, path, name, step, options):
         lines = [
-            f"vinp_source vinp_s 0 pwl({self._input_pwl(+1)})",
-            f"vinn_source vinn_s 0 pwl({self._input_pwl(-1)})",
+            f"Lestrel converter, {name}",
+            f".include {self.environment.header}",
+            f".include {self.environment.netlist}",
+            f".include {ROOT}/cells/lestrel_core.spice",
+            f".include {ROOT}/benches/converter_fixture.spice",
+            # the library adds the value it is given to a source's dc value, so every dc is 0
+            "vinp_source vinp_s 0 dc 0 external",
+            "vinn_source vinn_s 0 dc 0 external",
             "rinp vinp_s vinp 500",
             "rinn vinn_s vinn 500",
         ]
         if self.backend:
-            for name in self.controls:
-                lines.append(f"v{name} {name}_s 0 pwl({self._control_pwl(name)})")
-            return lines
-        # trim pins as the register would hold them, comparator k on trim[3k-1:3k-3], MSB first
-        lines.append(f"vtransparent transparent_s 0 {self.vdd if self.transparent else 0.0:.4f}")
-        lines.append("rtransparent transparent_s transparent 50")
-        for comparator, code in enumerate(self.static_trim):
-            for bit in range(3):
-                pin = 3 * comparator + bit
-                level = self.vdd * ((int(code) >> bit) & 1)
-                lines.append(f"vtrim{pin} trim{pin}_s 0 {level:.4f}")
-                lines.append(f"rtrim{pin} trim{pin}_s trim{pin} 50")
-        return lines
-
-
-def write_deck(environment, path, stimulus, record, vectors, title):
-    stop = (stimulus.clocks + 1) * PERIOD
-    saves = " ".join(f"v({name})" for name in vectors)
-    lets = [f"let {name}_v = v({name})" for name in vectors]
-    lines = [
-        title,
-        f".include {environment.header}",
-        f".include {environment.netlist}",
-        f".include {ROOT}/cells/lestrel_core.spice",
-        f".include {ROOT}/benches/converter_fixture.spice",
-    ]
-    if stimulus.backend:
+            lines += [
+                f".include {ROOT}/benches/backend_fixture.spice",
+                f'.model lestrel_backend d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/lestrel_cosim.vvp"] delay=300p',
+            ]
+            lines += [f"v{control} {control}_s 0 dc 0 external" for control in CONTROLS]
+        else:
+            lines += ["vtransparent transparent_s 0 dc 0 external", "rtransparent transparent_s transparent 50"]
+            for pin in range(TRIM_PINS):
+                lines += [f"vtrim{pin} trim{pin}_s 0 dc 0 external", f"rtrim{pin} trim{pin}_s trim{pin} 50"]
+        # the stop time is never reached: the bench stops the run where it needs to read
         lines += [
-            f".include {ROOT}/benches/backend_fixture.spice",
-            f'.model lestrel_backend d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/lestrel_cosim.vvp"] delay=300p',
+            f".options klu {options}".rstrip(),
+            ".save " + " ".join(f"v({vector})" for vector in self.vectors),
+            f".tran {step:.3e} 1e-3 0 {step:.3e}",
+            ".end",
         ]
-    lines += [
-        *stimulus.sources(),
-        ".options klu",
-        f".save {saves}",
-        f".tran 20p {stop:.4e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        *lets,
-        f"wrdata {record} " + " ".join(f"{name}_v" for name in vectors),
-        ".endc",
-        ".end",
-    ]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return stop
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def _source_value(self, name, when):
+        return self.sources[name](when)
+
+    def _trim_levels(self, codes):
+        codes = [4] * 7 if codes is None else list(codes)
+        if len(codes) != 7 or any(not 0 <= int(code) < 8 for code in codes):
+            raise MeasurementError("the trim pins need seven codes of 0..7")
+        # comparator k on trim[3k-1:3k-3], LSB on the lowest pin
+        return [self.vdd * ((int(code) >> bit) & 1) for code in codes for bit in range(3)]
+
+    # scheduling, always ahead of the simulated time
+    def _check_future(self, start):
+        if start <= self.simulated + EDGE:
+            raise MeasurementError(f"a change at {start:.4e} s lies before the simulated time {self.simulated:.4e} s")
+
+    def level(self, clock, volts):
+        """Differential input of `volts` from the rising edge of `clock` on."""
+        start = rising_edge(clock)
+        self._check_future(start)
+        self.sources["vinp_source"].move(start, COMMON_MODE + volts / 2)
+        self.sources["vinn_source"].move(start, COMMON_MODE - volts / 2)
+
+    def control(self, name, value, clock):
+        """A back-end control from 1 ns after the rising edge of `clock` on."""
+        start = rising_edge(clock) + 1e-9
+        self._check_future(start)
+        self.sources[f"v{name}"].move(start, self.vdd * int(value))
+
+    def trim(self, codes, clock):
+        """Trim pins held by the bench, changed 1 ns after the rising edge of `clock`."""
+        start = rising_edge(clock) + 1e-9
+        self._check_future(start)
+        for pin, level in enumerate(self._trim_levels(codes)):
+            self.sources[f"vtrim{pin}"].move(start, level)
+
+    # running and reading
+    def run_to(self, when):
+        if when <= self.simulated:
+            return
+        before = time.process_time()
+        self.spice.run_until(when, first=not self.started)
+        self.started = True
+        self.environment.cpu_seconds += time.process_time() - before
+        self.simulated = float(self.spice.vector("time")[-1])
+        if self.simulated < when:
+            raise MeasurementError(f"the run stopped at {self.simulated:.4e} s before {when:.4e} s")
+
+    def sampled(self, name, times):
+        self.run_to(max(times) + EDGE)
+        return sample(self.spice.vector("time"), self.spice.vector(name), times)
+
+    def bits(self, name, times):
+        return logic_levels(self.sampled(name, times), self.vdd)
+
+    def decision(self, comparator, window_start, hold_clocks=HOLD_CLOCKS):
+        """The decision of comparator (1 to 7) on the level of the window starting at that clock.
+
+        A decision within microvolts of its trip can still be mid-rail here, and a search must take
+        it as one side or the other, as the first capture flop would, so no mid-rail error is raised.
+        """
+        read = (window_start + hold_clocks + READ_DELAY_CLOCKS) * PERIOD
+        return bool(self.sampled(f"therm{comparator - 1}", [read])[0] > self.vdd / 2)
+
+    def close(self):
+        self.environment.clocks += int(round(self.simulated / PERIOD))
+        self.spice.close()
 
 
-def run_deck(environment, stimulus, name, vectors, title):
-    """Run one deck in the bench's folder and return its record, keyed by vector name."""
-    deck = os.path.join(environment.folder, f"{name}.sp")
-    record = os.path.join(environment.folder, f"{name}.txt")
-    log = os.path.join(environment.folder, f"{name}.log")
-    if os.path.exists(record):
-        os.remove(record)
-    write_deck(environment, deck, stimulus, os.path.basename(record), vectors, title)
-    before = os.times()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=environment.folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    after = os.times()
-    environment.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    environment.clocks += stimulus.clocks
-    environment.runs += 1
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    with open(log) as handle:
-        text = handle.read()
-    for marker in ("Transient op", "Error", "simulation interrupted", "Timestep too small"):
-        if marker in text:
-            raise MeasurementError(f"{deck}: ngspice says '{marker}'; see {log}")
-    columns = load_wrdata(record, [f"{v}_v" for v in vectors])
-    return {v: columns[f"{v}_v".lower()] for v in vectors} | {"time": columns["time"]}
+def normal_search(session, searches, comparators, start_clock, hold_clocks=HOLD_CLOCKS):
+    """Interleaved bisections in normal mode, one window a level, the comparators in turn.
+
+    Each comparator's next level waits only for its own last decision, so the passes follow one
+    another without a gap. Returns the first clock after the last window.
+    """
+    clock = start_clock
+    last = {}
+    while not all(search.done for search in searches):
+        for index, (search, comparator) in enumerate(zip(searches, comparators)):
+            if search.done:
+                continue
+            if index in last:
+                previous = last.pop(index)
+                clock = max(clock, previous + hold_clocks + 1)
+                search.record(session.decision(comparator, previous, hold_clocks))
+                if search.done:
+                    continue
+            session.level(clock, search.level / 1e3)
+            last[index] = clock
+            clock += hold_clocks
+    return clock
+
+
+def scan_search(session, searches, comparators):
+    """Interleaved bisections through the test-mode scan, one 8-clock frame a level.
+
+    The session must have raised test_mode on clock RESET_CLOCKS. A comparator's next level takes
+    the second frame slot after its last one, when that frame has been shifted out.
+    """
+    slot = 0
+    last = {}
+    checked = False
+    while not all(search.done for search in searches):
+        for index, (search, comparator) in enumerate(zip(searches, comparators)):
+            if search.done:
+                continue
+            if index in last:
+                previous = last.pop(index)
+                slot = max(slot, previous + 2)
+                if not checked:
+                    check_first_frame(session)
+                    checked = True
+                word = read_frame(session, previous)
+                search.record(bool(word[comparator - 1]))
+                if search.done:
+                    continue
+            session.level(FIRST_WINDOW_CLOCK + FRAME_CLOCKS * slot, search.level / 1e3)
+            last[index] = slot
+            slot += 1
+    return FIRST_WINDOW_CLOCK + FRAME_CLOCKS * slot
+
+
+def check_first_frame(session):
+    reads = [falling_edge(clock) for clock in range(FIRST_FRAME_CLOCK + 1)]
+    flag = session.bits("frame", reads)
+    first = int(np.flatnonzero(flag)[0]) if flag.any() else -1
+    if first != FIRST_FRAME_CLOCK:
+        raise MeasurementError(f"first frame at clock {first}, expected {FIRST_FRAME_CLOCK}")
+
+
+def read_frame(session, slot):
+    """The thermometer word (therm[0] first) of the frame that carries window `slot`."""
+    start = FIRST_FRAME_CLOCK + FRAME_CLOCKS * slot
+    reads = [falling_edge(clock) for clock in range(start, start + FRAME_CLOCKS)]
+    words = therm_from_frames(list(session.bits("scan_out", reads)), list(session.bits("frame", reads)))
+    if len(words) != 1:
+        raise MeasurementError(f"frame {slot}: {len(words)} words")
+    return words[0]
 
 
 def print_cost(environment):
@@ -196,90 +313,3 @@ def run_bench(name, main):
     except MeasurementError as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
-
-
-def read_bits(record, name, times, vdd):
-    return logic_levels(sample(record["time"], record[name], times), vdd)
-
-
-# Test-mode frames. With rst_n released at clock RESET_CLOCKS, the back end leaves reset two
-# edges later and samples test_mode on the next, so the first frame starts on rising edge 8
-# and carries the decision of rising edge 6. Each level is held for one frame and is settled
-# four clocks before its decision.
-FIRST_FRAME_CLOCK = 8
-FRAME_DECISION_LAG = 2
-
-
-def scan_stimulus(vdd, levels_mv):
-    """Test-mode pass: one 8-clock window a level, then clocks to shift the last frame out."""
-    stimulus = Stimulus(vdd)
-    stimulus.set("test_mode", 1, at=RESET_CLOCKS)
-    windows = []
-    for level in levels_mv:
-        windows.append(stimulus.hold(8, level / 1e3))
-    stimulus.hold(7, levels_mv[-1] / 1e3)
-    return stimulus, windows
-
-
-def read_scan(record, stimulus, windows, vdd):
-    """The thermometer word that each level's window produced, read through the serial scan."""
-    from model.measure import therm_from_frames
-
-    clocks = np.arange(stimulus.clocks)
-    reads = np.array([stimulus.falling_edge(c) for c in clocks])
-    scan = read_bits(record, "scan_out", reads, vdd)
-    flag = read_bits(record, "frame", reads, vdd)
-    first = int(np.flatnonzero(flag)[0]) if flag.any() else -1
-    if first != FIRST_FRAME_CLOCK:
-        raise MeasurementError(f"first frame at clock {first}, expected {FIRST_FRAME_CLOCK}")
-    words = therm_from_frames(list(scan[first:first + 8 * len(windows)]), list(flag[first:first + 8 * len(windows)]))
-    for index, start in enumerate(windows):
-        decision = FIRST_FRAME_CLOCK + 8 * index - FRAME_DECISION_LAG
-        if not start + 1 <= decision <= start + 7:
-            raise MeasurementError(f"frame {index} does not fall inside its level's window")
-    return words
-
-
-# Normal-mode trip reads, straight from therm, with the trim pins held by the bench: the back end
-# only holds the trim during such a search, and its d_cosim link would double the run time.
-# Each level is held two clocks, sampled on the falling edge that ends its first clock and a
-# half, decided on the next rising edge and read from the slave just after the falling edge.
-SETTLE_CLOCKS = 3
-
-
-TRIM_LOAD_CLOCK = 5
-
-
-def trim_load_stimulus(vdd, bits):
-    """Serial trim load through the back end: shifts on rising edges 6 to 26, then three clocks."""
-    stimulus = Stimulus(vdd)
-    stimulus.hold(TRIM_LOAD_CLOCK - stimulus.clocks, 0.0)
-    stimulus.set("trim_load", 1)
-    for index, bit in enumerate(bits):
-        stimulus.set("scan_in", bit, at=TRIM_LOAD_CLOCK + index)
-    stimulus.set("trim_load", 0, at=TRIM_LOAD_CLOCK + len(bits))
-    stimulus.set("scan_in", 0, at=TRIM_LOAD_CLOCK + len(bits))
-    stimulus.hold(len(bits) + 3, 0.0)
-    return stimulus
-
-
-def normal_stimulus(vdd, codes, levels_mv):
-    stimulus = Stimulus(vdd, static_trim=list(codes))
-    stimulus.hold(SETTLE_CLOCKS, levels_mv[0] / 1e3)
-    windows = [stimulus.hold(2, level / 1e3) for level in levels_mv]
-    stimulus.hold(2, levels_mv[-1] / 1e3)
-    return stimulus, windows
-
-
-def read_therm(record, windows, comparators, vdd, hold_clocks=2):
-    """Each window's decision of its comparator (1 to 7), read from therm against vdd/2.
-
-    A decision within microvolts of its trip can still be mid-rail here, and a search must take
-    it as one side or the other, as the first capture flop would, so no mid-rail error is raised.
-    """
-    decisions = []
-    for start, comparator in zip(windows, comparators):
-        read_time = (start + hold_clocks + 1.2) * PERIOD
-        value = sample(record["time"], record[f"therm{comparator - 1}"], [read_time])[0]
-        decisions.append(bool(value > vdd / 2))
-    return np.array(decisions)

@@ -1,4 +1,10 @@
-"""Decision bench: comparators 1, 4 and 7 at 3 mV past their own trip, after an opposite full-scale decision."""
+"""Decision bench: comparators 1, 4 and 7 past their own trip, after an opposite full-scale decision.
+
+Each trip is searched twice in one run: between quiet levels near the trips (each level held two
+clocks), and with every level one clock long right after a full-scale sample of the other sign.
+Their difference is the trip's memory of the last sample. The overdrives are set from the quiet
+trip, as a tester would find it.
+"""
 
 import os
 import sys
@@ -7,9 +13,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import Environment, Stimulus, normal_stimulus, print_cost, read_therm, run_bench, run_deck
+from converter import ConverterSession, Environment, normal_search, print_cost, run_bench
 from model.measure import COMPARATORS, THRESHOLDS_MV
-from model.search import bisect_widening
+from model.search import Bisection
 from model.trim import DEFAULT_CODE, STEP_MV
 
 # comparator and trim code: both ends of the tree on the outer comparators
@@ -19,57 +25,90 @@ LIMIT_OVERDRIVE_MV = 3.0
 FULL_SCALE_MV = 400.0
 HALF_WIDTH_MV = 16.0
 RESOLUTION_MV = 0.25
+SETTLE_CLOCKS = 3
+
+
+def full_scale_search(session, searches, comparators, start_clock):
+    """Bisections whose every level follows a full-scale sample of the opposite side of its trip.
+
+    Each window is two clocks: full scale, then the level, decided on its own sample. The full-scale
+    sample lies on the other side of the seed (the quiet trip) from the level.
+    """
+    clock = start_clock
+    last = {}
+    while not all(search.done for search in searches):
+        for index, (search, comparator) in enumerate(zip(searches, comparators)):
+            if search.done:
+                continue
+            if index in last:
+                previous = last.pop(index)
+                clock = max(clock, previous + 3)
+                search.record(session.decision(comparator, previous, hold_clocks=2))
+                if search.done:
+                    continue
+            side = 1.0 if search.level >= search.seed else -1.0
+            session.level(clock, -side * FULL_SCALE_MV / 1e3)
+            session.level(clock + 1, search.level / 1e3)
+            last[index] = clock
+            clock += 2
+    return clock
 
 
 def main():
     environment = Environment()
-    vdd = environment.vdd
     comparators = [comparator for comparator, _ in TARGETS]
     codes = [DEFAULT_CODE] * COMPARATORS
     for comparator, code in TARGETS:
         codes[comparator - 1] = code
-    count = [0]
-
-    def one_pass(levels_mv):
-        count[0] += 1
-        stimulus, windows = normal_stimulus(vdd, codes, levels_mv)
-        record = run_deck(environment, stimulus, f"trip{count[0]}", [f"therm{k - 1}" for k in comparators],
-                          "Lestrel decision, trip search")
-        return read_therm(record, windows, comparators, vdd)
-
-    # own trip points
+    session = ConverterSession(environment, "decision", [f"therm{k - 1}" for k in comparators], backend=False,
+                               codes=codes)
     nominal = np.array([THRESHOLDS_MV[k - 1] + (code - 3.5) * STEP_MV for k, code in TARGETS])
-    trips, _ = bisect_widening(one_pass, nominal, HALF_WIDTH_MV, RESOLUTION_MV)
+
+    # quiet trips
+    quiet = [Bisection(seed, HALF_WIDTH_MV, RESOLUTION_MV, comparator=k) for k, seed in zip(comparators, nominal)]
+    session.level(1, nominal[0] / 1e3)
+    clock = normal_search(session, quiet, comparators, 1 + SETTLE_CLOCKS)
+    quiet_trips = np.array([search.trip for search in quiet])
+
+    # trips right after full scale of the other side
+    loud = [Bisection(seed, HALF_WIDTH_MV, RESOLUTION_MV, comparator=k) for k, seed in zip(comparators, quiet_trips)]
+    clock = full_scale_search(session, loud, comparators, clock + 1)
+    loud_trips = np.array([search.trip for search in loud])
 
     # each decision right after an opposite full-scale one, one clock a sample
-    stimulus = Stimulus(vdd, static_trim=codes)
-    stimulus.hold(3, 0.0)
     checks = []
+    clock += 2
     for overdrive in OVERDRIVES_MV:
-        for comparator, trip in zip(comparators, trips):
+        for comparator, trip in zip(comparators, quiet_trips):
             for sign in (+1, -1):
-                stimulus.hold(1, -sign * FULL_SCALE_MV / 1e3)
-                start = stimulus.hold(1, (trip + sign * overdrive) / 1e3)
-                checks.append((overdrive, comparator, sign, start))
-    stimulus.hold(3, 0.0)
-    record = run_deck(environment, stimulus, "decisions", [f"therm{k - 1}" for k in comparators],
-                      "Lestrel decision, overdrive after full scale")
-    decided = read_therm(record, [check[3] for check in checks], [check[1] for check in checks], vdd,
-                         hold_clocks=1)
-    right = np.array([bool(above) == (check[2] > 0) for above, check in zip(decided, checks)])
+                session.level(clock, -sign * FULL_SCALE_MV / 1e3)
+                session.level(clock + 1, (trip + sign * overdrive) / 1e3)
+                checks.append((overdrive, comparator, sign, clock))
+                clock += 2
+    session.level(clock, 0.0)
+    right = [session.decision(comparator, start, hold_clocks=2) == (sign > 0)
+             for overdrive, comparator, sign, start in checks]
+    session.close()
 
     wrong_at_limit = sum(1 for ok, check in zip(right, checks) if check[0] == LIMIT_OVERDRIVE_MV and not ok)
     clean = [overdrive for overdrive in OVERDRIVES_MV
              if all(ok for ok, check in zip(right, checks) if check[0] >= overdrive)]
     print(f"wrong_decisions = {wrong_at_limit}")
-    print(f"trip_mv = {np.max(np.abs(trips - nominal)):.3f}")
-    for comparator, trip in zip(comparators, trips):
+    print(f"trip_mv = {np.max(np.abs(quiet_trips - nominal)):.3f}")
+    for comparator, trip, after in zip(comparators, quiet_trips, loud_trips):
         print(f"trip_c{comparator}_mv = {trip:.3f}")
+        print(f"trip_after_full_scale_c{comparator}_mv = {after:.3f}")
+        print(f"trip_memory_c{comparator}_mv = {after - trip:.3f}")
+    print(f"trip_memory_mv = {np.max(np.abs(loud_trips - quiet_trips)):.3f}")
+    for ok, (overdrive, comparator, sign, _) in zip(right, checks):
+        side = "above" if sign > 0 else "below"
+        amount = f"{overdrive:g}".replace(".", "p")
+        print(f"right_c{comparator}_{side}_{amount}mv = {int(ok)}")
     if clean:
         print(f"min_overdrive_mv = {min(clean):.2f}")
     else:
         print("decision: no overdrive tested was decided right every time", file=sys.stderr)
-    print(f"wrong_decisions_all = {int(np.sum(~right))}")
+    print(f"wrong_decisions_all = {int(len(right) - sum(right))}")
     print_cost(environment)
 
 

@@ -7,49 +7,58 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import (Environment, Stimulus, print_cost, read_scan, read_therm, run_bench, run_deck,
-                       scan_stimulus)
-from model.measure import COMPARATORS
+from converter import (FIRST_FRAME_CLOCK, FIRST_WINDOW_CLOCK, HOLD_CLOCKS, RESET_CLOCKS, ConverterSession,
+                       Environment, check_first_frame, falling_edge, print_cost, read_frame, run_bench)
+from model.measure import COMPARATORS, FRAME_CLOCKS
 from model.search import staircase_trip
 from model.trim import DEFAULT_CODE, STEP_MV
-from model.waveform import sample
 
 COMPARATOR = 4
 LEVELS_A_PASS = 7
 HALF_WIDTH_MV = 16.0
 RESOLUTION_MV = 1e-3
 OFFSET_MV = 1e-3
+SETTLE_CLOCKS = 3
 
 
 def main():
     environment = Environment()
     vdd = environment.vdd
-    codes = [DEFAULT_CODE] * COMPARATORS
+    session = ConverterSession(environment, "near_trip", [f"therm{COMPARATOR - 1}", "scan_out", "frame"],
+                               backend=True)
+    session.control("test_mode", 1, RESET_CLOCKS)
+    clock = [RESET_CLOCKS + 1 + SETTLE_CLOCKS]
 
-    # trip with the T/H transparent, as in test mode: seven levels a pass across the bracket
+    # trip with the T/H transparent, read from therm: seven levels a pass across the bracket
     def one_pass(levels):
-        stimulus = Stimulus(vdd, static_trim=codes, transparent=True)
-        stimulus.hold(3, levels[0] / 1e3)
-        windows = [stimulus.hold(2, level / 1e3) for level in levels]
-        stimulus.hold(2, levels[-1] / 1e3)
-        record = run_deck(environment, stimulus, f"search{environment.runs + 1}", [f"therm{COMPARATOR - 1}"],
-                          "Lestrel near-trip scan, transparent trip search")
-        return read_therm(record, windows, [COMPARATOR] * len(levels), vdd)
+        windows = []
+        for level in levels:
+            session.level(clock[0], level / 1e3)
+            windows.append(clock[0])
+            clock[0] += HOLD_CLOCKS
+        decisions = np.array([session.decision(COMPARATOR, start) for start in windows])
+        clock[0] += 2
+        return decisions
 
     nominal = (DEFAULT_CODE - 3.5) * STEP_MV
     trip, passes = staircase_trip(one_pass, nominal - HALF_WIDTH_MV, nominal + HALF_WIDTH_MV, LEVELS_A_PASS,
                                   RESOLUTION_MV)
 
-    # frames alternating a microvolt above and below the trip
-    levels = [trip + (OFFSET_MV if index % 2 == 0 else -OFFSET_MV) for index in range(COMPARATORS)]
-    stimulus, windows = scan_stimulus(vdd, levels)
-    record = run_deck(environment, stimulus, "frames", ["scan_out", "frame"], "Lestrel near-trip scan, frames")
-    reads = np.array([stimulus.falling_edge(clock) for clock in range(stimulus.clocks)])
+    # frames alternating a microvolt above and below the trip, from the next free window on
+    check_first_frame(session)
+    first_slot = -(-(clock[0] - FIRST_WINDOW_CLOCK) // FRAME_CLOCKS)
+    slots = list(range(first_slot, first_slot + COMPARATORS))
+    for index, slot in enumerate(slots):
+        level = trip + (OFFSET_MV if index % 2 == 0 else -OFFSET_MV)
+        session.level(FIRST_WINDOW_CLOCK + FRAME_CLOCKS * slot, level / 1e3)
+    first = FIRST_FRAME_CLOCK + FRAME_CLOCKS * slots[0]
+    reads = [falling_edge(c) for c in range(first, first + FRAME_CLOCKS * len(slots))]
     undefined = 0
     for name in ("scan_out", "frame"):
-        volts = sample(record["time"], record[name], reads)
+        volts = session.sampled(name, reads)
         undefined += int(np.sum((volts > 0.2 * vdd) & (volts < 0.8 * vdd)))
-    words = read_scan(record, stimulus, windows, vdd) if undefined == 0 else []
+    words = [read_frame(session, slot) for slot in slots] if undefined == 0 else []
+    session.close()
 
     print(f"undefined_scan_bits = {undefined}")
     print(f"frames_read = {len(words)}")

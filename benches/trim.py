@@ -1,4 +1,10 @@
-"""Trim bench: untrimmed trip points through the test-mode scan, trim codes, trimmed trip points."""
+"""Trim bench: untrimmed trip points through the test-mode scan, trim codes, trimmed trip points.
+
+Each mismatch sample takes two continuous runs of the same deck, so the draw is the same in both.
+The first scans the untrimmed trips through the back end's test mode and shifts the codes in.
+The second holds the codes on the trim pins, measures the gain of the normal-mode path against
+the transparent one, and finds the trimmed trips in normal mode around seeds scaled by it.
+"""
 
 import os
 import sys
@@ -7,59 +13,93 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import (PERIOD, Environment, normal_stimulus, print_cost, read_bits, read_scan, read_therm,
-                       run_bench, run_deck, scan_stimulus, trim_load_stimulus)
+from converter import (HOLD_CLOCKS, PERIOD, RESET_CLOCKS, ConverterSession, Environment, falling_edge,
+                       normal_search, print_cost, run_bench, scan_search)
 from model.measure import COMPARATORS, THRESHOLDS_MV, dnl_lsb, worst_abs
-from model.search import bisect_widening
-from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, trim_word
+from model.search import Bisection
+from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, normal_mode_seeds, trim_word
 
 SCAN_HALF_WIDTH_MV = 32.0
 SCAN_RESOLUTION_MV = 1.0
-TRIMMED_HALF_WIDTH_MV = 12.0
+TRIMMED_HALF_WIDTH_MV = 4.0
 TRIMMED_RESOLUTION_MV = 0.25
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
+# levels of the gain measurement, input-referred, and its read point (0.1 ns before the latch edge)
+GAIN_LEVELS_MV = (-300.0, 0.0, 300.0)
+GAIN_READ_CLOCKS = 1.48
+SETTLE_CLOCKS = 3
+LOAD_SETTLE_CLOCKS = 3
+# the scan's last frame is shifted out in the 8 clocks after its window ends
+FRAME_CLOCKS_AFTER_SCAN = 8
+
+
+def scan_and_load(environment):
+    """Untrimmed trips through the scan, the codes chosen, shifted in and read back from the pins."""
+    vdd = environment.vdd
+    pins = [f"trim{pin}" for pin in range(3 * COMPARATORS)]
+    session = ConverterSession(environment, "scan", ["scan_out", "frame"] + pins, backend=True)
+    session.control("test_mode", 1, RESET_CLOCKS)
+    nominal = np.asarray(THRESHOLDS_MV) + (DEFAULT_CODE - 3.5) * STEP_MV
+    searches = [Bisection(seed, SCAN_HALF_WIDTH_MV, SCAN_RESOLUTION_MV, comparator=k)
+                for k, seed in zip(COMPARATOR_LIST, nominal)]
+    clock = scan_search(session, searches, COMPARATOR_LIST)
+    untrimmed = np.array([search.trip for search in searches])
+    codes = choose_codes(untrimmed)
+
+    # leave test mode in the idle slot after the last frame, then the serial load
+    clock += FRAME_CLOCKS_AFTER_SCAN
+    session.control("test_mode", 0, clock)
+    start = clock + 2
+    session.control("trim_load", 1, start)
+    for index, bit in enumerate(trim_word(codes)):
+        session.control("scan_in", bit, start + index)
+    end = start + 3 * COMPARATORS
+    session.control("trim_load", 0, end)
+    session.control("scan_in", 0, end)
+    read = [falling_edge(end + LOAD_SETTLE_CLOCKS)]
+    loaded = [sum(int(session.bits(f"trim{3 * k + bit}", read)[0]) << bit for bit in range(3))
+              for k in range(COMPARATORS)]
+    session.close()
+    widest = max(search.half_width for search in searches)
+    return untrimmed, codes, loaded, widest
+
+
+def trimmed_trips(environment, codes, untrimmed):
+    """Gains of both paths, then the trimmed trips in normal mode with the codes on the pins."""
+    session = ConverterSession(environment, "trimmed", ["xcore.outp", "xcore.outn"] +
+                               [f"therm{k}" for k in range(COMPARATORS)], backend=False, codes=codes)
+
+    # buffer output against the input, transparent and then sampling
+    clock = 1
+    reads = {}
+    for transparent in (True, False):
+        session.sources["vtransparent"].move((clock + 0.5) * PERIOD + 1e-9, environment.vdd if transparent else 0.0)
+        for level in GAIN_LEVELS_MV:
+            session.level(clock, level / 1e3)
+            reads[(transparent, level)] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
+            clock += HOLD_CLOCKS
+    outputs = {key: float(session.sampled("xcore.outp", [when])[0] - session.sampled("xcore.outn", [when])[0])
+               for key, when in reads.items()}
+    levels = np.asarray(GAIN_LEVELS_MV)
+    test_fit = np.polyfit(levels, [outputs[(True, level)] for level in GAIN_LEVELS_MV], 1)
+    normal_fit = np.polyfit(levels, [outputs[(False, level)] for level in GAIN_LEVELS_MV], 1)
+
+    seeds = normal_mode_seeds(untrimmed, codes, test_fit, normal_fit)
+    searches = [Bisection(seed, TRIMMED_HALF_WIDTH_MV, TRIMMED_RESOLUTION_MV, comparator=k)
+                for k, seed in zip(COMPARATOR_LIST, seeds)]
+    # the gain reads ran into this clock, so the first level waits for the next one
+    session.level(clock + 1, seeds[0] / 1e3)
+    normal_search(session, searches, COMPARATOR_LIST, clock + 1 + SETTLE_CLOCKS)
+    session.close()
+    trips = np.array([search.trip for search in searches])
+    return trips, seeds, normal_fit[0] / test_fit[0], max(search.half_width for search in searches)
 
 
 def main():
     environment = Environment()
-    vdd = environment.vdd
-    passes = {"scan": 0, "trimmed": 0}
-
-    def scan_pass(levels_mv):
-        passes["scan"] += 1
-        stimulus, windows = scan_stimulus(vdd, levels_mv)
-        record = run_deck(environment, stimulus, f"scan{passes['scan']}", ["scan_out", "frame"],
-                          "Lestrel trim, test-mode scan pass")
-        words = read_scan(record, stimulus, windows, vdd)
-        return np.array([bool(words[k][k]) for k in range(COMPARATORS)])
-
-    # untrimmed trip points through the scan
-    nominal = np.asarray(THRESHOLDS_MV) + (DEFAULT_CODE - 3.5) * STEP_MV
-    untrimmed, _ = bisect_widening(scan_pass, nominal, SCAN_HALF_WIDTH_MV, SCAN_RESOLUTION_MV)
-    codes = choose_codes(untrimmed)
-
-    # the codes written through the serial load, read back from the trim pins
-    stimulus = trim_load_stimulus(vdd, trim_word(codes))
-    pins = [f"trim{pin}" for pin in range(3 * COMPARATORS)]
-    record = run_deck(environment, stimulus, "load", pins, "Lestrel trim, serial load")
-    end = [(stimulus.clocks - 0.5) * PERIOD]
-    loaded = [sum(int(read_bits(record, f"trim{3 * k + bit}", end, vdd)[0]) << bit for bit in range(3))
-              for k in range(COMPARATORS)]
+    untrimmed, codes, loaded, scan_bracket = scan_and_load(environment)
     load_errors = sum(1 for wanted, got in zip(codes, loaded) if wanted != got)
-
-    def trimmed_pass(levels_mv):
-        passes["trimmed"] += 1
-        stimulus, windows = normal_stimulus(vdd, codes, levels_mv)
-        vectors = [f"therm{k}" for k in range(COMPARATORS)]
-        record = run_deck(environment, stimulus, f"trimmed{passes['trimmed']}", vectors,
-                          "Lestrel trim, trimmed normal-mode pass")
-        return read_therm(record, windows, COMPARATOR_LIST, vdd)
-
-    # Trimmed trip points in normal mode, seeded from the scan. The held sample is about 2.5%
-    # larger than the transparent input, so the outer trips move 7 to 9 mV inward from their
-    # seeds, and the bracket is +-12 mV rather than +-4 mV.
-    seeds = untrimmed + (np.asarray(codes) - DEFAULT_CODE) * STEP_MV
-    trimmed, half_width = bisect_widening(trimmed_pass, seeds, TRIMMED_HALF_WIDTH_MV, TRIMMED_RESOLUTION_MV)
+    trimmed, seeds, gain_ratio, trimmed_bracket = trimmed_trips(environment, codes, untrimmed)
 
     print(f"dnl_untrimmed_lsb = {worst_abs(dnl_lsb(untrimmed)):.4f}")
     print(f"dnl_trimmed_lsb = {worst_abs(dnl_lsb(trimmed)):.4f}")
@@ -70,10 +110,10 @@ def main():
     for comparator, trip in zip(COMPARATOR_LIST, trimmed):
         print(f"trimmed_trip_c{comparator}_mv = {trip:.3f}")
     print(f"trim_load_errors = {load_errors}")
+    print(f"normal_to_test_gain = {gain_ratio:.4f}")
     print(f"seed_distance_max_mv = {np.max(np.abs(trimmed - seeds)):.3f}")
-    print(f"trimmed_bracket_mv = {half_width:.1f}")
-    print(f"scan_passes = {passes['scan']}")
-    print(f"trimmed_passes = {passes['trimmed']}")
+    print(f"scan_bracket_mv = {scan_bracket:.1f}")
+    print(f"trimmed_bracket_mv = {trimmed_bracket:.1f}")
     print_cost(environment)
 
 

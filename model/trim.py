@@ -66,3 +66,25 @@ def trim_word(codes):
     if len(codes) != COMPARATORS or any(not 0 <= int(code) < CODES for code in codes):
         raise MeasurementError("trim word needs seven codes of 0..7")
     return [(int(code) >> bit) & 1 for code in codes for bit in (2, 1, 0)]
+
+
+def normal_mode_seeds(scanned_mv, codes, test_fit, normal_fit, from_codes=None, step_mv=STEP_MV):
+    """Where the trimmed trips should lie in normal mode, from the test-mode scan.
+
+    test_fit and normal_fit are (slope in V/mV, offset in V) of the buffer output against the
+    input with the T/H transparent and sampling. A comparator trips where the buffer output meets
+    its tap, which the new code moves by whole steps as the scan saw them.
+    """
+    scanned = np.asarray(scanned_mv, dtype=float)
+    if scanned.size != COMPARATORS or not np.all(np.isfinite(scanned)):
+        raise MeasurementError(f"expected {COMPARATORS} finite trip points")
+    (test_slope, test_offset), (normal_slope, normal_offset) = test_fit, normal_fit
+    for value in (test_slope, test_offset, normal_slope, normal_offset):
+        if not np.isfinite(value):
+            raise MeasurementError("a gain fit is not a finite number")
+    if test_slope <= 0 or normal_slope <= 0:
+        raise MeasurementError("the buffer output does not rise with the input")
+    if from_codes is None:
+        from_codes = [DEFAULT_CODE] * COMPARATORS
+    moved = predicted_trips(scanned, codes, from_codes, step_mv)
+    return (test_slope * moved + test_offset - normal_offset) / normal_slope

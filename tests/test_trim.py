@@ -117,3 +117,24 @@ def test_staircase_rejects_decisions_that_do_not_rise():
         staircase_trip(lambda levels: np.array([False, True, False, True, True, True, True]), 0.0, 8.0, 7, 0.1)
     with pytest.raises(MeasurementError):
         staircase_trip(lambda levels: levels > 1e6, 0.0, 8.0, 7, 0.1, shifts=3)
+
+
+def test_normal_mode_seeds_follow_the_gain_ratio_and_offset():
+    from model.trim import normal_mode_seeds
+    scanned = NOMINAL + 3.75
+    codes = [4, 4, 4, 4, 4, 4, 5]
+    # sampling path 2% more gain and 1 mV higher at the output than the transparent one
+    seeds = normal_mode_seeds(scanned, codes, (1e-3, 0.0), (1.02e-3, 1e-3))
+    expected = (NOMINAL + 3.75 + np.array([0, 0, 0, 0, 0, 0, STEP_MV]) - 1.0) / 1.02
+    assert np.allclose(seeds, expected)
+    assert seeds[6] < scanned[6] + STEP_MV
+
+
+def test_normal_mode_seeds_reject_garbled_fits():
+    from model.trim import normal_mode_seeds
+    with pytest.raises(MeasurementError):
+        normal_mode_seeds(NOMINAL, [4] * 7, (float("nan"), 0.0), (1e-3, 0.0))
+    with pytest.raises(MeasurementError):
+        normal_mode_seeds(NOMINAL, [4] * 7, (1e-3, 0.0), (-1e-3, 0.0))
+    with pytest.raises(MeasurementError):
+        normal_mode_seeds(NOMINAL[:6], [4] * 7, (1e-3, 0.0), (1e-3, 0.0))

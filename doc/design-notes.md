@@ -182,6 +182,22 @@ held gain, 1.024 at tt in fe_op). The bracket is now +-12 mV, seven passes to 0.
 edge rule still catches a trip outside it. The decision bench searches +-16 mV for the same
 reason.
 
+### Searches restarted at every pass
+
+Each trip-search pass ran as its own deck from t = 0, so a trim sample paid about 14 parses of
+the kit library, operating points, resets and flushes (566 clocks a sample, of which about 130
+were overhead). The searches now run in one transient a sample through the ngspice shared
+library. The bench's inputs are `external` sources whose values Python supplies, the run stops
+where a decision must be read and resumes with the next levels scheduled, and each comparator's
+next level waits only for its own last decision, so passes follow one another without a gap.
+
+### The shared library ignores signoff's .spiceinit
+
+The first continuous run stopped with "could not find a valid modelname" on the 1680 um buffer
+tail, because the shared library does not read the `.spiceinit` that signoff names in
+SPICE_USERINIT_DIR, so the kit's models were read without `ngbehavior=hsa`. The bench's wrapper
+now gives those lines as commands before the deck is read, and fails if the folder has none.
+
 ### Ladder dummies sized for the wrong sub-ladder
 
 The dummy sub-ladders at the ladder's ends were first sized for a sub-ladder of w = 0.35 um
