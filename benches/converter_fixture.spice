@@ -2,8 +2,9 @@
 * A deck adds the inputs and either the back end (backend_fixture.spice) or bench levels on
 * transparent and the trim pins.
 
-* gain from the converter input to the buffer output at tt, which sets the ladder ends
-.param gain_ref = 0.99
+* gain from the converter input to the buffer output in normal mode (G x H, fe_op at tt),
+* which sets the ladder ends
+.param gain_ref = 1.045
 .param period = 5n
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-Lestrel converter, held levels on the whole core: buffer gain, output common mode, tail headroom, preamp gain
+Lestrel converter, held levels on the whole core: gains, pedestal, output common mode, tail headroom, preamp gain
 
 .include $ROOT/cells/lestrel_core.spice
 .include $ROOT/benches/converter_fixture.spice
@@ -21,6 +21,7 @@ vtransparent transparent_s 0 0
 rtransparent transparent_s transparent 50
 
 .save v(xcore.holdp) v(xcore.holdn) v(xcore.outp) v(xcore.outn) v(vdd) v(xcore.lclk) v(xcore.lclkb)
+.save v(diff) v(vrefp_s) v(vrefn_s)
 .save v(xcore.xbuffer.source_p) v(xcore.xbuffer.source_n)
 .save @m.xcore.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbuffer.xtail_n.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xcore.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[id]
@@ -38,7 +39,7 @@ tran 5p 73n 0 10p
 meas tran latch_rise_s when v(xcore.lclk)=v(xcore.lclkb) rise=2
 set latch_rise = $&latch_rise_s
 
-linearize v(xcore.holdp) v(xcore.holdn) v(xcore.outp) v(xcore.outn) v(vdd) v(xcore.xbuffer.source_p) v(xcore.xbuffer.source_n) @m.xcore.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbuffer.xtail_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[id]
+linearize v(diff) v(vrefp_s) v(vrefn_s) v(xcore.holdp) v(xcore.holdn) v(xcore.outp) v(xcore.outn) v(vdd) v(xcore.xbuffer.source_p) v(xcore.xbuffer.source_n) @m.xcore.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbuffer.xtail_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[id]
 let hold_diff = v(xcore.holdp) - v(xcore.holdn)
 let out_diff = v(xcore.outp) - v(xcore.outn)
 let out_cm = (v(xcore.outp) + v(xcore.outn)) / 2
@@ -62,6 +63,30 @@ let tail_margin_mv = 1000 * min(min(margin_p[read[1]], margin_n[read[1]]), min(m
 let tail_margin_400_mv = 1000 * min(min(margin_p[read[3]], margin_n[read[3]]), min(margin_p[read[4]], margin_n[read[4]]))
 let tail_margin_450_mv = 1000 * min(min(margin_p[read[5]], margin_n[read[5]]), min(margin_p[read[6]], margin_n[read[6]]))
 
+* H is the T/H's held gain and G x H the gain from the source. The ladder ends are set from
+* gain_ref, so gain_ratio is the converter's full scale against its nominal.
+let held_gain = (hold_diff[read[1]] - hold_diff[read[2]]) / (v(diff)[read[1]] - v(diff)[read[2]])
+let gain_ref = (v(vrefp_s)[0] - v(vrefn_s)[0]) / 0.4
+let gain_ratio = source_gain / gain_ref
+
+* pedestal, held value against the source, at 0 and +-300 mV
+let hold_cm = (v(xcore.holdp) + v(xcore.holdn)) / 2
+let pedestal_cm_0_mv = 1000 * (hold_cm[read[0]] - 0.45)
+let pedestal_cm_p300_mv = 1000 * (hold_cm[read[1]] - 0.45)
+let pedestal_cm_n300_mv = 1000 * (hold_cm[read[2]] - 0.45)
+let pedestal_diff_0_mv = 1000 * (hold_diff[read[0]] - v(diff)[read[0]])
+let pedestal_diff_p300_mv = 1000 * (hold_diff[read[1]] - v(diff)[read[1]])
+let pedestal_diff_n300_mv = 1000 * (hold_diff[read[2]] - v(diff)[read[2]])
+
+echo "gain_ratio = $&gain_ratio"
+echo "held_gain = $&held_gain"
+echo "gain_ref = $&gain_ref"
+echo "pedestal_cm_0_mv = $&pedestal_cm_0_mv"
+echo "pedestal_cm_p300_mv = $&pedestal_cm_p300_mv"
+echo "pedestal_cm_n300_mv = $&pedestal_cm_n300_mv"
+echo "pedestal_diff_0_mv = $&pedestal_diff_0_mv"
+echo "pedestal_diff_p300_mv = $&pedestal_diff_p300_mv"
+echo "pedestal_diff_n300_mv = $&pedestal_diff_n300_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "tail_margin_400_mv = $&tail_margin_400_mv"
 echo "tail_margin_450_mv = $&tail_margin_450_mv"

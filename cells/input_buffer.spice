@@ -2,32 +2,38 @@
 
 .subckt input_buffer inp inn outp outn nbias vdd vss
 
-* reference current, four units of 25 uA
-xunit1 reference_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-xunit2 reference_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-xunit3 reference_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-xunit4 reference_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* Widlar sink from the bench diode
+* The 16:1 NMOS in weak inversion over 1 kohm of res_high_po sinks about 130 uA that rises with
+* temperature and falls with the resistor corner. A plain copy of the bench current left the
+* buffer gain 0.87 at sf, 85 C, low resistors and 1.11 at fs, -20 C, high resistors.
+xwidlar reference_gate nbias widlar_source vss sky130_fd_pr__nfet_01v8 w=640 l=1 nf=64 ad=92.8 as=95.7 pd=18.56 ps=19.14
+xwidlar_res widlar_source vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* The reference is a scaled replica of one tail and its half of the pair. Its inputs sit on
-* the hold nodes, so its drain follows the pair's source common mode and the tails copy the
-* reference at their own Vsd. A plain diode mirror lost 20 to 59% of the tail current to the
-* short-channel Vds dependence. The replica input runs at a lower Vsd than the pair and
-* reads 40 to 100 mV high, so the tails carry 1.42 mA at tt on a 12:1 width ratio.
-xreference replica reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=2 ad=20.3 as=40.6 pd=0.58 ps=141.2
+* fixed 50 uA back into the reference node, which steepens the Widlar's slopes by about 1.6
+xoffset_unit offset_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xoffset_diode offset_gate offset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xoffset reference_gate offset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
-* replica inputs, together 1/14 of a pair device for its current density
-xreplica_p reference_gate inp replica replica sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=1 ad=3.132 as=3.132 pd=11.38 ps=11.38
-xreplica_n reference_gate inn replica replica sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=1 ad=3.132 as=3.132 pd=11.38 ps=11.38
+* replica gate level, a quarter of the supply (0.45 V at 1.8 V)
+xlevel_top vdd replica_level vss sky130_fd_pr__res_high_po w=0.35 l=60
+xlevel_bottom replica_level vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* The tail gates are fed through about 43 kohm, which with their own 2.6 pF gives roughly
-* 100 ns. The replica then follows the average input common mode, not each sample's
-* pedestal, which had moved the tails by 2 mV within a hold. The bias needs about 0.5 us to
-* settle, so transients must take their operating point with the switches in track.
+* The reference is a scaled tail with a replica of its half of the pair below it, so its drain
+* sits near the pair's source common mode. The replica gates sit on a fixed level rather than
+* on the hold nodes. On the hold nodes the replica pair followed the lower input, and after
+* 300 ns of alternating full scale the tails ran 13% low (memory bench, tt).
+xreference replica reference_gate vdd vdd sky130_fd_pr__pfet_01v8 w=100.5 l=0.16 nf=2 ad=14.57 as=29.15 pd=0.58 ps=101.4
+xreplica_p reference_gate replica_level replica replica sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=1 ad=3.132 as=3.132 pd=11.38 ps=11.38
+xreplica_n reference_gate replica_level replica replica sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=1 ad=3.132 as=3.132 pd=11.38 ps=11.38
+
+* about 100 ns into the tail gates
 xfilter reference_gate pbias vss sky130_fd_pr__res_high_po w=0.35 l=43
 
-* tails, 1680 um for |Vdsat| of 74 mV at ss_cold
-xtail_p source_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1680 l=0.15 nf=24 ad=243.6 as=263.9 pd=6.96 ps=147.5
-xtail_n source_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1680 l=0.15 nf=24 ad=243.6 as=263.9 pd=6.96 ps=147.5
+* Tails at L = 0.16 rather than 0.15. Their output conductance adds to the degeneration and
+* cancels the pair's own output conductance over process. At 0.15 it overshot (gain +6% at ff,
+* -5% at ss), at 0.45 it was lost (-9% at ff, +7% at ss).
+xtail_p source_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1792 l=0.16 nf=24 ad=259.8 as=281.5 pd=6.96 ps=157.3
+xtail_n source_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1792 l=0.16 nf=24 ad=259.8 as=281.5 pd=6.96 ps=157.3
 
 * input pair, wells on the sources, 300 um
 xpair_p outn inp source_p source_p sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28
@@ -37,12 +43,12 @@ xpair_n outp inn source_n source_n sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad
 cwell_p source_p vss 45f
 cwell_n source_n vss 45f
 
-* degeneration, about 560 ohm for G = 0.98 at tt
-xdegen source_p source_n vss sky130_fd_pr__res_high_po w=2.85 l=3.7
+* degeneration
+xdegen source_p source_n vss sky130_fd_pr__res_high_po w=2.85 l=2.7
 
-* loads, about 280 ohm for a 0.40 V output common mode at tt
-xload_p outp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.67
-xload_n outn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.67
+* loads for a 0.40 V output common mode at tt
+xload_p outp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.74
+xload_n outn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.74
 
 * wire estimate
 cwire_outp outp vss 10f

@@ -3,8 +3,9 @@
 .subckt track_hold inp inn holdp holdn clk_th transparent vdd vss
 
 * gate driver, gate = clk_th or transparent
-* The series pull-up of the NOR is kept small on purpose. It sets about 175 ps (tt) from
-* clk_th to the switch gate, which keeps re-tracking behind the latch clock.
+* The NOR's series pull-up is small, so it acts on the falling edge of clk_th: it delays the
+* sampling edge (clk_th to switch gate, measured in the memory bench). Re-tracking goes
+* through the NOR's pull-down and is the faster edge.
 xnor_p1 nor_mid clk_th vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xnor_p2 track_b transparent nor_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xnor_n1 track_b clk_th vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
@@ -27,11 +28,11 @@ cgate_b gate_b vss 5f
 xswitch_p inp gate holdp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 xswitch_n inn gate holdn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 
-* The dummies are 0.65 of the switch rather than half. Behind the 500 ohm source about 65%
-* of the switch charge lands on the hold side, and a half-size dummy left a -29 mV common-mode
-* pedestal that the buffer's bias replica then followed.
-xdummy_swp holdp gate_b holdp vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 nf=2 ad=2.262 as=4.524 pd=0.58 ps=16.76
-xdummy_swn holdn gate_b holdn vss sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 nf=2 ad=2.262 as=4.524 pd=0.58 ps=16.76
+* Half-size dummies, 12 um a side. They leave a common-mode pedestal because more than half
+* of the switch charge goes to the hold side behind the 500 ohm source. The buffer's bias no
+* longer reads the hold nodes and each slice compares its own pair of sides, so that is harmless.
+xdummy_swp holdp gate_b holdp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xdummy_swn holdn gate_b holdn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * hold capacitors, 32 fF, small because the buffer input already holds most of the charge
 xcap_p holdp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
