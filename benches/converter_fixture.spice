@@ -4,7 +4,7 @@
 
 * gain from the converter input to the buffer output in normal mode (G x H, fe_op at tt),
 * which sets the ladder ends
-.param gain_ref = 1.045
+.param gain_ref = 1.052
 .param period = 5n
 
 vdd vdd 0 {vdd}

@@ -47,8 +47,8 @@ cwell_n source_n vss 45f
 xdegen source_p source_n vss sky130_fd_pr__res_high_po w=2.85 l=2.7
 
 * loads for a 0.40 V output common mode at tt
-xload_p outp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.74
-xload_n outn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.74
+xload_p outp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.78
+xload_n outn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.78
 
 * wire estimate
 cwire_outp outp vss 10f

@@ -48,6 +48,39 @@ tails at L = 0.15 um taking the rest. A tail at L = 0.25 um lowered the input at
 but raised it at 1.2 GHz through its larger drain. This is open. The tracking row still holds
 because the buffer response peaks.
 
+### Buffer gain moving with temperature and the resistor corner
+
+With the tails copying the bench current, the buffer gain G was 0.867 at sf, 85 C, 1.71 V, low
+resistors and 1.111 at fs, -20 C, 1.71 V, high resistors (buffer alone, DC, schematic). At a
+0.40 V output common mode the pair's loop gain gm(Rdeg/2) is only about 2.5, so G follows gm
+times the resistor corner, and gm/Id falls by a quarter from -20 to 85 C. Process moved G
+little, because the tails' output conductance at L = 0.15 acts as more degeneration and tracks
+the pair's own output conductance. A constant-gm bias fixed temperature and resistors but put
+the output common mode between 306 and 498 mV. The reference current now comes from a Widlar
+sink (a 16:1 NMOS over 1 kohm on the bench diode) less a fixed 50 uA, so it rises with
+temperature and falls with the resistor corner. With L = 0.16 tails, whose output conductance
+balances the pair's over process, G x H over gain_ref stays within 0.967 to 1.04 at every locked
+and crossed corner (fe_op, schematic). The output common mode now follows temperature, from
+318 mV at ss_cold to 446 mV at sf hot.
+
+### Replica bias following the signal
+
+The replica pair that set the reference's drain sat on the hold nodes. A source-coupled pair
+follows its lower input, so under alternating full-scale samples the replica node fell, the
+reference ran at a larger Vsd and, after the 100 ns filter, the tails ran 12.8% low. The same
++300 mV held level then read 17 mV (input-referred) lower after 300 ns of alternating
++-400 mV samples than after quiet samples (memory bench, tt, schematic). The tails' own Vsd
+moves with each held level but only within its own hold. The replica gates now sit on a
+quarter of the supply, which is the hold-node common mode at 1.8 V, and the difference is
+0.18 mV at tt. The replica level moves 22 mV at the supply ends, which moves the tail current
+by about 4%.
+
+### Held gain with half-size dummies
+
+Half-size dummies raised the T/H's held gain H from 1.024 to 1.039 at tt, and the common-mode
+pedestal is -30 mV at tt (-23 to -37 mV over the corners). gain_ref is set to G x H at tt
+(1.045), so the ladder ends follow the normal-mode gain.
+
 ## Comparator slice and clock buffer
 
 ### Preamp gain stuck near 2
