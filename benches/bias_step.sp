@@ -29,7 +29,8 @@ istep xbuffer.reference_gate 0 pwl(0 0 20n 0 20.1n 10u)
 .save v(xbuffer.reference_gate) v(xbuffer.replica) @m.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[id]
 
 .control
-tran 10p 800n 0 1n
+tran 50p 800n 0 0.2n
+linearize v(xbuffer.reference_gate) @m.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[id]
 let gate = v(xbuffer.reference_gate)
 let tail = abs(@m.xbuffer.xtail_p.msky130_fd_pr__pfet_01v8[id])
 meas tran gate_before find gate at=19n
@@ -47,7 +48,6 @@ let bias_overshoot_pct = 100 * (gate_after - gate_low) / abs(gate_step)
 let tail_overshoot_pct = 100 * (tail_high - tail_after) / abs(tail_step)
 
 * settling, the last point outside 2% (loop node) or 1% (tails) of the step
-linearize gate tail
 let gate_error = abs(gate - gate_after) / abs(gate_step)
 let tail_error = abs(tail - tail_after) / abs(tail_step)
 let gate_last = 0

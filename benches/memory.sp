@@ -59,6 +59,7 @@ coutn_b outn_b 0 60f
 
 .options klu
 .save v(lclk) v(lclkb) v(outp_a) v(outn_a) v(outp_b) v(outn_b)
+.save v(holdp_a) v(holdn_a) v(holdp_b) v(holdn_b) v(xbuffer_a.pbias) v(xbuffer_b.pbias) v(xbuffer_a.source_p) v(xbuffer_b.source_p)
 .save @m.xbuffer_a.xtail_p.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_b.xtail_p.msky130_fd_pr__pfet_01v8[id]
 .save @m.xbuffer_a.xtail_n.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_b.xtail_n.msky130_fd_pr__pfet_01v8[id]
 
@@ -79,6 +80,14 @@ meas tran out_b61 find out_b at=$&read_61
 meas tran out_a63 find out_a at=$&read_63
 meas tran out_b63 find out_b at=$&read_63
 meas tran tail_a61 find tail_a at=$&read_61
+let hold_a = v(holdp_a) - v(holdn_a)
+let hold_b = v(holdp_b) - v(holdn_b)
+meas tran hold_a61 find hold_a at=$&read_61
+meas tran hold_b61 find hold_b at=$&read_61
+meas tran pbias_a61 find v(xbuffer_a.pbias) at=$&read_61
+meas tran pbias_b61 find v(xbuffer_b.pbias) at=$&read_61
+meas tran source_a61 find v(xbuffer_a.source_p) at=$&read_61
+meas tran source_b61 find v(xbuffer_b.source_p) at=$&read_61
 meas tran tail_b61 find tail_b at=$&read_61
 
 * Differences are referred to the input by the quiet copy's gain from the source

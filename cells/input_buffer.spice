@@ -27,7 +27,11 @@ xreplica_p reference_gate replica_level replica replica sky130_fd_pr__pfet_01v8 
 xreplica_n reference_gate replica_level replica replica sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=1 ad=3.132 as=3.132 pd=11.38 ps=11.38
 
 * about 100 ns into the tail gates
-xfilter reference_gate pbias vss sky130_fd_pr__res_high_po w=0.35 l=43
+* The 5 pF holds the tail gates against the charge that each common-mode step of the source
+* nodes puts through the tails' Cgd. Without it that charge left the tails 0.45% low after
+* alternating full-scale samples (memory bench, ss_cold).
+xfilter reference_gate pbias vss sky130_fd_pr__res_high_po w=0.35 l=10
+xpbias_cap pbias vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Tails at L = 0.16 rather than 0.15. Their output conductance adds to the degeneration and
 * cancels the pair's own output conductance over process. At 0.15 it overshot (gain +6% at ff,
