@@ -3,8 +3,8 @@
 .subckt track_hold inp inn holdp holdn clk_th transparent vdd vss
 
 * gate driver, gate = clk_th or transparent
-* The NOR's series pull-up is small, so it acts on the falling edge of clk_th: it delays the
-* sampling edge (clk_th to switch gate, measured in the memory bench). Re-tracking goes
+* The NOR's series pull-up is small. It acts when clk_th falls, so it delays the sampling
+* edge, about 175 ps from clk_th to the switch gate at tt (settling bench). Re-tracking goes
 * through the NOR's pull-down and is the faster edge.
 xnor_p1 nor_mid clk_th vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xnor_p2 track_b transparent nor_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58

@@ -59,9 +59,11 @@ the pair's own output conductance. A constant-gm bias fixed temperature and resi
 the output common mode between 306 and 498 mV. The reference current now comes from a Widlar
 sink (a 16:1 NMOS over 1 kohm on the bench diode) less a fixed 50 uA, so it rises with
 temperature and falls with the resistor corner. With L = 0.16 tails, whose output conductance
-balances the pair's over process, G x H over gain_ref stays within 0.967 to 1.04 at every locked
-and crossed corner (fe_op, schematic). The output common mode now follows temperature, from
-318 mV at ss_cold to 446 mV at sf hot.
+balances the pair's over process, G x H over gain_ref stays within 0.966 (sf hot) to 1.040
+(ff_cold) at every locked and crossed corner (fe_op, schematic). The price is the output common
+mode, which now follows temperature, from 319 mV at ss_cold to 448 mV at sf hot and 496 mV at
+ff hot with high resistors. The ss_cold figure is 81 mV below the ladder, 1 mV outside the
+budget, and the preamp gain there is 4.8.
 
 ### Replica bias following the signal
 
@@ -71,15 +73,21 @@ reference ran at a larger Vsd and, after the 100 ns filter, the tails ran 12.8% 
 +300 mV held level then read 17 mV (input-referred) lower after 300 ns of alternating
 +-400 mV samples than after quiet samples (memory bench, tt, schematic). The tails' own Vsd
 moves with each held level but only within its own hold. The replica gates now sit on a
-quarter of the supply, which is the hold-node common mode at 1.8 V, and the difference is
-0.18 mV at tt. The replica level moves 22 mV at the supply ends, which moves the tail current
-by about 4%.
+quarter of the supply, which is the hold-node common mode at 1.8 V. The replica level moves
+22 mV at the supply ends, which moves the tail current by about 4%.
+
+What was left (0.54 mV at ss_cold) came from the tail gates. Each common-mode step of the
+source nodes puts charge on pbias through the tails' Cgd, and the 100 ns filter holds it for
+many samples. A 5 pF MIM from pbias to vdd, with the filter cut to 10 kohm to keep about
+100 ns, brought the difference to 0.03 to 0.25 mV over the corners (memory bench,
+schematic).
 
 ### Held gain with half-size dummies
 
 Half-size dummies raised the T/H's held gain H from 1.024 to 1.039 at tt, and the common-mode
-pedestal is -30 mV at tt (-23 to -37 mV over the corners). gain_ref is set to G x H at tt
-(1.045), so the ladder ends follow the normal-mode gain.
+pedestal is -31 mV at tt (-24 to -37 mV over the corners, fe_op). The differential pedestal is
+the held gain's 11 to 13 mV at +-300 mV and under 0.01 mV at 0 V. gain_ref is set to G x H at
+tt (1.052), so the ladder ends follow the normal-mode gain.
 
 ## Comparator slice and clock buffer
 
