@@ -3,19 +3,19 @@
 .subckt comparator_slice vip vin tap_lo tap_hi refn trim0 trim1 trim2 lclk lclkb nbias therm vdd vss
 
 * Fine sub-ladder, 3.76 kohm from tap_lo to tap_hi (tt)
-* Each resistor carries about 200 ohm of head and end resistance at w = 2 whatever its length,
-* so the 0.2375 and 0.075 span fractions are set on 200.6 + 162.3 l ohm (tt), not on length
-* alone. The width is 2 um rather than 0.35 um to keep the tap resistance, and with it the tree
-* time constant, low.
-xrend_lo tap_lo fine0 vss sky130_fd_pr__res_high_po w=2 l=4.26
-xrstep1 fine0 fine1 vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrstep2 fine1 fine2 vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrstep3 fine2 fine3 vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrstep4 fine3 fine4 vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrstep5 fine4 fine5 vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrstep6 fine5 fine6 vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrstep7 fine6 fine7 vss sky130_fd_pr__res_high_po w=2 l=0.5
-xrend_hi fine7 tap_hi vss sky130_fd_pr__res_high_po w=2 l=4.26
+* All nine resistors are 2.85 um wide, a width that the kit characterises. Each length gives the
+* resistance of the earlier w = 2 um resistor with its head at the new width (892 ohm for each
+* end, 282 ohm for each step at tt), so the 0.2375 and 0.075 span fractions stay. The wide
+* resistors keep the tap resistance, and with it the tree time constant, low.
+xrend_lo tap_lo fine0 vss sky130_fd_pr__res_high_po w=2.85 l=6.575
+xrstep1 fine0 fine1 vss sky130_fd_pr__res_high_po w=2.85 l=1.215
+xrstep2 fine1 fine2 vss sky130_fd_pr__res_high_po w=2.85 l=1.215
+xrstep3 fine2 fine3 vss sky130_fd_pr__res_high_po w=2.85 l=1.215
+xrstep4 fine3 fine4 vss sky130_fd_pr__res_high_po w=2.85 l=1.215
+xrstep5 fine4 fine5 vss sky130_fd_pr__res_high_po w=2.85 l=1.215
+xrstep6 fine5 fine6 vss sky130_fd_pr__res_high_po w=2.85 l=1.215
+xrstep7 fine6 fine7 vss sky130_fd_pr__res_high_po w=2.85 l=1.215
+xrend_hi fine7 tap_hi vss sky130_fd_pr__res_high_po w=2.85 l=6.575
 
 * Trim bit complements, minimum inverters
 xtrim0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -58,31 +58,42 @@ xroot0_n half0 trim2_b refp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xroot0_p half0 trim2 refp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xroot1_n half1 trim2 refp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xroot1_p half1 trim2_b refp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimate
-crefp_wire refp vss 3f
 
 * PMOS bias, one unit (25 uA) into the diode
 * Every tail is a width ratio of this diode at L = 0.45, long enough to hold its current and short
 * enough to stay saturated at the 0.13 V that preamp pair A leaves it at ss_cold. L = 0.5 is
 * avoided because it sits on a model bin edge where DC sweeps stop converging.
-xbias_unit bias_p nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias_unit bias_p nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
 xbias_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.45 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* Preamp tails, about 185 uA each (ratio 8.2)
-xtail_a source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=196 l=0.45 nf=14 ad=28.42 as=32.48 pd=200.06 ps=228.64
-xtail_b source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=196 l=0.45 nf=14 ad=28.42 as=32.48 pd=200.06 ps=228.64
+* Preamp tails, about 185 uA each (ratio 8.2), seven units a side, interdigitated
+xtail_a1 source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_b1 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_a2 source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_b2 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_a3 source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_b3 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_a4 source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_b4 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_a5 source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_b5 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_a6 source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_b6 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_a7 source_a bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
+xtail_b7 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.62 as=8.68 pd=28.66 ps=57.24
 
 * Preamp pairs, wells tied to their sources
-* W L = 6.5 um2 each (offset), 2.6 uA/um for gm/Id near 12.5 at tt. L = 0.18 rather than 0.15
-* triples the output resistance at 80 uA (22 against 8 kohm at tt, 12.6 against 5 at ff_cold) for
-* 0.1 V more Vsg, which the tail can still afford.
-xpair_a_sig pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xpair_a_ref pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xpair_b_sig pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xpair_b_ref pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-* n-well estimate
-cwell_a source_a vss 15f
-cwell_b source_b vss 15f
+* W L = 6.5 um2 a device (offset), drawn as two units each, 2.6 uA/um for gm/Id near 12.5 at tt.
+* L = 0.18 rather than 0.15 triples the output resistance at 80 uA (22 against 8 kohm at tt, 12.6
+* against 5 at ff_cold) for 0.1 V more Vsg, which the tail can still afford.
+xpair_a_sig1 pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_a_sig2 pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_a_ref1 pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_a_ref2 pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_b_sig1 pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_b_sig2 pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_b_ref1 pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_b_ref2 pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
 
 * Preamp loads, bleeds and gain boost
 * The bleeds take about 63% of each load's DC current (W L = 12.6 um2 for 2 mV of offset), so the
@@ -92,13 +103,16 @@ cwell_b source_b vss 15f
 xboost_tail boost_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.45 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xboost_p pre_p pre_n boost_source boost_source sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xboost_n pre_n pre_p boost_source boost_source sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbleed_p pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xbleed_n pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xload_p pre_p vss vss sky130_fd_pr__res_high_po w=1 l=13.2
-xload_n pre_n vss vss sky130_fd_pr__res_high_po w=1 l=13.2
-* wire estimate
-cpre_p_wire pre_p vss 3f
-cpre_n_wire pre_n vss 3f
+xbleed_p1 pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xbleed_p2 pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xbleed_n1 pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xbleed_n2 pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+* Each load is two 1.41 um resistors in series, 4.67 kohm in all at 0.34 V (tt) as the earlier
+* w = 1 um, l = 13.2 um load, drawn interleaved p n n p
+xload_p1 pre_p load_p vss sky130_fd_pr__res_high_po w=1.41 l=8.925
+xload_p2 load_p vss vss sky130_fd_pr__res_high_po w=1.41 l=8.925
+xload_n1 pre_n load_n vss sky130_fd_pr__res_high_po w=1.41 l=8.925
+xload_n2 load_n vss vss sky130_fd_pr__res_high_po w=1.41 l=8.925
 
 * Master latch, tracks while lclk is low
 * 57 uA tail and 11.7 kohm loads give a 0 to 0.67 V swing around the 0.34 V slave input level.
@@ -114,15 +128,19 @@ xmaster_load_n master_n vss vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 
 * Slave latch, transparent while lclk is high
 * 34 uA is enough here because the slave has a half period to settle.
-xslave_tail slave_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.45 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xslave_tail slave_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.45 nf=3 ad=7.68 as=7.68 pd=49.28 ps=49.28
 xslave_clk_track slave_track lclkb slave_tail slave_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_clk_hold slave_hold lclk slave_tail slave_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_in_p slave_p master_n slave_track slave_track sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xslave_in_n slave_n master_p slave_track slave_track sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xslave_cross_p slave_p slave_n slave_hold slave_hold sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xslave_cross_n slave_n slave_p slave_hold slave_hold sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xslave_load_p slave_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xslave_load_n slave_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Each load is two resistors in series, 20.0 kohm at 0.34 V (tt) as the earlier single
+* l = 19.1 um one, which keeps the load row short
+xslave_load_p1 slave_p slave_load_p vss sky130_fd_pr__res_high_po w=0.35 l=9.065
+xslave_load_p2 slave_load_p vss vss sky130_fd_pr__res_high_po w=0.35 l=9.065
+xslave_load_n1 slave_n slave_load_n vss sky130_fd_pr__res_high_po w=0.35 l=9.065
+xslave_load_n2 slave_load_n vss vss sky130_fd_pr__res_high_po w=0.35 l=9.065
 
 * CML to CMOS, 23 uA pair into an NMOS mirror, then two inverters to the back end
 xcmos_tail cmos_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.45 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
