@@ -15,9 +15,9 @@ COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl encoder-bench test check ramp clean
+.PHONY: all venv rtl layout encoder-bench test check ramp clean
 
-all: rtl
+all: rtl layout
 
 venv: $(VENV)/ready
 
@@ -33,6 +33,16 @@ $(COSIM): rtl/lestrel_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s lestrel_cosim -o $@ $^
 
+# Comparator slice GDS, drawn by the klayout.db script (built here, never committed)
+PYTHON_EXE ?= python3
+SLICE_GDS := build/layout/comparator_slice.gds
+
+layout: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/comparator_slice.py layout/devices.py layout/rows.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/comparator_slice.py $@
+
 $(ENCODER): tb/encoder_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s encoder_tb -o $@ $^
@@ -47,7 +57,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Unit tests, then every sign-off configuration, whole
-check: test rtl
+check: test rtl layout
 	@export PATH="$(abspath $(VENV))/bin:$$PATH"; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

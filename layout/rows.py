@@ -5,7 +5,7 @@ resistor heads) to its net's met2 track in the neighbouring channel. A net that 
 than one channel gets one vertical met3 trunk through all of its tracks.
 """
 
-from devices import Canvas, Mos, Resistor, Tap, snap, STRIP_METAL
+from devices import IMPLANT, STRIP_METAL, WELL, Canvas, Mos, Resistor, Tap, snap
 
 TRACK_WIDTH = 320
 TRACK_PITCH = 460
@@ -43,8 +43,6 @@ def spacing(previous, item):
     if kinds == {"n", "p"}:
         return KIND_GAP
     if well_net(previous) and well_net(item) and well_net(previous) != well_net(item):
-        if not (getattr(item, "tap", False) or isinstance(item, Tap)):
-            raise ValueError(f"{item.name} starts a new n-well without a tap")
         return WELL_GAP
     return 0
 
@@ -63,7 +61,6 @@ class Slice:
         for item in items:
             if isinstance(item, Gap):
                 total += item.size
-                previous = None
                 continue
             total += spacing(previous, item) + item.width
             previous = item
@@ -98,7 +95,6 @@ class Slice:
             for item in row.items:
                 if isinstance(item, Gap):
                     x += item.size
-                    previous = None
                     continue
                 x += spacing(previous, item)
                 x0 = x - item.left
@@ -107,10 +103,28 @@ class Slice:
                 x = x0 + item.right
                 previous = item
             self.extent[row.name] = (x - width, x)
+            self.wells(row, tallest, y0)
             self.channels.append((row.name + "_top", [p for p, _ in pins if p.side == "top"], "top", y_row_top))
             self.channels.append((row.name + "_bottom", [p for p, _ in pins if p.side == "bottom"], "bottom", row_bottom))
             y = row_bottom
         return y
+
+    def wells(self, row, tallest, y0):
+        """One n-well over each run of PMOS on one net, the row's full height, so no notches."""
+        run, net = [], None
+        for item in row.items + [None]:
+            if isinstance(item, Gap):
+                continue
+            current = well_net(item) if item is not None else None
+            if run and current != net:
+                first, last = run[0], run[-1]
+                left = self.placed[first.name][1] + first.left + IMPLANT - WELL
+                right = self.placed[last.name][1] + last.right - IMPLANT + WELL
+                self.canvas.box("nwell", left, y0 - 180, right, y0 + tallest + 180)
+                run = []
+            if current is not None:
+                run.append(item)
+            net = current
 
     def stack(self, rows, top):
         """Place each row below the channel of the one above; channels sized by their nets."""
