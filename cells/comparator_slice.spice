@@ -63,7 +63,7 @@ xroot1_p half1 trim2_b refp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * Every tail is a width ratio of this diode at L = 0.45, long enough to hold its current and short
 * enough to stay saturated at the 0.13 V that preamp pair A leaves it at ss_cold. L = 0.5 is
 * avoided because it sits on a model bin edge where DC sweeps stop converging.
-xbias_unit bias_p nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
+xbias_unit bias_p nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbias_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.45 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * Preamp tails, about 185 uA each (ratio 8.2), seven units a side, interdigitated
@@ -86,14 +86,14 @@ xtail_b7 source_b bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.45 nf=2 ad=4.6
 * W L = 6.5 um2 a device (offset), drawn as two units each, 2.6 uA/um for gm/Id near 12.5 at tt.
 * L = 0.18 rather than 0.15 triples the output resistance at 80 uA (22 against 8 kohm at tt, 12.6
 * against 5 at ff_cold) for 0.1 V more Vsg, which the tail can still afford.
-xpair_a_sig1 pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xpair_a_sig2 pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xpair_a_ref1 pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xpair_a_ref2 pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xpair_b_sig1 pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xpair_b_sig2 pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xpair_b_ref1 pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xpair_b_ref2 pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xpair_a_sig1 pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xpair_a_sig2 pre_n vip source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xpair_a_ref1 pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xpair_a_ref2 pre_p refp source_a source_a sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xpair_b_sig1 pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xpair_b_sig2 pre_p vin source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xpair_b_ref1 pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xpair_b_ref2 pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
 
 * Preamp loads, bleeds and gain boost
 * The bleeds take about 63% of each load's DC current (W L = 12.6 um2 for 2 mV of offset), so the
@@ -103,10 +103,10 @@ xpair_b_ref2 pre_n refn source_b source_b sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf
 xboost_tail boost_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.45 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xboost_p pre_p pre_n boost_source boost_source sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xboost_n pre_n pre_p boost_source boost_source sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbleed_p1 pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xbleed_p2 pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xbleed_n1 pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
-xbleed_n2 pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=4 ad=2.97 as=4.275 pd=19.32 ps=28.9
+xbleed_p1 pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xbleed_p2 pre_p nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xbleed_n1 pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
+xbleed_n2 pre_n nbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.35 nf=2 ad=2.97 as=5.58 pd=18.66 ps=37.24
 * Each load is two 1.41 um resistors in series, 4.67 kohm in all at 0.34 V (tt) as the earlier
 * w = 1 um, l = 13.2 um load, drawn interleaved p n n p
 xload_p1 pre_p load_p vss sky130_fd_pr__res_high_po w=1.41 l=8.925
@@ -128,7 +128,7 @@ xmaster_load_n master_n vss vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 
 * Slave latch, transparent while lclk is high
 * 34 uA is enough here because the slave has a half period to settle.
-xslave_tail slave_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.45 nf=3 ad=7.68 as=7.68 pd=49.28 ps=49.28
+xslave_tail slave_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.45 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 xslave_clk_track slave_track lclkb slave_tail slave_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_clk_hold slave_hold lclk slave_tail slave_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslave_in_p slave_p master_n slave_track slave_track sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

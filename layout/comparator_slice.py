@@ -73,16 +73,16 @@ def pair_row(name, order):
         "a_sig": ("pre_n", "vip", "source_a"), "a_ref": ("pre_p", "refp", "source_a"),
         "b_sig": ("pre_p", "vin", "source_b"), "b_ref": ("pre_n", "refn", "source_b"),
     }
-    items = [Tap(f"tap_{name}_a", "p", "source_a", 4.5),
-             pmos(f"dummy_{name}_a", 4.5, 0.18, "source_a", "source_a", "source_a", "source_a")]
+    items = [Tap(f"tap_{name}_a", "p", "source_a", 9),
+             pmos(f"dummy_{name}_a", 9, 0.18, "source_a", "source_a", "source_a", "source_a")]
     for unit in order:
         device, index = unit[:-1], unit[-1]
         drain, gate, source = devices[device]
-        items.append(pmos(f"pair_{device}{index}", 18, 0.18, drain, gate, source, source, nf=4))
+        items.append(pmos(f"pair_{device}{index}", 18, 0.18, drain, gate, source, source, nf=2))
         if device.startswith("a") and order[order.index(unit) + 1].startswith("b"):
             items.append(Gap(0))
-    items += [pmos(f"dummy_{name}_b", 4.5, 0.18, "source_b", "source_b", "source_b", "source_b"),
-              Tap(f"tap_{name}_b", "p", "source_b", 4.5)]
+    items += [pmos(f"dummy_{name}_b", 9, 0.18, "source_b", "source_b", "source_b", "source_b"),
+              Tap(f"tap_{name}_b", "p", "source_b", 9)]
     return Row(name, items)
 
 
@@ -97,7 +97,7 @@ def tail_row():
             items.append(pmos(f"tail_{side}{k}", 28, 0.45, f"source_{side}", "bias_p", "vdd", "vdd", nf=2))
     items += [pmos("boost_tail", 20, 0.45, "boost_source", "bias_p", "vdd", "vdd", nf=2),
               pmos("master_tail", 60, 0.45, "master_tail", "bias_p", "vdd", "vdd", nf=4),
-              pmos("slave_tail", 36, 0.45, "slave_tail", "bias_p", "vdd", "vdd", nf=3),
+              pmos("slave_tail", 36, 0.45, "slave_tail", "bias_p", "vdd", "vdd", nf=2),
               pmos("cmos_tail", 24, 0.45, "cmos_tail", "bias_p", "vdd", "vdd", nf=2),
               Tap("tap_tails_r", "p", "vdd", 12)]
     return Row("tails", items)
@@ -126,12 +126,12 @@ def load_row():
 
 def bleed_row():
     """Bias unit and the bleeds, p n n p, beside the loads."""
-    items = [Tap("tap_bleeds_l", "n", "vss", 4.5),
-             nmos("bias_unit", 10, 1, "bias_p", "nbias", "vss", nf=2)]
+    items = [Tap("tap_bleeds_l", "n", "vss", 9),
+             nmos("bias_unit", 10, 1, "bias_p", "nbias", "vss")]
     for name in ("bleed_p1", "bleed_n1", "bleed_n2", "bleed_p2"):
         net = "pre_p" if "_p" in name else "pre_n"
-        items.append(nmos(name, 18, 0.35, net, "nbias", "vss", nf=4))
-    items.append(Tap("tap_bleeds_r", "n", "vss", 4.5))
+        items.append(nmos(name, 18, 0.35, net, "nbias", "vss", nf=2))
+    items.append(Tap("tap_bleeds_r", "n", "vss", 9))
     return Row("bleeds", items)
 
 
