@@ -109,6 +109,29 @@ foreach slice 1 4 7
   end
 end
 echo "lowest gain at $worst_name"
+
+* Bandwidth as comparator 4 at its trip, against the signal at the slice pins
+let low = tap_base + 3*tap_step
+let high = tap_base + 5*tap_step
+let reference = tap_base + 4*tap_step
+alter vtap_lo dc = $&low
+alter vtap_hi dc = $&high
+alter vrefn dc = $&reference
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = $supply
+alter vcm dc = 0.4
+dc vdiff -0.02 0.02 0.002
+let pre_diff = v(xslice.pre_p) - v(xslice.pre_n)
+meas dc trip_v when pre_diff=0
+set trip = "$&trip_v"
+alter vdiff dc = $trip
+ac dec 40 10meg 10g
+let response = mag((v(xslice.pre_p) - v(xslice.pre_n))/(v(vip) - v(vin)))
+let response = response/response[0]
+meas ac bandwidth when response=0.7071 fall=1
+let preamp_bw_mhz = bandwidth/1e6
+print preamp_bw_mhz
 let preamp_gain_min = $worst
 let preamp_gain_cm80_min = $worst_far
 print preamp_gain_min preamp_gain_cm80_min

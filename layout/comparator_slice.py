@@ -16,6 +16,9 @@ PORTS = ["vip", "vin", "tap_lo", "tap_hi", "refn", "trim0", "trim1", "trim2",
 BUSES = ["vip", "vin", "lclk", "lclkb", "nbias", "vdd", "vss"]
 # inner nets that benches probe, named in the extracted netlist
 PROBED = ["refp", "pre_p", "pre_n", "master_p", "master_n", "source_a", "source_b"]
+# nearest tracks first: the preamp outputs, then the tree from its root
+SENSITIVE = ["pre_p", "pre_n", "refp", "half0", "half1", "quad0", "quad1", "quad2", "quad3",
+             "master_p", "master_n", "slave_p", "slave_n"]
 
 
 def nmos(name, w, l, d, g, s, nf=1, tap=False):
@@ -41,7 +44,7 @@ def ladder_row():
 
 
 def tree_row():
-    """Trim inverters and the three-level tap tree, NMOS halves left, PMOS halves right."""
+    """Trim inverters and the three-level tap tree, NMOS halves left, PMOS halves right, roots in the middle."""
     n_items = [Tap("tap_tree_n", "n", "vss", 4)]
     p_items = [Tap("tap_tree_p", "p", "vdd", 1)]
     for k in range(3):
@@ -64,25 +67,30 @@ def tree_row():
             p_items.append(Tap("tap_tree_p_middle", "p", "vdd", 1))
         n_items.append(nmos(f"{name}_n", 4, 0.15, drain, gate, source))
         p_items.append(pmos(f"{name}_p", 1, 0.15, drain, complement[gate], source, "vdd"))
-    return Row("tree", n_items + p_items)
+    # the PMOS halves in mirror order, so each level's two halves sit nearest the middle
+    return Row("tree", n_items + p_items[:1] + p_items[:0:-1])
 
 
-def pair_row(name, order):
-    """One row of the input quads: a dummy and two units of pair A, two of pair B and a dummy."""
+def pair_row(name, order, bleeds, extra=()):
+    """One row of the input quads, a dummy at each end, with a bleed unit on either side."""
     devices = {
         "a_sig": ("pre_n", "vip", "source_a"), "a_ref": ("pre_p", "refp", "source_a"),
         "b_sig": ("pre_p", "vin", "source_b"), "b_ref": ("pre_n", "refn", "source_b"),
     }
-    items = [Tap(f"tap_{name}_a", "p", "source_a", 9),
-             pmos(f"dummy_{name}_a", 9, 0.18, "source_a", "source_a", "source_a", "source_a")]
+    left, right = bleeds
+    items = list(extra) + [
+        nmos(left, 18, 0.35, "pre_p" if "_p" in left else "pre_n", "nbias", "vss", nf=2),
+        Tap(f"tap_{name}_n_left", "n", "vss", 9),
+        Tap(f"tap_{name}_a", "p", "source_a", 9),
+        pmos(f"dummy_{name}_a", 9, 0.18, "source_a", "source_a", "source_a", "source_a")]
     for unit in order:
         device, index = unit[:-1], unit[-1]
         drain, gate, source = devices[device]
         items.append(pmos(f"pair_{device}{index}", 18, 0.18, drain, gate, source, source, nf=2))
-        if device.startswith("a") and order[order.index(unit) + 1].startswith("b"):
-            items.append(Gap(0))
     items += [pmos(f"dummy_{name}_b", 9, 0.18, "source_b", "source_b", "source_b", "source_b"),
-              Tap(f"tap_{name}_b", "p", "source_b", 9)]
+              Tap(f"tap_{name}_b", "p", "source_b", 9),
+              Tap(f"tap_{name}_n_right", "n", "vss", 9),
+              nmos(right, 18, 0.35, "pre_p" if "_p" in right else "pre_n", "nbias", "vss", nf=2)]
     return Row(name, items)
 
 
@@ -122,17 +130,6 @@ def load_row():
         items.append(Resistor(name, 0.35, 9.065, bottom, top))
     items.append(Resistor("dummy_slave_r", 0.35, 9.065, "vss", "vss"))
     return Row("loads", items)
-
-
-def bleed_row():
-    """Bias unit and the bleeds, p n n p, beside the loads."""
-    items = [Tap("tap_bleeds_l", "n", "vss", 9),
-             nmos("bias_unit", 10, 1, "bias_p", "nbias", "vss")]
-    for name in ("bleed_p1", "bleed_n1", "bleed_n2", "bleed_p2"):
-        net = "pre_p" if "_p" in name else "pre_n"
-        items.append(nmos(name, 18, 0.35, net, "nbias", "vss", nf=2))
-    items.append(Tap("tap_bleeds_r", "n", "vss", 9))
-    return Row("bleeds", items)
 
 
 def latch_row(stage, left=(), right=()):
@@ -175,14 +172,14 @@ def floorplan():
              pmos("boost_n", 3, 0.3, "pre_n", "pre_p", "boost_source", "boost_source")]
     cmos = [pmos("cmos_in_p", 3, 0.15, "cmos_out", "slave_n", "cmos_tail", "cmos_tail", tap=True),
             pmos("cmos_in_n", 3, 0.15, "cmos_mirror", "slave_p", "cmos_tail", "cmos_tail")]
+    bias = [nmos("bias_unit", 10, 1, "bias_p", "nbias", "vss", tap=True)]
     return [
+        tail_row(),
         ladder_row(),
         tree_row(),
-        pair_row("pair_top", ["a_sig1", "a_ref1", "b_ref1", "b_sig1"]),
-        pair_row("pair_bottom", ["a_ref2", "a_sig2", "b_sig2", "b_ref2"]),
-        tail_row(),
+        pair_row("pair_top", ["a_sig1", "a_ref1", "b_ref1", "b_sig1"], ("bleed_p1", "bleed_n1"), bias),
+        pair_row("pair_bottom", ["a_ref2", "a_sig2", "b_sig2", "b_ref2"], ("bleed_n2", "bleed_p2")),
         load_row(),
-        bleed_row(),
         latch_row("master", left=boost + [Gap(1.4)]),
         latch_row("slave", right=[Gap(1.4)] + cmos),
         output_row(),
@@ -195,7 +192,7 @@ def build(path):
     cell = layout.create_cell("comparator_slice")
     slice_ = Slice(layout, cell, WIDTH)
     slice_.stack(floorplan(), 0)
-    tracks, _ = wire(slice_, buses=BUSES)
+    tracks, _ = wire(slice_, buses=BUSES, first=SENSITIVE)
     label(slice_, tracks, PORTS)
     label(slice_, tracks, PROBED, port=False)
     os.makedirs(os.path.dirname(path), exist_ok=True)

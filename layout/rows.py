@@ -156,17 +156,26 @@ def channel_height(tracks):
     return 2 * CHANNEL_MARGIN + max(tracks, 1) * TRACK_PITCH
 
 
-def wire(slice_, buses=(), order=None):
-    """Draw every channel's tracks, the stubs to them and the trunks between channels."""
+def wire(slice_, buses=(), first=()):
+    """Draw every channel's tracks, the stubs to them and the trunks between channels.
+
+    In each channel the nets in first take the tracks nearest the row, in that order, and the
+    buses the farthest, so the sensitive nets get the shortest stubs.
+    """
     c = slice_.canvas
     tracks = {}                     # net -> [(y, xs)]
+
+    def rank(net):
+        if net in first:
+            return (0, first.index(net))
+        return (2, 0) if net in buses else (1, 0)
+
     for name, pins, side, edge in slice_.channels:
         nets = []
         for pin in sorted(pins, key=lambda p: p.x):
             if pin.net not in nets:
                 nets.append(pin.net)
-        if order:
-            nets.sort(key=lambda n: order.index(n) if n in order else len(order))
+        nets.sort(key=rank)
         for index, net in enumerate(nets):
             offset = CHANNEL_MARGIN + TRACK_PITCH // 2 + index * TRACK_PITCH
             y = edge + offset if side == "top" else edge - offset
@@ -195,8 +204,9 @@ def wire(slice_, buses=(), order=None):
         high = max(y for y, _ in levels) + 1000
         pins = sorted(x for _, xs in levels for x in xs)
         wanted = pins[len(pins) // 2]
+        # a free column either side of every trunk halves the coupling between neighbours
         for x in sorted(columns, key=lambda x: abs(x - wanted)):
-            if all(not (u == x and lo < high and low < hi) for u, lo, hi in used):
+            if all(not (abs(u - x) <= TRUNK_PITCH and lo < high and low < hi) for u, lo, hi in used):
                 break
         else:
             raise ValueError(f"no trunk column left for {net}")
