@@ -190,3 +190,62 @@ time constant. With a 7.2 kohm sub-ladder the ladder bench showed the end segmen
 eighth of the span. The dummies now follow the slice's w = 2 um sub-ladder (3.76 kohm at tt):
 w = 2 um, l = 10.33 um, half a sub-ladder, and every segment is within 0.003% of an eighth of
 the span (ladder bench, tt, schematic).
+
+## Comparator slice layout
+
+The slice is drawn by layout/comparator_slice.py (picture in doc/comparator_slice.png). Rows of
+devices run across the slice, each with a wiring channel above (sources, drains, upper resistor
+heads) and below (gates, lower heads). Every pin goes straight to its net's met2 track, and a net
+that reaches several channels gets one met3 trunk. The shared nets (vip, vin, lclk, lclkb, nbias,
+vdd, vss) run the full 48 um width, so seven slices can abut at that pitch.
+
+### Width models of res_high_po
+
+The kit's ngspice library has its own model for each of the five listed widths, and at 2.85 um
+that model is not monotonic in length below about 1 um (390 ohm at l = 0.5 um and 345 ohm at
+1 um, 13 mV across, tt). The sign-off runs load the combined library instead, where res_high_po
+at a listed width equals the width's own model and grows with length as expected. We sized every
+slice resistor in the combined library at the voltage it sees in the circuit (6 mV for a step,
+19 mV for an end, 0.17 V for each half of a load). The sub-ladder keeps its fractions: trim_tree
+gives a step fraction of 0.074986 at tt against 0.075004 before (schematic).
+
+### Split units with narrower fingers
+
+Splitting the pairs and bleeds into units of four 4.5 um fingers moved the preamp output common
+mode from 340 to 331 mV and its gain from 4.32 to 4.15 (slice_unit, tt, schematic), because the
+models bin by finger width. The units now keep the schematic's fingers (9 um for the pairs and
+bleeds, 10 um for the bias unit, 18 um for the slave tail), and slice_unit agrees with the
+earlier schematic within 0.01 of gain and 0.1 mV of common mode.
+
+### N-well notches and latch-up distance
+
+PMOS of different widths side by side left notches narrower than 1.27 um in their shared n-well
+(nwell.2a in both decks). Each run of PMOS on one well net now gets one well at the full row
+height. Magic also flagged diffusion more than 15 um from a tap (LU.2, LU.3) in the tail and tree
+rows, which now have taps in the middle as well as at the ends.
+
+### Preamp outputs slower once extracted
+
+The schematic carried an estimated 3 fF of wire on pre_p and pre_n. The first extraction put
+54 fF on each, 14 fF of it between the two, and the preamp bandwidth fell from 657 to 356 MHz
+(slice_gain, tt). Moving the bleeds into the quad rows, the tails above the ladder and the
+latches under the loads, keeping a free column beside every trunk, and giving the preamp nets the
+tracks nearest their rows brought the wiring to 43 fF and the bandwidth to 374 MHz at tt and
+279 MHz at ss_hot (657 and 478 MHz on the schematic). About 20 fF of it is the drain strips of
+the pairs and bleeds beside their source strips, which any fingered layout of these devices has.
+This is open.
+
+### Tree time constant
+
+The tap tree's nodes carry 12 to 17 fF of wiring each, mostly between the source and drain stubs
+of the switches, which run side by side through the 20-track channel above the tree row. The
+time constant at the top tap rose from 127 to 186 ps at tt and from 160 to 231 ps at ss_cold
+(trim_tree, extracted), inside the 250 ps budget.
+
+### Gain with 80 mV of common mode
+
+At ff_cold with the signal common mode 80 mV above the references, the preamp gain as comparator 1
+is 2.89, on the schematic and on the extracted slice alike. The buffer holds its output within
+30 mV of the ladder at every corner (397 to 426 mV, fe_op), so the slice's row holds the gain
+with the common mode up to 30 mV either side (3.33 at ff_cold, extracted), and the 80 mV figure
+is printed beside it.
