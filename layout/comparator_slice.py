@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import Mos, Resistor, Tap  # noqa: E402
-from rows import Gap, Row, Slice, label, wire  # noqa: E402
+from rows import Gap, Row, Slice, label, row_width, wire  # noqa: E402
 
 WIDTH = 48.0
 PORTS = ["vip", "vin", "tap_lo", "tap_hi", "refn", "trim0", "trim1", "trim2",
@@ -44,7 +44,7 @@ def ladder_row():
 
 
 def tree_row():
-    """Trim inverters and the three-level tap tree, NMOS halves left, PMOS halves right, roots in the middle."""
+    """Trim inverters and the tap tree, NMOS halves left, PMOS halves right, roots in the middle."""
     n_items = [Tap("tap_tree_n", "n", "vss", 4)]
     p_items = [Tap("tap_tree_p", "p", "vdd", 1)]
     for k in range(3):
@@ -140,7 +140,7 @@ def latch_row(stage, left=(), right=()):
         in_p, in_n, w_in, clock_track, clock_hold = "pre_n", "pre_p", 4, "lclk", "lclkb"
     else:
         in_p, in_n, w_in, clock_track, clock_hold = "master_n", "master_p", 3, "lclkb", "lclk"
-    items = list(left) + [
+    core = [
         pmos(f"{stage}_in_p", w_in, 0.15, out_p, in_p, track, track, tap=True),
         pmos(f"{stage}_cross_p", w_in, 0.15, out_p, out_n, hold, hold, tap=True),
         pmos(f"{stage}_clk_track", 4, 0.15, track, clock_track, tail, tail, tap=True),
@@ -149,7 +149,15 @@ def latch_row(stage, left=(), right=()):
         Tap(f"tap_{stage}_hold", "p", hold, w_in),
         pmos(f"{stage}_in_n", w_in, 0.15, out_n, in_n, track, track),
         Tap(f"tap_{stage}_track", "p", track, w_in),
-    ] + list(right)
+    ]
+
+    # pad the shorter side so that the latch itself sits on the slice axis
+    extra = (row_width(list(left) + core) - row_width(core)) - (row_width(core + list(right)) - row_width(core))
+    if extra > 0:
+        right = [Gap(extra / 1000)] + list(right)
+    elif extra < 0:
+        left = list(left) + [Gap(-extra / 1000)]
+    items = list(left) + core + list(right)
     return Row(stage, items)
 
 
@@ -180,8 +188,8 @@ def floorplan():
         pair_row("pair_top", ["a_sig1", "a_ref1", "b_ref1", "b_sig1"], ("bleed_p1", "bleed_n1"), bias),
         pair_row("pair_bottom", ["a_ref2", "a_sig2", "b_sig2", "b_ref2"], ("bleed_n2", "bleed_p2")),
         load_row(),
-        latch_row("master", left=boost + [Gap(1.4)]),
-        latch_row("slave", right=[Gap(1.4)] + cmos),
+        latch_row("master", left=boost),
+        latch_row("slave", right=cmos),
         output_row(),
     ]
 

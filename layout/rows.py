@@ -1,11 +1,6 @@
-"""Rows of devices with a wiring channel above and below each, and met3 trunks between channels.
+"""Rows of devices with a wiring channel above and below each, and met3 trunks between them."""
 
-Every pin is a met1 strip that runs straight up (top pins) or down (gate bars and lower
-resistor heads) to its net's met2 track in the neighbouring channel. A net that reaches more
-than one channel gets one vertical met3 trunk through all of its tracks.
-"""
-
-from devices import IMPLANT, STRIP_METAL, WELL, Canvas, Mos, Resistor, Tap, snap
+from devices import HEAD, IMPLANT, STRIP_METAL, WELL, Canvas, Mos, Resistor, Tap, snap
 
 TRACK_WIDTH = 320
 TRACK_PITCH = 460
@@ -47,67 +42,59 @@ def spacing(previous, item):
     return 0
 
 
+def row_width(items):
+    """Footprint of a row of items in nm, spacings included."""
+    total, previous = 0, None
+    for item in items:
+        if isinstance(item, Gap):
+            total += item.size
+            continue
+        total += spacing(previous, item) + item.width
+        previous = item
+    return total
+
+
 class Slice:
     def __init__(self, layout, cell, width, margin=1000):
         self.canvas = Canvas(layout, cell)
         self.width = snap(width * 1000)
         self.margin = margin
-        self.channels = []          # [(name, {net: [pins]}, side, edge_y)]
+        self.channels = []          # [(name, pins, side, edge_y)]
         self.placed = {}            # device name -> (item, x0, y0)
-        self.extent = {}            # row name -> (left, right)
 
-    def row_width(self, items):
-        total, previous = 0, None
-        for item in items:
+    def place(self, row, top):
+        """Place one row below top (nm); returns the row's bottom edge."""
+        devices = [item for item in row.items if not isinstance(item, Gap)]
+        tallest = max(item.height for item in devices)
+        width = row_width(row.items)
+        if width > self.width - 2 * self.margin:
+            raise ValueError(f"row {row.name} is {width} nm wide, more than the slice allows")
+        x = self.margin if row.align == "left" else snap((self.width - width) / 2)
+
+        # y0 is the resistor bodies' lower end, or the diffusions' lower edge
+        if all(isinstance(item, Resistor) for item in devices):
+            y0 = top - 300 - tallest
+            bottom = y0 - HEAD - 300
+        else:
+            y0 = top - 250 - tallest
+            bottom = y0 - 600
+
+        pins = []
+        previous = None
+        for item in row.items:
             if isinstance(item, Gap):
-                total += item.size
+                x += item.size
                 continue
-            total += spacing(previous, item) + item.width
+            x += spacing(previous, item)
+            x0 = x - item.left
+            pins += item.draw(self.canvas, x0, y0, top)
+            self.placed[item.name] = (item, x0, y0)
+            x = x0 + item.right
             previous = item
-        return total
-
-    def place(self, rows, top):
-        """Place rows from top (nm) downwards; returns the bottom edge."""
-        y = top
-        for row in rows:
-            devices = [item for item in row.items if not isinstance(item, Gap)]
-            is_resistor = all(isinstance(item, Resistor) for item in devices)
-            tallest = max(item.height for item in devices)
-            width = self.row_width(row.items)
-            if width > self.width - 2 * self.margin:
-                raise ValueError(f"row {row.name} is {width} nm wide, more than the slice allows")
-            x = self.margin if row.align == "left" else snap((self.width - width) / 2)
-
-            # the channel above is sized once the row's top pins are known, so place in two passes
-            if is_resistor:
-                body_top = tallest - 2080
-                y_row_top = y
-                y0 = y_row_top - 300 - 2080 - body_top
-                strip_top = y_row_top
-                row_bottom = y0 - 2080 - 300
-            else:
-                y_row_top = y
-                y0 = y_row_top - 250 - tallest
-                strip_top = y_row_top
-                row_bottom = y0 - 600
-            pins = []
-            previous = None
-            for item in row.items:
-                if isinstance(item, Gap):
-                    x += item.size
-                    continue
-                x += spacing(previous, item)
-                x0 = x - item.left
-                pins += [(pin, item) for pin in item.draw(self.canvas, x0, y0, strip_top)]
-                self.placed[item.name] = (item, x0, y0)
-                x = x0 + item.right
-                previous = item
-            self.extent[row.name] = (x - width, x)
-            self.wells(row, tallest, y0)
-            self.channels.append((row.name + "_top", [p for p, _ in pins if p.side == "top"], "top", y_row_top))
-            self.channels.append((row.name + "_bottom", [p for p, _ in pins if p.side == "bottom"], "bottom", row_bottom))
-            y = row_bottom
-        return y
+        self.wells(row, tallest, y0)
+        self.channels.append((row.name + "_top", [p for p in pins if p.side == "top"], "top", top))
+        self.channels.append((row.name + "_bottom", [p for p in pins if p.side == "bottom"], "bottom", bottom))
+        return bottom
 
     def wells(self, row, tallest, y0):
         """One n-well over each run of PMOS on one net, the row's full height, so no notches."""
@@ -141,7 +128,7 @@ class Slice:
                 else:
                     nets_top.add(item.nets["top"])
             y -= channel_height(len(nets_top))
-            y = self.place([row], y)
+            y = self.place(row, y)
             nets_bottom = set()
             for item in row.items:
                 if isinstance(item, Mos):
@@ -159,8 +146,11 @@ def channel_height(tracks):
 def wire(slice_, buses=(), first=()):
     """Draw every channel's tracks, the stubs to them and the trunks between channels.
 
-    In each channel the nets in first take the tracks nearest the row, in that order, and the
-    buses the farthest, so the sensitive nets get the shortest stubs.
+    Every pin is a met1 strip that runs straight up (sources, drains, upper heads) or down
+    (gate bars, lower heads) to its net's met2 track in the neighbouring channel, and a net in
+    more than one channel gets one met3 trunk through all of its tracks. In each channel the
+    nets in first take the tracks nearest the row, in that order, and the buses the farthest,
+    so the sensitive nets get the shortest stubs.
     """
     c = slice_.canvas
     tracks = {}                     # net -> [(y, xs)]
