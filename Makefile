@@ -15,7 +15,7 @@ COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout encoder-bench test check ramp step-convergence clean
+.PHONY: all venv rtl layout extracted encoder-bench test check ramp step-convergence clean
 
 all: rtl layout
 
@@ -43,6 +43,15 @@ $(SLICE_GDS): layout/comparator_slice.py layout/devices.py layout/rows.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/comparator_slice.py $@
 
+# The slice's extracted netlist with its fingers merged, which the converter benches simulate
+SLICE_EXTRACTED := build/extracted/comparator_slice.reduced.spice
+
+extracted: $(SLICE_EXTRACTED)
+
+$(SLICE_EXTRACTED): $(SLICE_GDS) layout/reduce_extracted.py signoff/comparator_slice.toml cells/comparator_slice.spice
+	signoff extract signoff/comparator_slice.toml comparator_slice
+	$(PYTHON_EXE) layout/reduce_extracted.py build/extracted/comparator_slice.spice $@
+
 $(ENCODER): tb/encoder_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s encoder_tb -o $@ $^
@@ -57,7 +66,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Unit tests, then every sign-off configuration, whole
-check: test rtl layout
+check: test rtl extracted
 	@export PATH="$(abspath $(VENV))/bin:$$PATH"; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

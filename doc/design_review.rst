@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through the plan and reported only faults they could show. A second round
-checked the fixes, and a later reading of the plan added one more case. The table keeps every
+checked the fixes, and a later reading of the plan added one more case. A third round read the
+first converter and ran cases that no bench ran, and a fourth read the plan for the drawn slice,
+the model and the flow; their findings 16 to 26 are rows 17 to 27 here, in order. The table keeps every
 case that held, its severity, the fix or the reason for none, and the bench, test or run that
 covers it. Where a cover is not built yet, the part stands in ``signoff/pending``.
 
@@ -139,3 +141,90 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - ``ramp`` prints ``code_errors_inner`` (project row ``ramp_inner_codes``, none) and
        ``judged_min_per_code`` (project row ``ramp_judged_samples``, at least 5);
        ``tests/test_ramp_post.py`` plants the 60 mV case.
+   * - 17
+     - The ladder ends come from the bench, so the thresholds in input terms scale with 1/G.
+       With the tails copying the bench current, G was 0.87 at sf, 85 C, 1.71 V, low
+       resistors and 1.11 at fs, -20 C, 1.71 V, high resistors, and the ramp missed 7, 2 and 1
+       inner codes at sf hot, fs cold and ff hot.
+     - serious
+     - The reference current comes from a Widlar sink less a fixed 50 uA, so it rises with
+       temperature and falls with the resistor corner, and the tails are L = 0.16 um so that
+       their output conductance balances the pair's over process.
+     - ``fe_op`` prints G, H and G x H / gain_ref at every corner (project row
+       ``gain_ratio``, 0.95 to 1.05); ``make crossings`` runs it and the ramp at the ten
+       crossings into ``doc/crossings.md``.
+   * - 18
+     - Trips depend on the signal of the last 100 ns: the decision bench decided wrong at 2 mV,
+       outward only, at comparators 1 and 7.
+     - serious
+     - The replica pair that set the tail reference sat on the hold nodes and followed the
+       lower input, so after alternating full scale the tails ran 12.8% low. Its gates now sit
+       on a fixed quarter of the supply, and 5 pF on the tail gates holds them against the
+       source nodes' kicks.
+     - ``memory`` at every corner (project row ``front_end_memory``, at most 0.4 mV);
+       ``decision`` prints each trip searched between quiet levels and right after full scale,
+       their difference, and each overdrive's result (project row ``decision_overdrive``, at
+       most 2 mV).
+   * - 19
+     - The dummies were 0.65 of the switch where the specification asks for half.
+     - minor
+     - Half-size dummies; the pedestal is printed.
+     - ``fe_op`` prints the common-mode and differential pedestal at 0 and +-300 mV at every
+       corner; ``track_ac``, ``settling`` and the ramp at every corner.
+   * - 20
+     - trim_taps read a range of 28.67 mV against the 28 mV row, where the first round asked
+       for 29 mV.
+     - minor
+     - The sub-ladder fractions are kept and the range is measured again on the final front
+       end and the extracted slice.
+     - ``trim_taps`` at tt (rows ``trim_step`` and ``trim_range``; README gives the figures
+       against 7.8 and 29 mV).
+   * - 21
+     - The whole CI run took 118.8 minutes held to two cores, 73 s from the limit.
+     - serious
+     - Every search runs in one continuous transient a sample through the ngspice shared
+       library, with each comparator's next level waiting only for its own last decision; the
+       step and tolerance are the cheapest that the convergence study accepts; the block
+       benches that no row reads moved to a configuration outside CI.
+     - Every search bench prints ``simulated_clocks`` and ``cpu_seconds``; README gives each
+       bench's cost and the whole run's minutes on two cores.
+   * - 22
+     - Normal-mode trips moved by up to 4.9 mV between a 20 ps and a 50 ps step.
+     - serious
+     - A convergence study searched the trips of comparators 1, 4 and 7 at 50, 20, 10 and 5 ps
+       and at 50 and 20 ps with trtol = 1, in two orders of levels. Every search runs at 50 ps
+       with trtol = 1, which agrees with 5 ps to the study's 0.05 mV resolution.
+     - ``make step-convergence`` (README gives the table).
+   * - 23
+     - The track_hold comment put the weak NOR pull-up's delay on the wrong edge.
+     - minor
+     - The comment now says that it delays the sampling edge.
+     - Read in ``cells/track_hold.spice``.
+   * - 24
+     - Half-size dummies raise the held gain H, so the outer trimmed trips land near 14 mV from
+       their scan seeds, outside the +-12 mV bracket.
+     - serious
+     - gain_ref is G x H at tt. The trim bench measures the buffer output against the input
+       with the T/H transparent and sampling in the same run as the trimmed search and seeds
+       that search from the scan through both fits, in a +-4 mV bracket.
+     - ``trim`` prints ``normal_to_test_gain``, ``seed_distance_max_mv`` and the widest
+       bracket; ``tests/test_trim.py`` checks the seeds against a known gain and offset.
+   * - 25
+     - code[2:0] is captured half a period after therm_sync, so the encoder has 2.5 ns, and
+       the slow corner's slack would be negative.
+     - serious
+     - Register code on the falling edge after therm_sync (latency 3 clocks).
+     - Not built yet; it comes with the back end's flow (``signoff/pending``).
+   * - 26
+     - The sub-ladder ends built of 0.5 um units would merge to 4.0 or 4.5 um in LVS, 6% off.
+     - minor
+     - Each end is one resistor of its own length in the same row as the seven steps, with
+       dummies at the row ends.
+     - LVS of ``signoff/comparator_slice.toml``; ``trim_tree`` (block bench) prints the
+       fractions.
+   * - 27
+     - The gain window left out the held gain and the fixed ladder ends: at G = 1.07 the ratio
+       was 1.107 and an ideal quantizer gives 17.9 dB.
+     - serious
+     - G x H / gain_ref is held within 0.95 to 1.05 at every corner and crossing.
+     - As row 17; the model's SNDR budget per corner waits for the model.
