@@ -15,7 +15,7 @@ COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl encoder-bench test check ramp clean
+.PHONY: all venv rtl encoder-bench test check ramp crossings clean
 
 all: rtl
 
@@ -57,6 +57,11 @@ check: test rtl
 # Main job: the converter on a full-scale ramp at typical
 ramp: rtl venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/lestrel.toml ramp --corner tt
+
+# Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
+# A missed row is recorded there; only a tool error stops the target.
+crossings: rtl venv
+	$(PYTHON) crossings/crossings.py run
 
 clean:
 	rm -rf build
