@@ -36,6 +36,18 @@ def test_known_figures(labels):
     assert values["tail_margin"] == pytest.approx(212.5)
 
 
+def test_long_line_with_vectors(labels):
+    run = case_run("known", "slice_unit", "tt_hot", labels)
+    assert run["failure"] is None
+    assert run["cut"] == 18
+    assert run["figures"]["slice_unit.preamp_gain_c7"] == pytest.approx(3.6728)
+    assert run["figures"]["slice_unit.master_at_edge_down_mv"] == pytest.approx(-21.629)
+    assert "slice_unit.bandwidth" not in run["figures"]
+    runs = {("slice_unit", "tt_hot"): run}
+    assert cell(runs, "tt_hot", "slice_unit.regen_tau_ps") == "123.4"
+    assert cell(runs, "tt_hot", "slice_unit.slice_current_ma") == "cut from signoff's line"
+
+
 def test_cells_mark_only_the_missed_row(labels):
     runs = {("fe_op", "sf_hot"): case_run("known", "fe_op", "sf_hot", labels)}
     assert cell(runs, "sf_hot", "fe_op.preamp_gain_c1") == "**2.875** (missed)"

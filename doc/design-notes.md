@@ -190,3 +190,24 @@ time constant. With a 7.2 kohm sub-ladder the ladder bench showed the end segmen
 eighth of the span. The dummies now follow the slice's w = 2 um sub-ladder (3.76 kohm at tt):
 w = 2 um, l = 10.33 um, half a sub-ladder, and every segment is within 0.003% of an eighth of
 the span (ladder bench, tt, schematic).
+
+## Crossed corners
+
+### Outer trips beyond the fe_op sweep at sf_hot
+
+fe_op finds the trips of comparators 1 and 7 by DC sweeps over -0.35 to -0.25 V and 0.25 to
+0.35 V. At sf_hot (1.71 V, 85 C, low resistors) neither sweep crosses the trip, so the measures
+fail and signoff voids the whole run, G and tail margin included. The run's log shows G = 0.856
+and G x H = 0.874 from the transient part, so with the T/H tracking the outer trips lie just
+beyond 350 mV. This is the gain spread of the design review's finding 16, and it also gives the
+ramp's 7 inner code errors there. It is open, and the crossing is listed as a failed run in
+doc/crossings.md.
+
+### Preamp gain below 3 where the buffer common mode moves
+
+fe_op reads preamp gains of 2.44 to 2.47 at ff_hot_low (1.71 V, 85 C, high resistors) and 2.82
+and 2.85 at comparators 1 and 7 at ss_cold_lowrc (1.71 V, -20 C, low resistors), against the
+project's row of 3 (schematic). The buffer output common mode is 564 mV and 303 mV there, 164 mV
+above and 97 mV below the 0.40 V ladder, where the budget allows 80 mV. The likely cause is that
+every I·R level follows the resistor corner while the replica tracks the transistor corner, and
+the crossings pull the two apart. It is open.
