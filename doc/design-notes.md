@@ -199,9 +199,9 @@ fe_op finds the trips of comparators 1 and 7 by DC sweeps over -0.35 to -0.25 V 
 0.35 V. At sf_hot (1.71 V, 85 C, low resistors) neither sweep crosses the trip, so the measures
 fail and signoff voids the whole run, G and tail margin included. The run's log shows G = 0.856
 and G x H = 0.874 from the transient part, so with the T/H tracking the outer trips lie just
-beyond 350 mV. This is the gain spread of the design review's finding 16, and it also gives the
-ramp's 7 inner code errors there. It is open, and the crossing is listed as a failed run in
-doc/crossings.md.
+beyond 350 mV. The ladder ends come from the bench, so a low G moves every threshold outward in
+input terms, and the same spread gives the ramp's 7 inner code errors there. It is open, and the
+crossing is listed as a failed run in doc/crossings.md.
 
 ### Preamp gain below 3 where the buffer common mode moves
 
