@@ -15,7 +15,7 @@ COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench test check ramp step-convergence clean
+.PHONY: all venv rtl layout extracted encoder-bench test check ramp step-convergence crossings clean
 
 all: rtl layout
 
@@ -81,6 +81,11 @@ ramp: rtl venv
 step-convergence: rtl venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml step_convergence --corner tt
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml scan_step_convergence --corner tt
+
+# Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
+# A missed row is recorded there; only a tool error stops the target.
+crossings: rtl venv extracted
+	$(PYTHON) crossings/crossings.py run
 
 clean:
 	rm -rf build
