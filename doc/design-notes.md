@@ -230,10 +230,12 @@ The schematic carried an estimated 3 fF of wire on pre_p and pre_n. The first ex
 54 fF on each, 14 fF of it between the two, and the preamp bandwidth fell from 657 to 356 MHz
 (slice_gain, tt). Moving the bleeds into the quad rows, the tails above the ladder and the
 latches under the loads, keeping a free column beside every trunk, and giving the preamp nets the
-tracks nearest their rows brought the wiring to 43 fF and the bandwidth to 374 MHz at tt and
-279 MHz at ss_hot (657 and 478 MHz on the schematic). About 20 fF of it is the drain strips of
+tracks nearest their rows brought the wiring to 43 fF and the bandwidth to 371 MHz at tt and
+276 MHz at ss_hot (657 and 478 MHz on the schematic). About 20 fF of it is the drain strips of
 the pairs and bleeds beside their source strips, which any fingered layout of these devices has.
-This is open.
+The converter's decision bench with the extracted slice still decides right at 3 mV at tt, ss_hot
+and ff_cold, and 3 mV is the smallest overdrive decided right every time at each of them
+(ss_cold was not run). The bandwidth against its 500 MHz budget is open.
 
 ### Tree time constant
 
