@@ -19,9 +19,10 @@ vtest_mode test_mode_s 0 0
 vtrim_load trim_load_s 0 0
 vscan_in scan_in_s 0 0
 
-.options klu
+* 50 ps with trtol = 1 agrees with a 5 ps step on normal-mode trips (make step-convergence)
+.options klu trtol=1
 .save v(clkp) v(rst_n) v(vinp_s) v(vinn_s) v(code0) v(code1) v(code2)
-.tran 20p {ramp_stop + 4*period}
+.tran 50p {ramp_stop + 4*period}
 
 .control
 set wr_singlescale

@@ -19,7 +19,9 @@ from model.measure import COMPARATORS, THRESHOLDS_MV, dnl_lsb, worst_abs
 from model.search import Bisection
 from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, normal_mode_seeds, trim_word
 
-SCAN_HALF_WIDTH_MV = 32.0
+# A comparator whose trip lies outside +-16 mV (2.3 sigma of the offset budget) widens its own
+# bracket, which costs that comparator alone 6 more frames.
+SCAN_HALF_WIDTH_MV = 16.0
 SCAN_RESOLUTION_MV = 1.0
 TRIMMED_HALF_WIDTH_MV = 4.0
 TRIMMED_RESOLUTION_MV = 0.25
