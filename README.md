@@ -23,8 +23,10 @@ raw thermometer code out, so that a tester can find every trip point and write t
 
 Full scale is 800 mV differential (one LSB is 100 mV) at a 0.45 V input common mode, from a
 500 ohm source per side. The supply is 1.71 to 1.89 V over -20 to 85 C. The clock, the ladder
-ends (0.40 V +- 0.2 G, G being the gain to the buffer output) and a 100 uA bias come from the
-bench.
+ends and a 100 uA bias come from the bench. The ladder ends sit at 0.40 V +- 0.2 gain_ref, where
+gain_ref (1.052) is the normal-mode gain from the source to the buffer output at tt, that is the
+buffer gain G times the T/H's held gain H. The buffer's bias follows temperature and the
+resistor corner so that G x H stays within 5% of gain_ref at every corner and crossing.
 
 ## Results
 
@@ -93,14 +95,22 @@ prints the codes it saw and the row table:
 
     make ramp
 
-The tests are the unit tests of the model, measurements and trim procedure, then `signoff run`
-on every configuration in `signoff/`:
+The tests are the unit tests of the measurements, searches, trim procedure, netlist reducer and
+crossing report, then `signoff run` on every configuration in `signoff/`:
 
     make check
 
 `signoff` is a tool this project needs; it is installed on the machine, not in this
 repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has every failure on the list in `signoff/pending`, which CI prints.
+
+Two longer runs stay outside CI and are recorded here and in `doc/`:
+
+| Command | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench and the ramp at ten crossed corners | `doc/crossings.md` (generated) |
+| `make step-convergence` | normal-mode and transparent trips against the time step, tt | the table below |
+| `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
 
 ## Layout of the repository
 
@@ -111,6 +121,8 @@ repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A run th
 | tb/ | the encoder bench (Icarus) |
 | benches/ | ngspice decks, their post-processing and the command benches |
 | model/ | measurements, the trip-point search and the trim procedure |
+| layout/ | the slice's klayout.db drawing script, its picture script and the extracted-netlist reducer |
 | tests/ | unit tests, their input files (cases/) and the planted faults (faults/) |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| signoff/ | the sign-off configurations (converter and drawn slice), the locked rows and the pending list |
+| studies/, crossings/ | configurations outside CI: block benches and studies, and the crossed corners |
 | doc/ | the design review and the design notes |

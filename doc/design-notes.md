@@ -219,9 +219,11 @@ The first whole run found every trimmed trip of comparators 1 and 7 8.1 to 8.4 m
 (trim bench, tt, 8 mismatch samples, schematic), so the +-4 mV bracket of the plan hit its edge
 twice and each sample paid 18 normal-mode passes instead of 5. The outer trips move inward in
 normal mode because the held sample is about 2.5% larger than the transparent input (the T/H's
-held gain, 1.024 at tt in fe_op). The bracket is now +-12 mV, seven passes to 0.25 mV, and the
-edge rule still catches a trip outside it. The decision bench searches +-16 mV for the same
-reason.
+held gain, 1.024 at tt in fe_op). The bracket was first widened to +-12 mV. The trim bench
+now measures the buffer output against the input with the T/H transparent and sampling, in the
+same run as the trimmed search, and maps each scanned trip through both fits, so the seeds
+carry the held gain and the bracket is back to +-4 mV. The edge rule still catches a trip
+outside it. The decision bench searches +-16 mV, because it has no scan to start from.
 
 ### Searches restarted at every pass
 
@@ -238,6 +240,34 @@ The first continuous run stopped with "could not find a valid modelname" on the 
 tail, because the shared library does not read the `.spiceinit` that signoff names in
 SPICE_USERINIT_DIR, so the kit's models were read without `ngbehavior=hsa`. The bench's wrapper
 now gives those lines as commands before the deck is read, and fails if the folder has none.
+
+### An external source adds its dc value
+
+The first continuous runs put the input common mode at 0.9 V: the shared library adds the
+value that Python returns for an `external` source to the source's dc value, and the input
+sources were written `dc 0.45 external`. Every external source is now `dc 0`, and a unit test
+runs a small RC through the library and checks that the source carries exactly the scheduled
+value across stops.
+
+### Normal-mode trips moved with the time step
+
+With ngspice's default truncation-error tolerance (trtol = 7), a 50 ps largest step moved the
+normal-mode trips of comparators 1 and 7 by 4.1 to 4.5 mV against a 5 ps step, where 10 and
+20 ps agreed with 5 ps within 0.1 mV (step_convergence, tt, first front end, schematic slice).
+The step limit alone was not the problem: with trtol = 1 a 50 ps limit agreed with 5 ps to the
+study's 0.05 mV and took three quarters of the CPU time of a 20 ps limit, because ngspice then
+takes short steps only around the edges. Every converter run now uses 50 ps with trtol = 1.
+
+### The extracted slice doubled the cost of a clock
+
+Magic extracts each finger of the slice as a transistor of its own, 125 against the
+schematic's 88, and the extraction adds 653 capacitors. A converter clock took 2.3 times as
+long as on the schematic slice (decision deck, 5 clocks, tt), which put the trim bench alone
+past two hours of CPU on two cores. layout/reduce_extracted.py merges the fingers that share
+every terminal, model and length back into one device with their widths, areas and nf summed,
+which leaves 72 transistors and every capacitor, and the converter benches simulate that
+netlist (`extracted` in signoff/lestrel.toml, which signoff checks against the schematic). A
+clock then costs 40% less than on Magic's netlist.
 
 ### Ladder dummies sized for the wrong sub-ladder
 
