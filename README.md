@@ -88,6 +88,46 @@ A converter clock costs 1.8 to 3 s of CPU, the higher figure with the back end i
 A whole `signoff run` took 63 minutes on 8 cores (383 CPU minutes), against the 30 minutes
 that CI aims at. The trim bench sets the pace: its eight samples take 25 to 27 minutes each.
 
+## Trip accuracy and the time step
+
+Every normal-mode trip is a bisection in one continuous transient, so its accuracy is the
+search's resolution plus whatever the time step adds. `make step-convergence` searched the trips
+of comparators 1, 4 and 7 at code 4 to 0.05 mV at several largest steps and tolerances, with the
+levels of a pass in both orders (tt, mismatch-free). It ran on the first front end with the
+schematic slice, before the front-end repairs and the drawn slice. Each step is compared with
+5 ps in the same order.
+
+| Largest step, trtol | Worst move against 5 ps | Order difference (comparator 4) | CPU s, one search |
+|---|---|---|---|
+| 5 ps, 7 (reference) | 0 | 1.69 mV | 724 |
+| 10 ps, 7 | 0.00 mV | 1.69 mV | 452 to 465 |
+| 20 ps, 7 | 0.09 mV | 1.78 mV | 262 to 265 |
+| 20 ps, 1 | 0.00 mV | 1.69 mV | 317 to 320 |
+| 50 ps, 7 | 4.50 mV | 2.95 mV | 129 to 136 |
+| 50 ps, 1 | 0.00 mV | 1.69 mV | 196 to 197 |
+
+Every converter run now uses a 50 ps largest step with trtol = 1, whose trips agree with the
+5 ps reference to the study's 0.05 mV. A trip figure below therefore carries its search's
+resolution (half of it either way) and no step error that the study could see: 1 mV for the
+test-mode scan, 0.25 mV for the trimmed trips and the decision bench, 0.1 mV for trim_taps. The
+order of the levels moved comparator 4's trip by 1.7 mV on the first front end, a memory of the
+level before that the repaired bias removes (the decision bench's quiet and after-full-scale
+trips differ by 0.1 to 1.1 mV at tt on the final front end). The study was not run again on the
+final front end.
+
+## The drawn slice
+
+![comparator slice](doc/comparator_slice.png)
+
+The comparator slice is drawn by `layout/comparator_slice.py` with klayout.db: 48.00 x 149.57 um
+(7,180 um2), the four preamp input devices in common-centroid quads with end dummies, the tails
+interdigitated, the latches mirrored about the slice's axis and the sub-ladder in one row.
+`signoff/comparator_slice.toml` checks it alone: DRC clean in the kit's KLayout deck and Magic's
+rules, LVS match, 842 fF of extracted wiring, and the preamp gain of the extracted slice at
+every corner. Every converter bench simulates the extracted slice, with the fingers that Magic
+extracts one by one merged back into multi-finger devices (125 transistors into 72), which
+cuts the cost of a converter clock by 40%.
+
 ## Running it
 
 The main job runs the whole converter, back end included, on a full-scale ramp at typical and
@@ -109,7 +149,7 @@ Two longer runs stay outside CI and are recorded here and in `doc/`:
 | Command | What it runs | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench and the ramp at ten crossed corners | `doc/crossings.md` (generated) |
-| `make step-convergence` | normal-mode and transparent trips against the time step, tt | the table below |
+| `make step-convergence` | normal-mode and transparent trips against the time step, tt | Trip accuracy, above |
 | `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
 
 ## Layout of the repository
