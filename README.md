@@ -30,25 +30,29 @@ resistor corner so that G x H stays within 5% of gain_ref at every corner and cr
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no block is drawn yet), through the
-bench named, in one whole `signoff run` of this configuration. The mismatch rows take 8
-fixed-seed samples at tt. "Every corner" means tt, ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
-85 C) and ff_cold (1.89 V, -20 C), with the resistors and capacitors at their matching corner.
+Every figure below comes from ngspice through the bench named, in one whole `signoff run` of
+`signoff/lestrel.toml` (commit 6cc8da0, in a fresh clone held to cores 2 to 7 of this machine). The
+comparator slice is the extracted one in every converter bench (ramp, trim, trim_taps, decision,
+near_trip, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder and
+clock buffer are schematics with estimated wire loads. The mismatch rows take 8 fixed-seed
+samples at tt. "Every corner" means tt, ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C) and
+ff_cold (1.89 V, -20 C), with the resistors and capacitors at their matching corner. A trip
+figure carries its search's resolution (see Trip accuracy).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| function_typical: ramp code errors | 0 | 0 | ramp, tt |
-| function_corners: ramp code errors | 0 | 0 at every corner | ramp |
-| all_codes | 8 | 8 at every corner | ramp |
-| dnl_trimmed | 0.2 LSB | 0.042 LSB worst of 8 samples | trim, tt |
-| dnl_untrimmed (stretch) | 0.35 LSB | 0.211 LSB worst of 8 samples | trim, tt |
-| trim_step | 8.0 mV | 7.50 mV | trim_taps, tt |
-| trim_range | 28 mV | 28.7 mV | trim_taps, tt |
-| track_bandwidth | 600 MHz | 1037 MHz (ff_cold) to 1354 MHz | track_ac |
-| buffer_settling | 12.5 mV | 0.05 (tt) to 0.17 mV (ss_hot) | settling |
-| slice_decision | 0 wrong | 0 at every corner at 3 mV | decision |
-| power | 18 mW | 13.9 mW | sine64, tt |
-| hold_noise (stretch, .noise estimate) | 0.5 mV | 0.33 to 0.40 mV (ss_hot) | noise |
+| function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice) |
+| function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice) |
+| all_codes | 8 | 8 at every corner | ramp (extracted slice) |
+| dnl_trimmed | 0.2 LSB | 0.049 LSB worst of 8 samples (trips to 0.25 mV) | trim, tt (extracted slice) |
+| dnl_untrimmed (stretch) | 0.35 LSB | 0.243 LSB worst of 8 samples (scan to 1 mV) | trim, tt (extracted slice) |
+| trim_step | 8.0 mV | «STEP» mV (trips to 0.1 mV) | trim_taps, tt (extracted slice) |
+| trim_range | 28 mV | «RANGE» mV (trips to 0.1 mV) | trim_taps, tt (extracted slice) |
+| track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz | track_ac (extracted slice as load) |
+| buffer_settling | 12.5 mV | 0.61 (ff_cold) to 1.35 mV (ss_cold) | settling (extracted slice as load) |
+| slice_decision | 0 wrong | 0 at every corner at 3 mV (trips to 0.25 mV) | decision (extracted slice) |
+| power | 18 mW | 14.1 mW | sine64, tt (extracted slice) |
+| hold_noise (stretch, .noise estimate) | 0.5 mV | 0.27 (ss_cold) to 0.32 mV (ss_hot) mV | noise |
 | bubble_tolerance | 1 LSB | 1 LSB | encoder (Icarus) |
 | sndr_model, model_agreement | 17.5 dB, 1 dB | not built (the model is pending) | |
 | logic_bench, logic_reset, flow_* | | not built (pending) | |
@@ -60,33 +64,53 @@ unless a corner is named.
 |---|---|---|---|
 | ramp_inner_codes: wrong codes 25 mV from every threshold | 0 | 0 at every corner | ramp |
 | ramp_judged_samples: fewest judged samples in a code | 5 | 10 | ramp |
-| tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 117 mV | fe_op, ss_cold |
-| buffer_pole | 0.8 GHz | 1.39 GHz (ss_hot) to 2.17 GHz | buffer_ac |
-| preamp_gain_c1, _c4, _c7 | 3 | 3.38 (ff_cold) to 5.93 | fe_op |
+| gain_ratio: G x H / gain_ref | 0.95 to 1.05 | 0.981 (ss_hot) to 1.040 (ff_cold) | fe_op |
+| front_end_memory: +-300 mV held after full scale against after quiet samples | 0.4 mV | 0.03 (ff_cold) to 0.25 mV (ss_cold) | memory (schematic) |
+| bias_loop_overshoot, bias_tail_overshoot | 10% | 0% at every corner | bias_step (schematic) |
+| decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 0.5 (ss_hot) to 2.0 mV (ss_cold) | decision (extracted slice) |
+| tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold |
+| buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot) to 1.18 GHz | buffer_ac |
+| preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice) |
 | near_trip_scan: undefined scan bits | 0 | 0 | near_trip, tt |
 | trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt |
+| slice_preamp_gain (comparator_slice.toml) | 3 | 3.33 (ff_cold) to 5.63 | slice_gain (extracted) |
 
-Other figures of the same run: the sine at 97 MHz gives an SNDR of 19.13 dB on 64 samples
-(sine64, tt), where an ideal quantizer sampling the source at the clock edges gives 19.61 dB.
-The buffer gain G is 0.981 at tt and 0.936 to 1.052 over the corners, and its output common mode
-is 397 to 426 mV (fe_op).
+Other figures of the same run: the decision bench's trips searched right after an opposite
+full-scale sample lie 0.4 (ff_cold) to 1.1 mV (ss_cold) from the quiet ones at comparators 1, 4 and 7. The trim bench
+seeds its trimmed search within 0.4 to 2.1 mV of the trips it finds. The 64-sample sine at 97 MHz
+gives 19.59 dB (sine64, tt), where an ideal quantizer sampling the source at the clock edges
+gives 19.61 dB.
+
+The drawn slice alone (`signoff run signoff/comparator_slice.toml`, the same run) ends
+`SIGNOFF PASS`: DRC clean, LVS match, extraction, its gain row at every corner and its layout
+fault caught.
+
+### Crossed corners
+
+`make crossings` ran each block's shortest bench and the ramp at ten crossings of process
+against supply, temperature and the passives, on the final front end and the extracted slice;
+`doc/crossings.md` has the table. The ramp now gives no inner code error at any of them, where
+the first converter gave 7, 2 and 1 at sf hot, fs cold and ff hot with 1.71 V. «CROSSMISS»
 
 ### Simulation cost
 
-The search benches print the clocks they simulate and the CPU seconds of their ngspice runs.
-A converter clock costs 1.8 to 3 s of CPU, the higher figure with the back end in d_cosim.
+Every search bench runs each of its searches in one continuous transient and prints the clocks
+it simulates and the CPU seconds of its ngspice runs.
 
-| Bench | Clocks | CPU | Notes |
-|---|---|---|---|
-| ramp | 176 a corner | about 9 min a corner (tt, timed while designing) | back end in d_cosim |
-| trim | 566 a sample | 1,450 to 1,620 s a sample | 6 scan passes, a serial load, 7 normal-mode passes |
-| trim_taps | 1,218 | 4,053 s | the default code first, then 7 codes in parallel processes |
-| decision | 147 to 368 a corner | 374 to 1,066 s a corner | more where the trips lie outside the first bracket |
-| near_trip | 170 | 508 s | 5 search passes to 1 uV, then 7 frames |
-| sine64 | 76 | about 3 min (tt, timed while designing) | back end in d_cosim |
+| Bench | Clocks | CPU on 2 dedicated cores | CPU in the 6-core run | Notes |
+|---|---|---|---|---|
+| ramp | 176 a corner | 11 min a corner | | back end in d_cosim |
+| trim | 413 to 501 a sample | 1,523 to 1,861 s a sample (2 samples) | 1,591 to 1,920 s a sample | 5 scan passes, more where a trip lies outside +-16 mV; gain fits; 5 normal-mode passes |
+| trim_taps | «TAPSCLOCKS» | | «TAPSCPU» s | the default code, then each code seeded from its neighbour |
+| decision | 142 a corner | | 787 to 1,007 s a corner | quiet trips, trips after full scale, 24 decisions |
+| near_trip | 152 | | 667 s | 5 staircase passes to 1 uV, then 7 frames |
 
-A whole `signoff run` took 63 minutes on 8 cores (383 CPU minutes), against the 30 minutes
-that CI aims at. The trim bench sets the pace: its eight samples take 25 to 27 minutes each.
+A converter clock costs about 3.7 s of CPU on a dedicated core with the extracted slice, 1.3 s
+more than on the first converter's schematic slice. The whole run held to two cores was stopped
+after the ramps and two trim samples, at 75 minutes, because it could not finish inside this
+work's time: from the benches' CPU it would take about 190 minutes, against the 100 minutes
+that a two-core CI machine allows, with the trim bench's eight samples about 60% of it. This is
+on `signoff/pending`. The whole run on six cores took «SIXCORE» minutes.
 
 ## Trip accuracy and the time step
 

@@ -339,6 +339,16 @@ is 2.89, on the schematic and on the extracted slice alike. The buffer holds its
 with the common mode up to 30 mV either side (3.33 at ff_cold, extracted), and the 80 mV figure
 is printed beside it.
 
+### The extracted slices load the buffer more than estimated
+
+With the seven extracted slices in place of the schematic, the tracking bandwidth fell from
+1293 to 914 MHz at tt and the buffer pole from 1.37 to 0.82 GHz at ss_hot (track_ac, buffer_ac,
+schematic front end), because the quads' wiring adds to the buffer output what the schematic's
+60 fF wire estimate did not hold. The buffer_pole row keeps only 2% of margin at ss_hot. The
+settling error rose from 0.08 to 0.92 mV at tt and to 1.35 mV at ss_cold, still a tenth of the
+12.5 mV row. This is open: the next cut of the slice's input wiring or of the buffer's load
+resistors has to win the margin back.
+
 ## Crossed corners
 
 ### Outer trips beyond the fe_op sweep at sf_hot
