@@ -31,7 +31,8 @@ resistor corner so that G x H stays within 5% of gain_ref at every corner and cr
 ## Results
 
 Every figure below comes from ngspice through the bench named, in one whole `signoff run` of
-`signoff/lestrel.toml` (commit 6cc8da0, in a fresh clone held to cores 2 to 7 of this machine). The
+`signoff/lestrel.toml` (commit 6cc8da0, in a fresh clone on cores 2 to 7 of this machine, and on all eight once the
+two-core run was stopped). The
 comparator slice is the extracted one in every converter bench (ramp, trim, trim_taps, decision,
 near_trip, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder and
 clock buffer are schematics with estimated wire loads. The mismatch rows take 8 fixed-seed
@@ -46,8 +47,8 @@ figure carries its search's resolution (see Trip accuracy).
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
 | dnl_trimmed | 0.2 LSB | 0.049 LSB worst of 8 samples (trips to 0.25 mV) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.243 LSB worst of 8 samples (scan to 1 mV) | trim, tt (extracted slice) |
-| trim_step | 8.0 mV | «STEP» mV (trips to 0.1 mV) | trim_taps, tt (extracted slice) |
-| trim_range | 28 mV | «RANGE» mV (trips to 0.1 mV) | trim_taps, tt (extracted slice) |
+| trim_step | 8.0 mV | not measured in this run (see below) | trim_taps, tt (extracted slice) |
+| trim_range | 28 mV | not measured in this run (see below) | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz | track_ac (extracted slice as load) |
 | buffer_settling | 12.5 mV | 0.61 (ff_cold) to 1.35 mV (ss_cold) | settling (extracted slice as load) |
 | slice_decision | 0 wrong | 0 at every corner at 3 mV (trips to 0.25 mV) | decision (extracted slice) |
@@ -87,10 +88,26 @@ fault caught.
 
 ### Crossed corners
 
-`make crossings` ran each block's shortest bench and the ramp at ten crossings of process
-against supply, temperature and the passives, on the final front end and the extracted slice;
-`doc/crossings.md` has the table. The ramp now gives no inner code error at any of them, where
-the first converter gave 7, 2 and 1 at sf hot, fs cold and ff hot with 1.71 V. «CROSSMISS»
+`make crossings` runs each block's shortest bench and the ramp at ten crossings of process
+against supply, temperature and the passives into `doc/crossings.md`. The document in the
+repository is the first run's, on the first converter (commit 21f9169, schematic slice): the
+ramp missed 7, 2 and 1 inner codes at sf hot, fs cold and ff hot with 1.71 V, and the preamp
+gain fell to 2.4 where the buffer's common mode moved. A second run on the final front end and
+the extracted slice (commit 6cc8da0) finished the ramp and fe_op at all ten crossings but was
+stopped in the settling runs, before it wrote its document. Its figures, read from its run
+folders:
+
+| Figure | Over the ten crossings | Row |
+|---|---|---|
+| ramp: codes seen, code errors, inner code errors | 8, 0, 0 at every crossing | 8, 0, 0 |
+| gain_ratio (fe_op) | 0.965 (sf hot) to 1.02 (tt at -20 C) | 0.95 to 1.05 |
+| preamp gain, comparators 1, 4 and 7 (fe_op) | 3.18 (sf hot) to 4.65 | 3 |
+| tail margin (fe_op) | 138 mV (ss cold, low resistors) and up | 50 mV |
+| buffer output common mode (fe_op) | 331 to 496 mV (ff hot, high resistors) | within 80 mV of 400 mV |
+
+The output common mode at ff hot with high resistors (496 mV) and at tt hot (469 mV) lies more
+than 80 mV from the ladder, a budget that no row holds; the preamp gain there still reads 3.23
+and 3.75.
 
 ### Simulation cost
 
@@ -101,7 +118,7 @@ it simulates and the CPU seconds of its ngspice runs.
 |---|---|---|---|---|
 | ramp | 176 a corner | 11 min a corner | | back end in d_cosim |
 | trim | 413 to 501 a sample | 1,523 to 1,861 s a sample (2 samples) | 1,591 to 1,920 s a sample | 5 scan passes, more where a trip lies outside +-16 mV; gain fits; 5 normal-mode passes |
-| trim_taps | «TAPSCLOCKS» | | «TAPSCPU» s | the default code, then each code seeded from its neighbour |
+| trim_taps | about 620 (272 windows of 2 clocks in the first 60 minutes) | | more than 3,600 s | the default code, then each code seeded from its neighbour |
 | decision | 142 a corner | | 787 to 1,007 s a corner | quiet trips, trips after full scale, 24 decisions |
 | near_trip | 152 | | 667 s | 5 staircase passes to 1 uV, then 7 frames |
 
@@ -110,7 +127,16 @@ more than on the first converter's schematic slice. The whole run held to two co
 after the ramps and two trim samples, at 75 minutes, because it could not finish inside this
 work's time: from the benches' CPU it would take about 190 minutes, against the 100 minutes
 that a two-core CI machine allows, with the trim bench's eight samples about 60% of it. This is
-on `signoff/pending`. The whole run on six cores took «SIXCORE» minutes.
+on `signoff/pending`. The whole run on six cores took 121 minutes of wall time, beside the
+two-core run and `make crossings` on the same machine.
+
+trim_taps, one continuous run of about 620 clocks, passed its bench's 60-minute limit in that
+run with seven of its eight codes searched, so trim_step and trim_range have no figure from it
+and the run ended `SIGNOFF FAIL` on those two rows alone (every other row was met or is on the
+pending list). The limit is now 150 minutes. On the first converter the same rows read 7.50 and
+28.67 mV; the front end's gain ratio at tt moved from 1.015 to 0.998, which scales every step
+by 1.017, so about 7.6 and 29.2 mV are expected, and the design review's target of 29 mV for the range (row 20)
+is not yet shown.
 
 ## Trip accuracy and the time step
 

@@ -269,6 +269,13 @@ which leaves 72 transistors and every capacitor, and the converter benches simul
 netlist (`extracted` in signoff/lestrel.toml, which signoff checks against the schematic). A
 clock then costs 40% less than on Magic's netlist.
 
+### trim_taps past its time limit
+
+trim_taps searches 56 trips in one continuous run of about 620 clocks. In the whole run on six
+loaded cores it passed the bench's 60-minute limit with seven of its eight codes searched, so
+its two rows had no figure. The limit is now 150 minutes, which a CI machine can give it while
+the other benches run beside it.
+
 ### Ladder dummies sized for the wrong sub-ladder
 
 The dummy sub-ladders at the ladder's ends were first sized for a sub-ladder of w = 0.35 um
