@@ -9,6 +9,8 @@ IVFLAGS  := -g2012 -Wall
 # first target that needs it builds, so a fresh clone needs nothing installed by hand.
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
+# runs at once in `make crossings`, one core each
+CROSSING_RUNS ?= 2
 
 RTL     := rtl/lestrel_backend.sv
 COSIM   := build/rtl/lestrel_cosim.vvp
@@ -85,7 +87,7 @@ step-convergence: rtl venv
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.
 crossings: rtl venv extracted
-	$(PYTHON) crossings/crossings.py run
+	$(PYTHON) crossings/crossings.py run --parallel $(CROSSING_RUNS)
 
 clean:
 	rm -rf build

@@ -40,6 +40,26 @@ FIRST_FRAME_CLOCK = 8
 FIRST_WINDOW_CLOCK = 2
 
 
+def fixture_gain_ref(path=os.path.join(ROOT, "benches", "converter_fixture.spice")):
+    """gain_ref as the converter fixture sets it (G x H at tt, which sets the ladder ends)."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    values = []
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:3] == [".param", "gain_ref", "="]:
+            try:
+                values.append(float(words[3]))
+            except (IndexError, ValueError) as error:
+                raise MeasurementError(f"garbled gain_ref line: {line!r}") from error
+    if len(values) != 1:
+        raise MeasurementError(f"{path} sets gain_ref {len(values)} times, not once")
+    return values[0]
+
+
 class Environment:
     """The corner and files that signoff hands a command bench, and what its runs cost."""
 
@@ -254,13 +274,14 @@ def normal_search(session, searches, comparators, start_clock, hold_clocks=HOLD_
     return clock
 
 
-def scan_search(session, searches, comparators):
+def scan_search(session, searches, comparators, first_slot=0):
     """Interleaved bisections through the test-mode scan, one 8-clock frame a level.
 
     The session must have raised test_mode on clock RESET_CLOCKS. A comparator's next level takes
-    the second frame slot after its last one, when that frame has been shifted out.
+    the second frame slot after its last one, when that frame has been shifted out. Slots before
+    first_slot are left to the caller.
     """
-    slot = 0
+    slot = first_slot
     last = {}
     checked = False
     while not all(search.done for search in searches):

@@ -24,6 +24,8 @@ OVERDRIVES_MV = [3.0, 2.0, 1.0, 0.5]
 LIMIT_OVERDRIVE_MV = 3.0
 FULL_SCALE_MV = 400.0
 HALF_WIDTH_MV = 16.0
+# the search after full scale starts from the quiet trip, which it moves by about a millivolt
+LOUD_HALF_WIDTH_MV = 4.0
 RESOLUTION_MV = 0.25
 SETTLE_CLOCKS = 3
 
@@ -71,7 +73,8 @@ def main():
     quiet_trips = np.array([search.trip for search in quiet])
 
     # trips right after full scale of the other side
-    loud = [Bisection(seed, HALF_WIDTH_MV, RESOLUTION_MV, comparator=k) for k, seed in zip(comparators, quiet_trips)]
+    loud = [Bisection(seed, LOUD_HALF_WIDTH_MV, RESOLUTION_MV, comparator=k)
+            for k, seed in zip(comparators, quiet_trips)]
     clock = full_scale_search(session, loud, comparators, clock + 1)
     loud_trips = np.array([search.trip for search in loud])
 

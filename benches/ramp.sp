@@ -19,8 +19,10 @@ vtest_mode test_mode_s 0 0
 vtrim_load trim_load_s 0 0
 vscan_in scan_in_s 0 0
 
-* 50 ps with trtol = 1 agrees with a 5 ps step on normal-mode trips (make step-convergence)
-.options klu trtol=1
+* The default truncation-error tolerance moves a trip by at most 4.5 mV at a 50 ps step (make
+* step-convergence), against the 25 mV that the nearest judged sample keeps from a threshold, and
+* costs a third less than trtol = 1, which the trip searches need.
+.options klu
 .save v(clkp) v(rst_n) v(vinp_s) v(vinn_s) v(code0) v(code1) v(code2)
 .tran 50p {ramp_stop + 4*period}
 

@@ -28,7 +28,7 @@ RESOLUTION_MV = 0.05
 SETTLE_CLOCKS = 3
 # (largest step in ps, extra options); the last is the reference
 CASES = ((50, ""), (20, ""), (10, ""), (50, "trtol=1"), (20, "trtol=1"), (5, ""))
-TRANSPARENT_CASES = ((10, ""), (50, ""), (50, "trtol=1"))
+TRANSPARENT_CASES = ((10, ""), (50, ""), (50, "trtol=1"), (100, ""))
 TARGETS = (1, 4, 7)
 
 

@@ -1,7 +1,8 @@
 """Trim bench: untrimmed trip points through the test-mode scan, trim codes, trimmed trip points.
 
 Each mismatch sample takes two continuous runs of the same deck, so the draw is the same in both.
-The first scans the untrimmed trips through the back end's test mode and shifts the codes in.
+The first measures the gain of the transparent path, scans the untrimmed trips through the back
+end's test mode around seeds scaled by it, and shifts the codes in.
 The second holds the codes on the trim pins, measures the gain of the normal-mode path against
 the transparent one, and finds the trimmed trips in normal mode around seeds scaled by it.
 """
@@ -14,15 +15,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np
 
 from converter import (HOLD_CLOCKS, PERIOD, RESET_CLOCKS, ConverterSession, Environment, falling_edge,
-                       normal_search, print_cost, run_bench, scan_search)
+                       fixture_gain_ref, normal_search, print_cost, run_bench, scan_search)
 from model.measure import COMPARATORS, THRESHOLDS_MV, dnl_lsb, worst_abs
 from model.search import Bisection
-from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, normal_mode_seeds, trim_word
+from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, normal_mode_seeds, scan_seeds, trim_word
 
-# A comparator whose trip lies outside +-16 mV (2.3 sigma of the offset budget) widens its own
-# bracket, which costs that comparator alone 6 more frames.
-SCAN_HALF_WIDTH_MV = 16.0
-SCAN_RESOLUTION_MV = 1.0
+# The scan seeds come from the transparent path's gain measured first in the same run. Four
+# frames a comparator take a +-20 mV bracket (2.5 sigma of the offset budget) to 2.5 mV, a third
+# of a trim step, which the code choice rounds away; a trip outside it widens that comparator's
+# bracket alone, at 5 frames more.
+SCAN_HALF_WIDTH_MV = 20.0
+SCAN_RESOLUTION_MV = 2.5
 TRIMMED_HALF_WIDTH_MV = 4.0
 TRIMMED_RESOLUTION_MV = 0.25
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
@@ -33,18 +36,37 @@ SETTLE_CLOCKS = 3
 LOAD_SETTLE_CLOCKS = 3
 # the scan's last frame is shifted out in the 8 clocks after its window ends
 FRAME_CLOCKS_AFTER_SCAN = 8
+# The T/H is transparent from clock 3 on (test_mode raised on clock 2, registered on the next
+# edge), so the transparent gain levels take clocks 3 to 8, before the scan's window 1 on clock 10.
+TEST_GAIN_CLOCK = 3
+SCAN_FIRST_SLOT = 1
+
+
+def gain_fit(session, reads):
+    """Slope (V/mV) and offset (V) of the buffer output against the input, from {level: read time}."""
+    levels = sorted(reads)
+    outputs = [float(session.sampled("xcore.outp", [reads[level]])[0] - session.sampled("xcore.outn", [reads[level]])[0])
+               for level in levels]
+    return np.polyfit(np.asarray(levels), outputs, 1)
 
 
 def scan_and_load(environment):
     """Untrimmed trips through the scan, the codes chosen, shifted in and read back from the pins."""
     vdd = environment.vdd
     pins = [f"trim{pin}" for pin in range(3 * COMPARATORS)]
-    session = ConverterSession(environment, "scan", ["scan_out", "frame"] + pins, backend=True)
+    session = ConverterSession(environment, "scan", ["scan_out", "frame", "xcore.outp", "xcore.outn"] + pins,
+                               backend=True)
     session.control("test_mode", 1, RESET_CLOCKS)
+    reads = {}
+    for index, level in enumerate(GAIN_LEVELS_MV):
+        clock = TEST_GAIN_CLOCK + HOLD_CLOCKS * index
+        session.level(clock, level / 1e3)
+        reads[level] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
     nominal = np.asarray(THRESHOLDS_MV) + (DEFAULT_CODE - 3.5) * STEP_MV
+    seeds = scan_seeds(nominal, gain_fit(session, reads), fixture_gain_ref())
     searches = [Bisection(seed, SCAN_HALF_WIDTH_MV, SCAN_RESOLUTION_MV, comparator=k)
-                for k, seed in zip(COMPARATOR_LIST, nominal)]
-    clock = scan_search(session, searches, COMPARATOR_LIST)
+                for k, seed in zip(COMPARATOR_LIST, seeds)]
+    clock = scan_search(session, searches, COMPARATOR_LIST, first_slot=SCAN_FIRST_SLOT)
     untrimmed = np.array([search.trip for search in searches])
     codes = choose_codes(untrimmed)
 
@@ -63,7 +85,7 @@ def scan_and_load(environment):
               for k in range(COMPARATORS)]
     session.close()
     widest = max(search.half_width for search in searches)
-    return untrimmed, codes, loaded, widest
+    return untrimmed, codes, loaded, widest, np.max(np.abs(untrimmed - seeds))
 
 
 def trimmed_trips(environment, codes, untrimmed):
@@ -80,11 +102,8 @@ def trimmed_trips(environment, codes, untrimmed):
             session.level(clock, level / 1e3)
             reads[(transparent, level)] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
             clock += HOLD_CLOCKS
-    outputs = {key: float(session.sampled("xcore.outp", [when])[0] - session.sampled("xcore.outn", [when])[0])
-               for key, when in reads.items()}
-    levels = np.asarray(GAIN_LEVELS_MV)
-    test_fit = np.polyfit(levels, [outputs[(True, level)] for level in GAIN_LEVELS_MV], 1)
-    normal_fit = np.polyfit(levels, [outputs[(False, level)] for level in GAIN_LEVELS_MV], 1)
+    test_fit = gain_fit(session, {level: when for (transparent, level), when in reads.items() if transparent})
+    normal_fit = gain_fit(session, {level: when for (transparent, level), when in reads.items() if not transparent})
 
     seeds = normal_mode_seeds(untrimmed, codes, test_fit, normal_fit)
     searches = [Bisection(seed, TRIMMED_HALF_WIDTH_MV, TRIMMED_RESOLUTION_MV, comparator=k)
@@ -99,7 +118,7 @@ def trimmed_trips(environment, codes, untrimmed):
 
 def main():
     environment = Environment()
-    untrimmed, codes, loaded, scan_bracket = scan_and_load(environment)
+    untrimmed, codes, loaded, scan_bracket, scan_seed_distance = scan_and_load(environment)
     load_errors = sum(1 for wanted, got in zip(codes, loaded) if wanted != got)
     trimmed, seeds, gain_ratio, trimmed_bracket = trimmed_trips(environment, codes, untrimmed)
 
@@ -114,6 +133,7 @@ def main():
     print(f"trim_load_errors = {load_errors}")
     print(f"normal_to_test_gain = {gain_ratio:.4f}")
     print(f"seed_distance_max_mv = {np.max(np.abs(trimmed - seeds)):.3f}")
+    print(f"scan_seed_distance_max_mv = {scan_seed_distance:.2f}")
     print(f"scan_bracket_mv = {scan_bracket:.1f}")
     print(f"trimmed_bracket_mv = {trimmed_bracket:.1f}")
     print_cost(environment)

@@ -1,8 +1,9 @@
 """Trim taps bench: trip points of every comparator at every trim code, mismatch-free, in one run.
 
-The default code is searched first in a wide bracket. The codes above it follow in order, then
-those below, each seeded from the code next to it one step away, so a seed is off by at most
-the difference of two neighbouring steps.
+The default code is searched first around the nominal trips. The codes above it follow in order,
+then those below, each seeded one step beyond the code next to it: the step that neighbour took
+from the code on its other side where that is known, the nominal step where it is not. A seed is
+then off by the difference of two neighbouring steps, a few tenths of a millivolt.
 """
 
 import os
@@ -17,8 +18,10 @@ from model.measure import COMPARATORS, THRESHOLDS_MV, trim_tap_figures
 from model.search import Bisection
 from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
 
-FIRST_HALF_WIDTH_MV = 16.0
-HALF_WIDTH_MV = 1.6
+# Mismatch-free at tt the default code's trips lie within a few millivolts of nominal; each
+# bracket doubles by itself on an edge hit.
+FIRST_HALF_WIDTH_MV = 8.0
+HALF_WIDTH_MV = 0.8
 RESOLUTION_MV = 0.1
 SETTLE_CLOCKS = 3
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
@@ -38,7 +41,11 @@ def main():
             half_width = FIRST_HALF_WIDTH_MV
         else:
             neighbour = code - 1 if code > DEFAULT_CODE else code + 1
-            seeds = trips[neighbour] + (code - neighbour) * STEP_MV
+            beyond = 2 * neighbour - code
+            if beyond in trips:
+                seeds = 2 * trips[neighbour] - trips[beyond]
+            else:
+                seeds = trips[neighbour] + (code - neighbour) * STEP_MV
             half_width = HALF_WIDTH_MV
         session.trim([code] * COMPARATORS, clock)
         session.level(clock, seeds[0] / 1e3)

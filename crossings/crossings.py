@@ -23,7 +23,7 @@ CORNERS = ["sf_typ", "fs_typ", "ff_hot_low", "ss_cold_lowrc", "fs_cold", "sf_hot
 # the ramp goes first because it is by far the longest, so the two slots finish together
 BENCHES = ["ramp", "fe_op", "settling", "slice_unit", "track_ac", "buffer_ac", "trim_tree",
            "ladder"]
-# At most two runs at once, each on one core, as the machine is shared.
+# Runs at once, each on one core; two unless --parallel says otherwise, as the machine is shared.
 PARALLEL_RUNS = 2
 
 # Table columns: heading and the printed figure (BENCH.NAME)
@@ -272,7 +272,7 @@ def render(runs, meta, corner_settings, benches=BENCHES, corners=CORNERS):
         "(tail_margin at ss_cold, for example).")
     out.append("")
     out.append(f"Run started {meta['started']} and took {minutes(meta['wall_s'])} minutes of wall "
-               f"time, {PARALLEL_RUNS} runs at a time, at commit {meta['commit']}"
+               f"time, {meta.get('parallel', PARALLEL_RUNS)} runs at a time, at commit {meta['commit']}"
                f"{' with uncommitted changes' if meta.get('dirty') else ''}.")
     out.append("")
     if netlists:
@@ -380,18 +380,18 @@ def git(*arguments):
                           check=True).stdout.strip()
 
 
-def run_all(runs_folder, benches, corners):
+def run_all(runs_folder, benches, corners, parallel=PARALLEL_RUNS):
     environment = dict(os.environ)
     venv = os.path.join(ROOT, "build", "venv", "bin")
     environment["PATH"] = venv + os.pathsep + environment.get("PATH", "")
     changes = git("status", "--porcelain", "--", ".", f":(exclude){DOCUMENT}")
     meta = {"started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-            "commit": git("rev-parse", "--short=12", "HEAD"), "dirty": bool(changes)}
+            "commit": git("rev-parse", "--short=12", "HEAD"), "dirty": bool(changes), "parallel": parallel}
 
     start = time.monotonic()
     jobs = [(bench, corner) for bench in benches for corner in corners]
     tool_errors = 0
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
         futures = {pool.submit(run_one, bench, corner, runs_folder, environment): (bench, corner)
                    for bench, corner in jobs}
         for future in concurrent.futures.as_completed(futures):
@@ -424,6 +424,7 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--runs", default=RUNS, help="folder of the run folders")
     parser.add_argument("--document", default=DOCUMENT)
+    parser.add_argument("--parallel", type=int, default=PARALLEL_RUNS, help="runs at once, one core each")
     arguments = parser.parse_args()
     benches, corners = arguments.benches.split(","), arguments.corners.split(",")
     runs_folder = os.path.join(ROOT, arguments.runs)
@@ -432,7 +433,10 @@ def main():
     if arguments.action == "run":
         shutil.rmtree(runs_folder, ignore_errors=True)
         os.makedirs(runs_folder)
-        tool_errors = run_all(runs_folder, benches, corners)
+        if arguments.parallel < 1:
+            print("crossings: --parallel needs at least one run", file=sys.stderr)
+            return 1
+        tool_errors = run_all(runs_folder, benches, corners, arguments.parallel)
     try:
         write_document(runs_folder, benches, corners, arguments.document)
     except (CrossingError, OSError, ValueError) as error:

@@ -88,3 +88,22 @@ def normal_mode_seeds(scanned_mv, codes, test_fit, normal_fit, from_codes=None, 
         from_codes = [DEFAULT_CODE] * COMPARATORS
     moved = predicted_trips(scanned, codes, from_codes, step_mv)
     return (test_slope * moved + test_offset - normal_offset) / normal_slope
+
+
+def scan_seeds(nominal_mv, test_fit, gain_ref):
+    """Where the untrimmed trips should lie in test mode, before any scan.
+
+    The ladder puts each tap at gain_ref times its normal-mode threshold (nominal_mv, with the
+    scan's code in place) at the buffer output. With the T/H transparent, the buffer output is
+    test_fit's slope (V/mV) times the input plus its offset (V), so a comparator trips where that
+    line meets its tap.
+    """
+    nominal = np.asarray(nominal_mv, dtype=float)
+    if nominal.size != COMPARATORS or not np.all(np.isfinite(nominal)):
+        raise MeasurementError(f"expected {COMPARATORS} finite thresholds")
+    slope, offset = test_fit
+    if not (np.isfinite(slope) and np.isfinite(offset) and np.isfinite(gain_ref)):
+        raise MeasurementError("a gain fit or gain_ref is not a finite number")
+    if slope <= 0 or gain_ref <= 0:
+        raise MeasurementError("the buffer output does not rise with the input")
+    return (gain_ref * nominal / 1e3 - offset) / slope

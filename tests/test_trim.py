@@ -138,3 +138,25 @@ def test_normal_mode_seeds_reject_garbled_fits():
         normal_mode_seeds(NOMINAL, [4] * 7, (1e-3, 0.0), (-1e-3, 0.0))
     with pytest.raises(MeasurementError):
         normal_mode_seeds(NOMINAL[:6], [4] * 7, (1e-3, 0.0), (1e-3, 0.0))
+
+
+def test_scan_seeds_meet_the_taps_on_the_transparent_line():
+    from model.trim import scan_seeds
+    nominal = NOMINAL + 3.75
+    # transparent path 5% below gain_ref = 1.05 and 2 mV low at the output: trips 5% wider, 2 mV up
+    seeds = scan_seeds(nominal, (1.0e-3, -2e-3), 1.05)
+    expected = (1.05 * nominal + 2.0) / 1.0
+    assert np.allclose(seeds, expected)
+    assert seeds[6] > nominal[6] and seeds[0] < nominal[0]
+
+
+def test_scan_seeds_reject_garbled_fits():
+    from model.trim import scan_seeds
+    with pytest.raises(MeasurementError):
+        scan_seeds(NOMINAL, (float("nan"), 0.0), 1.05)
+    with pytest.raises(MeasurementError):
+        scan_seeds(NOMINAL, (-1e-3, 0.0), 1.05)
+    with pytest.raises(MeasurementError):
+        scan_seeds(NOMINAL, (1e-3, 0.0), float("nan"))
+    with pytest.raises(MeasurementError):
+        scan_seeds(NOMINAL[:6], (1e-3, 0.0), 1.05)
