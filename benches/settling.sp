@@ -39,7 +39,9 @@ while run lt 3
   let phase_now = phases[run]
   alterparam phase = $&phase_now
   reset
-  tran 5p 42n 0 10p
+  * 25 ps largest step: at ff_cold the error reads 0.602 mV, against 0.606 mV at 10 ps, at 40%
+  * of the CPU
+  tran 5p 42n 0 25p
 
   if run = 0
     let half_supply = v(vdd)[0] / 2

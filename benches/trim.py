@@ -3,8 +3,8 @@
 Each mismatch sample takes two continuous runs of the same deck, so the draw is the same in both.
 The first measures the gain of the transparent path, scans the untrimmed trips through the back
 end's test mode around seeds scaled by it, and shifts the codes in.
-The second holds the codes on the trim pins, measures the gain of the normal-mode path against
-the transparent one, and finds the trimmed trips in normal mode around seeds scaled by it.
+The second holds the codes on the trim pins, measures the gain of the normal-mode path, and finds
+the trimmed trips in normal mode around seeds scaled by its ratio to the transparent one.
 """
 
 import os
@@ -52,7 +52,6 @@ def gain_fit(session, reads):
 
 def scan_and_load(environment):
     """Untrimmed trips through the scan, the codes chosen, shifted in and read back from the pins."""
-    vdd = environment.vdd
     pins = [f"trim{pin}" for pin in range(3 * COMPARATORS)]
     session = ConverterSession(environment, "scan", ["scan_out", "frame", "xcore.outp", "xcore.outn"] + pins,
                                backend=True)
@@ -63,7 +62,8 @@ def scan_and_load(environment):
         session.level(clock, level / 1e3)
         reads[level] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
     nominal = np.asarray(THRESHOLDS_MV) + (DEFAULT_CODE - 3.5) * STEP_MV
-    seeds = scan_seeds(nominal, gain_fit(session, reads), fixture_gain_ref())
+    test_fit = gain_fit(session, reads)
+    seeds = scan_seeds(nominal, test_fit, fixture_gain_ref())
     searches = [Bisection(seed, SCAN_HALF_WIDTH_MV, SCAN_RESOLUTION_MV, comparator=k)
                 for k, seed in zip(COMPARATOR_LIST, seeds)]
     clock = scan_search(session, searches, COMPARATOR_LIST, first_slot=SCAN_FIRST_SLOT)
@@ -85,25 +85,25 @@ def scan_and_load(environment):
               for k in range(COMPARATORS)]
     session.close()
     widest = max(search.half_width for search in searches)
-    return untrimmed, codes, loaded, widest, np.max(np.abs(untrimmed - seeds))
+    return untrimmed, codes, loaded, widest, np.max(np.abs(untrimmed - seeds)), test_fit
 
 
-def trimmed_trips(environment, codes, untrimmed):
-    """Gains of both paths, then the trimmed trips in normal mode with the codes on the pins."""
+def trimmed_trips(environment, codes, untrimmed, test_fit):
+    """The normal-mode gain, then the trimmed trips in normal mode with the codes on the pins.
+
+    test_fit is the transparent path's gain from the scan's run of the same deck and draw.
+    """
     session = ConverterSession(environment, "trimmed", ["xcore.outp", "xcore.outn"] +
                                [f"therm{k}" for k in range(COMPARATORS)], backend=False, codes=codes)
 
-    # buffer output against the input, transparent and then sampling
+    # buffer output against the input, sampling
     clock = 1
     reads = {}
-    for transparent in (True, False):
-        session.sources["vtransparent"].move((clock + 0.5) * PERIOD + 1e-9, environment.vdd if transparent else 0.0)
-        for level in GAIN_LEVELS_MV:
-            session.level(clock, level / 1e3)
-            reads[(transparent, level)] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
-            clock += HOLD_CLOCKS
-    test_fit = gain_fit(session, {level: when for (transparent, level), when in reads.items() if transparent})
-    normal_fit = gain_fit(session, {level: when for (transparent, level), when in reads.items() if not transparent})
+    for level in GAIN_LEVELS_MV:
+        session.level(clock, level / 1e3)
+        reads[level] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
+        clock += HOLD_CLOCKS
+    normal_fit = gain_fit(session, reads)
 
     seeds = normal_mode_seeds(untrimmed, codes, test_fit, normal_fit)
     searches = [Bisection(seed, TRIMMED_HALF_WIDTH_MV, TRIMMED_RESOLUTION_MV, comparator=k)
@@ -118,9 +118,9 @@ def trimmed_trips(environment, codes, untrimmed):
 
 def main():
     environment = Environment()
-    untrimmed, codes, loaded, scan_bracket, scan_seed_distance = scan_and_load(environment)
+    untrimmed, codes, loaded, scan_bracket, scan_seed_distance, test_fit = scan_and_load(environment)
     load_errors = sum(1 for wanted, got in zip(codes, loaded) if wanted != got)
-    trimmed, seeds, gain_ratio, trimmed_bracket = trimmed_trips(environment, codes, untrimmed)
+    trimmed, seeds, gain_ratio, trimmed_bracket = trimmed_trips(environment, codes, untrimmed, test_fit)
 
     print(f"dnl_untrimmed_lsb = {worst_abs(dnl_lsb(untrimmed)):.4f}")
     print(f"dnl_trimmed_lsb = {worst_abs(dnl_lsb(trimmed)):.4f}")

@@ -20,9 +20,10 @@ from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
 
 # Mismatch-free at tt the default code's trips lie within a few millivolts of nominal; each
 # bracket doubles by itself on an edge hit.
+# A trip is found to within 0.1 mV, so a step to within 0.2 mV.
 FIRST_HALF_WIDTH_MV = 8.0
 HALF_WIDTH_MV = 0.8
-RESOLUTION_MV = 0.1
+RESOLUTION_MV = 0.2
 SETTLE_CLOCKS = 3
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 ORDER = [DEFAULT_CODE] + list(range(DEFAULT_CODE + 1, CODES)) + list(range(DEFAULT_CODE - 1, -1, -1))

@@ -65,8 +65,10 @@ def test_trim_taps_reads_the_steps_it_was_given(monkeypatch, capsys):
     monkeypatch.setattr(trim_taps, "ConverterSession", FakeSession)
     trim_taps.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    # the largest step is comparator 7's 7.7 mV, the smallest comparator 1's 7.4 mV
-    assert float(printed["step_max_mv"]) == pytest.approx(7.7, abs=0.1)
-    assert float(printed["step_min_mv"]) == pytest.approx(7.4, abs=0.1)
+    # the largest step is comparator 7's 7.7 mV, the smallest comparator 1's 7.4 mV; each trip
+    # lies within half the resolution, so a step within one resolution
+    step_tolerance = trim_taps.RESOLUTION_MV + 1e-9
+    assert float(printed["step_max_mv"]) == pytest.approx(7.7, abs=step_tolerance)
+    assert float(printed["step_min_mv"]) == pytest.approx(7.4, abs=step_tolerance)
     # the worst range is the smallest step's: 3.5 steps plus half a step
-    assert float(printed["range_mv"]) == pytest.approx(4.0 * 7.4, abs=0.15)
+    assert float(printed["range_mv"]) == pytest.approx(4.0 * 7.4, abs=1.5 * step_tolerance)
