@@ -7,14 +7,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import (FIRST_FRAME_CLOCK, FIRST_WINDOW_CLOCK, HOLD_CLOCKS, RESET_CLOCKS, ConverterSession,
-                       Environment, check_first_frame, falling_edge, print_cost, read_frame, run_bench)
+from converter import (FIRST_FRAME_CLOCK, FIRST_WINDOW_CLOCK, RESET_CLOCKS, ConverterSession, Environment,
+                       check_first_frame, falling_edge, normal_search, print_cost, read_frame, run_bench)
 from model.measure import COMPARATORS, FRAME_CLOCKS
-from model.search import staircase_trip
+from model.search import Bisection
 from model.trim import DEFAULT_CODE, STEP_MV
 
 COMPARATOR = 4
-LEVELS_A_PASS = 7
 HALF_WIDTH_MV = 16.0
 RESOLUTION_MV = 1e-3
 OFFSET_MV = 1e-3
@@ -27,26 +26,17 @@ def main():
     session = ConverterSession(environment, "near_trip", [f"therm{COMPARATOR - 1}", "scan_out", "frame"],
                                backend=True)
     session.control("test_mode", 1, RESET_CLOCKS)
-    clock = [RESET_CLOCKS + 1 + SETTLE_CLOCKS]
 
-    # trip with the T/H transparent, read from therm: seven levels a pass across the bracket
-    def one_pass(levels):
-        windows = []
-        for level in levels:
-            session.level(clock[0], level / 1e3)
-            windows.append(clock[0])
-            clock[0] += HOLD_CLOCKS
-        decisions = np.array([session.decision(COMPARATOR, start) for start in windows])
-        clock[0] += 2
-        return decisions
-
+    # trip with the T/H transparent, read from therm: a bisection to a microvolt, one level at a
+    # time, each level held two clocks
     nominal = (DEFAULT_CODE - 3.5) * STEP_MV
-    trip, passes = staircase_trip(one_pass, nominal - HALF_WIDTH_MV, nominal + HALF_WIDTH_MV, LEVELS_A_PASS,
-                                  RESOLUTION_MV)
+    search = Bisection(nominal, HALF_WIDTH_MV, RESOLUTION_MV, comparator=COMPARATOR)
+    clock = normal_search(session, [search], [COMPARATOR], RESET_CLOCKS + 1 + SETTLE_CLOCKS)
+    trip = search.trip
 
     # frames alternating a microvolt above and below the trip, from the next free window on
     check_first_frame(session)
-    first_slot = -(-(clock[0] - FIRST_WINDOW_CLOCK) // FRAME_CLOCKS)
+    first_slot = -(-(clock - FIRST_WINDOW_CLOCK) // FRAME_CLOCKS)
     slots = list(range(first_slot, first_slot + COMPARATORS))
     for index, slot in enumerate(slots):
         level = trip + (OFFSET_MV if index % 2 == 0 else -OFFSET_MV)
@@ -63,7 +53,7 @@ def main():
     print(f"undefined_scan_bits = {undefined}")
     print(f"frames_read = {len(words)}")
     print(f"transparent_trip_mv = {trip:.4f}")
-    print(f"search_passes = {passes}")
+    print(f"search_decisions = {search.decisions}")
     print_cost(environment)
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasurementError, dnl_lsb, worst_abs
-from model.search import BracketEdgeError, bisect_trips, bisect_widening, passes_needed, staircase_trip
+from model.search import BracketEdgeError, bisect_trips, bisect_widening, passes_needed
 from model.trim import STEP_MV, choose_codes, predicted_trips, trim_word
 
 NOMINAL = np.array([-300.0, -200.0, -100.0, 0.0, 100.0, 200.0, 300.0])
@@ -97,26 +97,6 @@ def test_widening_recovers_a_trip_outside_the_first_bracket():
 def test_bisection_rejects_a_garbled_pass():
     with pytest.raises(MeasurementError):
         bisect_trips(lambda levels: [True] * 6, NOMINAL, 4.0, 0.25)
-
-
-def test_staircase_finds_a_trip_to_a_microvolt():
-    trip = 3.14159
-    found, passes = staircase_trip(lambda levels: levels > trip, -12.25, 19.75, 7, 1e-3)
-    assert abs(found - trip) <= 0.5e-3
-    assert passes <= 6
-
-
-def test_staircase_moves_its_bracket_either_way():
-    for trip in (41.0, -37.0):
-        found, _ = staircase_trip(lambda levels, trip=trip: levels > trip, -16.0, 16.0, 7, 0.01)
-        assert abs(found - trip) <= 0.005
-
-
-def test_staircase_rejects_decisions_that_do_not_rise():
-    with pytest.raises(MeasurementError):
-        staircase_trip(lambda levels: np.array([False, True, False, True, True, True, True]), 0.0, 8.0, 7, 0.1)
-    with pytest.raises(MeasurementError):
-        staircase_trip(lambda levels: levels > 1e6, 0.0, 8.0, 7, 0.1, shifts=3)
 
 
 def test_normal_mode_seeds_follow_the_gain_ratio_and_offset():

@@ -276,6 +276,27 @@ loaded cores it passed the bench's 60-minute limit with seven of its eight codes
 its two rows had no figure. The limit is now 150 minutes, which a CI machine can give it while
 the other benches run beside it.
 
+### Scan brackets widened in most samples
+
+In the whole run at commit 6cc8da0, six of the eight trim samples widened a scan bracket
+(trim, tt, 8 mismatch samples, extracted slice), each widening costing that comparator 6 more
+frames (48 clocks), so a sample took 501 or 557 clocks instead of 413. The scan was seeded at the
+normal-mode thresholds, but with the T/H transparent the outer trips lie further out: the eight
+samples put comparator 7 at +305 to +330 mV and comparator 1 at -293 to -308 mV against seeds of
++303.75 and -296.25 mV, about 2.8% wider on average, because the transparent path's gain is below
+the sampling path's (normal_to_test_gain 1.049 to 1.052). The scan's run now measures the buffer
+output against the input with the T/H transparent (three levels, six clocks, before the first
+scan window) and seeds each comparator where that line meets its tap, and searches +-20 mV to
+2.5 mV in four frames, a third of a trim step. The trimmed run reuses that transparent fit.
+
+### Settling and fe_op against the time step
+
+Both block benches ran at a 10 ps largest step. At ff_cold a 25 ps step gave a settling error
+of 0.602 mV against 0.606 mV, in 40% of the CPU, so settling now runs at 25 ps. fe_op did not
+hold: at 25 ps its held gain fell from 1.041 to 1.027 and the pedestal at -300 mV from -12.5 to
+-5.1 mV, while 5 ps gave gain_ratio 1.0391 against 1.0401 at 10 ps (fe_op, ff_cold, schematic
+front end, extracted slices). The T/H's turn-off needs the short step, so fe_op stays at 10 ps.
+
 ### Ladder dummies sized for the wrong sub-ladder
 
 The dummy sub-ladders at the ladder's ends were first sized for a sub-ladder of w = 0.35 um
