@@ -17,7 +17,7 @@ COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench test check ramp step-convergence crossings clean
+.PHONY: all venv rtl layout extracted encoder-bench test check ramp step-convergence tolerance-study crossings clean
 
 all: rtl layout
 
@@ -80,9 +80,14 @@ ramp: rtl venv
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/lestrel.toml ramp --corner tt
 
 # Normal-mode and test-mode trips against the time step, at tt (outside CI, about an hour)
-step-convergence: rtl venv
+step-convergence: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml step_convergence --corner tt
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml scan_step_convergence --corner tt
+
+# Looser truncation-error tolerances and one-clock windows at 50 ps against trtol = 1, both
+# orders of levels, at tt (outside CI, about 15 minutes on four cores)
+tolerance-study: rtl venv extracted
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml tolerance_study --corner tt
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.

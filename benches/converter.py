@@ -26,6 +26,12 @@ TRIM_PINS = 21
 # the search's 0.05 mV, at three quarters of the cost of a 20 ps step (make step-convergence).
 STEP = 50e-12
 STEP_OPTIONS = "trtol=1"
+# With the T/H transparent the comparators see a level held for clocks, and trips searched at a
+# 100 ps step with the default tolerance equal those at 10 ps to the study's 0.05 mV, at half the
+# cost of 50 ps with trtol = 1 (make step-convergence, transparent cases), so test-mode runs
+# take that step.
+TEST_MODE_STEP = 100e-12
+TEST_MODE_OPTIONS = ""
 
 # A level in normal mode is held two clocks. Its first sample settles the T/H and the preamp
 # after the previous comparator's level, and the second is decided on the next rising edge and
@@ -250,12 +256,16 @@ class ConverterSession:
         self.spice.close()
 
 
-def normal_search(session, searches, comparators, start_clock, hold_clocks=HOLD_CLOCKS):
+def normal_search(session, searches, comparators, start_clock, hold_clocks=HOLD_CLOCKS, read_clocks=None):
     """Interleaved bisections in normal mode, one window a level, the comparators in turn.
 
     Each comparator's next level waits only for its own last decision, so the passes follow one
-    another without a gap. Returns the first clock after the last window.
+    another without a gap. A window's decision is the one read as if the window lasted
+    read_clocks (hold_clocks unless given). Returns the first clock after the last window.
     """
+    read_clocks = hold_clocks if read_clocks is None else read_clocks
+    if not 1 <= read_clocks <= hold_clocks:
+        raise MeasurementError("a window's decision must be read from within the window")
     clock = start_clock
     last = {}
     while not all(search.done for search in searches):
@@ -265,7 +275,7 @@ def normal_search(session, searches, comparators, start_clock, hold_clocks=HOLD_
             if index in last:
                 previous = last.pop(index)
                 clock = max(clock, previous + hold_clocks + 1)
-                search.record(session.decision(comparator, previous, hold_clocks))
+                search.record(session.decision(comparator, previous, read_clocks))
                 if search.done:
                     continue
             session.level(clock, search.level / 1e3)

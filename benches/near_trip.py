@@ -7,8 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import (FIRST_FRAME_CLOCK, FIRST_WINDOW_CLOCK, RESET_CLOCKS, ConverterSession, Environment,
-                       check_first_frame, falling_edge, normal_search, print_cost, read_frame, run_bench)
+from converter import (FIRST_FRAME_CLOCK, FIRST_WINDOW_CLOCK, RESET_CLOCKS, TEST_MODE_OPTIONS, TEST_MODE_STEP,
+                       ConverterSession, Environment, check_first_frame, falling_edge, normal_search, print_cost,
+                       read_frame, run_bench)
 from model.measure import COMPARATORS, FRAME_CLOCKS
 from model.search import Bisection
 from model.trim import DEFAULT_CODE, STEP_MV
@@ -24,7 +25,7 @@ def main():
     environment = Environment()
     vdd = environment.vdd
     session = ConverterSession(environment, "near_trip", [f"therm{COMPARATOR - 1}", "scan_out", "frame"],
-                               backend=True)
+                               backend=True, step=TEST_MODE_STEP, options=TEST_MODE_OPTIONS)
     session.control("test_mode", 1, RESET_CLOCKS)
 
     # trip with the T/H transparent, read from therm: a bisection to a microvolt, one level at a

@@ -14,8 +14,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import (HOLD_CLOCKS, PERIOD, RESET_CLOCKS, ConverterSession, Environment, falling_edge,
-                       fixture_gain_ref, normal_search, print_cost, run_bench, scan_search)
+from converter import (HOLD_CLOCKS, PERIOD, RESET_CLOCKS, TEST_MODE_OPTIONS, TEST_MODE_STEP, ConverterSession,
+                       Environment, falling_edge, fixture_gain_ref, normal_search, print_cost, run_bench,
+                       scan_search)
 from model.measure import COMPARATORS, THRESHOLDS_MV, dnl_lsb, worst_abs
 from model.search import Bisection
 from model.trim import DEFAULT_CODE, STEP_MV, choose_codes, normal_mode_seeds, scan_seeds, trim_word
@@ -28,6 +29,10 @@ SCAN_HALF_WIDTH_MV = 20.0
 SCAN_RESOLUTION_MV = 2.5
 TRIMMED_HALF_WIDTH_MV = 4.0
 TRIMMED_RESOLUTION_MV = 0.25
+# The trimmed search holds each level one clock, the comparators in turn, as the converter runs.
+# Its trips lie within 0.5 mV of those found with two-clock windows, inside the 0.9 mV that the
+# order of the levels moves them (make tolerance-study), and it costs half the clocks.
+TRIMMED_HOLD_CLOCKS = 1
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 # levels of the gain measurement, input-referred, and its read point (0.1 ns before the latch edge)
 GAIN_LEVELS_MV = (-300.0, 0.0, 300.0)
@@ -54,7 +59,7 @@ def scan_and_load(environment):
     """Untrimmed trips through the scan, the codes chosen, shifted in and read back from the pins."""
     pins = [f"trim{pin}" for pin in range(3 * COMPARATORS)]
     session = ConverterSession(environment, "scan", ["scan_out", "frame", "xcore.outp", "xcore.outn"] + pins,
-                               backend=True)
+                               backend=True, step=TEST_MODE_STEP, options=TEST_MODE_OPTIONS)
     session.control("test_mode", 1, RESET_CLOCKS)
     reads = {}
     for index, level in enumerate(GAIN_LEVELS_MV):
@@ -110,7 +115,7 @@ def trimmed_trips(environment, codes, untrimmed, test_fit):
                 for k, seed in zip(COMPARATOR_LIST, seeds)]
     # the gain reads ran into this clock, so the first level waits for the next one
     session.level(clock + 1, seeds[0] / 1e3)
-    normal_search(session, searches, COMPARATOR_LIST, clock + 1 + SETTLE_CLOCKS)
+    normal_search(session, searches, COMPARATOR_LIST, clock + 1 + SETTLE_CLOCKS, TRIMMED_HOLD_CLOCKS)
     session.close()
     trips = np.array([search.trip for search in searches])
     return trips, seeds, normal_fit[0] / test_fit[0], max(search.half_width for search in searches)

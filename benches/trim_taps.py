@@ -25,6 +25,10 @@ FIRST_HALF_WIDTH_MV = 8.0
 HALF_WIDTH_MV = 0.8
 RESOLUTION_MV = 0.2
 SETTLE_CLOCKS = 3
+# Each level is held one clock, the comparators in turn, as the converter runs. A step is the
+# difference of two trips found in the same order of levels, and one-clock windows move a trip by
+# at most 0.5 mV against two-clock ones (make tolerance-study), at half the clocks.
+HOLD_CLOCKS = 1
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 ORDER = [DEFAULT_CODE] + list(range(DEFAULT_CODE + 1, CODES)) + list(range(DEFAULT_CODE - 1, -1, -1))
 
@@ -52,7 +56,7 @@ def main():
         session.level(clock, seeds[0] / 1e3)
         searches = [Bisection(seed, half_width, RESOLUTION_MV, comparator=k)
                     for k, seed in zip(COMPARATOR_LIST, seeds)]
-        clock = normal_search(session, searches, COMPARATOR_LIST, clock + SETTLE_CLOCKS)
+        clock = normal_search(session, searches, COMPARATOR_LIST, clock + SETTLE_CLOCKS, HOLD_CLOCKS)
         trips[code] = np.array([search.trip for search in searches])
         widest = max([widest] + [search.half_width for search in searches])
     session.close()
