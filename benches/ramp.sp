@@ -19,12 +19,13 @@ vtest_mode test_mode_s 0 0
 vtrim_load trim_load_s 0 0
 vscan_in scan_in_s 0 0
 
-* The default truncation-error tolerance moves a trip by at most 4.5 mV at a 50 ps step (make
-* step-convergence), against the 25 mV that the nearest judged sample keeps from a threshold, and
-* costs a third less than trtol = 1, which the trip searches need.
+* The judged samples keep 25 mV from every threshold, so the ramp takes a 100 ps step with the
+* default truncation-error tolerance: against 50 ps with trtol = 1 it changed one code of 166 at
+* tt, the sample at 200.0 mV, within 4 mV of comparator 6's trip (final front end, extracted
+* slice).
 .options klu
 .save v(clkp) v(rst_n) v(vinp_s) v(vinn_s) v(code0) v(code1) v(code2)
-.tran 50p {ramp_stop + 4*period}
+.tran 50p {ramp_stop + 4*period} 0 100p
 
 .control
 set wr_singlescale

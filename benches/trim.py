@@ -3,8 +3,8 @@
 Each mismatch sample takes two continuous runs of the same deck, so the draw is the same in both.
 The first measures the gain of the transparent path, scans the untrimmed trips through the back
 end's test mode around seeds scaled by it, and shifts the codes in.
-The second holds the codes on the trim pins, measures the gain of the normal-mode path, and finds
-the trimmed trips in normal mode around seeds scaled by its ratio to the transparent one.
+The second holds the codes on the trim pins, measures the gain of the normal-mode path against
+the transparent one, and finds the trimmed trips in normal mode around seeds scaled by it.
 """
 
 import os
@@ -41,9 +41,12 @@ SETTLE_CLOCKS = 3
 LOAD_SETTLE_CLOCKS = 3
 # the scan's last frame is shifted out in the 8 clocks after its window ends
 FRAME_CLOCKS_AFTER_SCAN = 8
-# The T/H is transparent from clock 3 on (test_mode raised on clock 2, registered on the next
-# edge), so the transparent gain levels take clocks 3 to 8, before the scan's window 1 on clock 10.
-TEST_GAIN_CLOCK = 3
+# test_mode rises on clock 2, and the back end raises transparent about clock 5, once its reset
+# synchronizer has let go (the first frame loads on the third edge after it, on clock 8). The
+# transparent gain levels take clocks 6, 7 and 8, one clock each, which a held level seen through
+# the transparent T/H needs, and are read before the scan's window 1 starts on clock 10.
+TEST_GAIN_CLOCK = 6
+TEST_GAIN_HOLD_CLOCKS = 1
 SCAN_FIRST_SLOT = 1
 
 
@@ -63,9 +66,9 @@ def scan_and_load(environment):
     session.control("test_mode", 1, RESET_CLOCKS)
     reads = {}
     for index, level in enumerate(GAIN_LEVELS_MV):
-        clock = TEST_GAIN_CLOCK + HOLD_CLOCKS * index
+        clock = TEST_GAIN_CLOCK + TEST_GAIN_HOLD_CLOCKS * index
         session.level(clock, level / 1e3)
-        reads[level] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
+        reads[level] = (clock + TEST_GAIN_HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
     nominal = np.asarray(THRESHOLDS_MV) + (DEFAULT_CODE - 3.5) * STEP_MV
     test_fit = gain_fit(session, reads)
     seeds = scan_seeds(nominal, test_fit, fixture_gain_ref())
@@ -90,25 +93,29 @@ def scan_and_load(environment):
               for k in range(COMPARATORS)]
     session.close()
     widest = max(search.half_width for search in searches)
-    return untrimmed, codes, loaded, widest, np.max(np.abs(untrimmed - seeds)), test_fit
+    return untrimmed, codes, loaded, widest, np.max(np.abs(untrimmed - seeds))
 
 
-def trimmed_trips(environment, codes, untrimmed, test_fit):
-    """The normal-mode gain, then the trimmed trips in normal mode with the codes on the pins.
+def trimmed_trips(environment, codes, untrimmed):
+    """Gains of both paths, then the trimmed trips in normal mode with the codes on the pins.
 
-    test_fit is the transparent path's gain from the scan's run of the same deck and draw.
+    Both gains are measured here, in the same run as the search, so that the seeds carry no
+    difference between the two runs' steps.
     """
     session = ConverterSession(environment, "trimmed", ["xcore.outp", "xcore.outn"] +
                                [f"therm{k}" for k in range(COMPARATORS)], backend=False, codes=codes)
 
-    # buffer output against the input, sampling
+    # buffer output against the input, transparent and then sampling
     clock = 1
     reads = {}
-    for level in GAIN_LEVELS_MV:
-        session.level(clock, level / 1e3)
-        reads[level] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
-        clock += HOLD_CLOCKS
-    normal_fit = gain_fit(session, reads)
+    for transparent in (True, False):
+        session.sources["vtransparent"].move((clock + 0.5) * PERIOD + 1e-9, environment.vdd if transparent else 0.0)
+        for level in GAIN_LEVELS_MV:
+            session.level(clock, level / 1e3)
+            reads[(transparent, level)] = (clock + HOLD_CLOCKS - 1 + GAIN_READ_CLOCKS) * PERIOD
+            clock += HOLD_CLOCKS
+    test_fit = gain_fit(session, {level: when for (transparent, level), when in reads.items() if transparent})
+    normal_fit = gain_fit(session, {level: when for (transparent, level), when in reads.items() if not transparent})
 
     seeds = normal_mode_seeds(untrimmed, codes, test_fit, normal_fit)
     searches = [Bisection(seed, TRIMMED_HALF_WIDTH_MV, TRIMMED_RESOLUTION_MV, comparator=k)
@@ -123,9 +130,9 @@ def trimmed_trips(environment, codes, untrimmed, test_fit):
 
 def main():
     environment = Environment()
-    untrimmed, codes, loaded, scan_bracket, scan_seed_distance, test_fit = scan_and_load(environment)
+    untrimmed, codes, loaded, scan_bracket, scan_seed_distance = scan_and_load(environment)
     load_errors = sum(1 for wanted, got in zip(codes, loaded) if wanted != got)
-    trimmed, seeds, gain_ratio, trimmed_bracket = trimmed_trips(environment, codes, untrimmed, test_fit)
+    trimmed, seeds, gain_ratio, trimmed_bracket = trimmed_trips(environment, codes, untrimmed)
 
     print(f"dnl_untrimmed_lsb = {worst_abs(dnl_lsb(untrimmed)):.4f}")
     print(f"dnl_trimmed_lsb = {worst_abs(dnl_lsb(trimmed)):.4f}")

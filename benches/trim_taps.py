@@ -20,15 +20,16 @@ from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
 
 # Mismatch-free at tt the default code's trips lie within a few millivolts of nominal; each
 # bracket doubles by itself on an edge hit.
-# A trip is found to within 0.1 mV, so a step to within 0.2 mV.
+# A trip is found to within 0.05 mV, so a step to within 0.1 mV. With +-0.8 mV brackets to 0.2 mV
+# some searches widened and ran on alone, and the steps spread from 6.3 to 7.9 mV (design
+# notes), so every bracket holds twice the largest seed error seen.
 FIRST_HALF_WIDTH_MV = 8.0
-HALF_WIDTH_MV = 0.8
-RESOLUTION_MV = 0.2
+HALF_WIDTH_MV = 1.6
+RESOLUTION_MV = 0.1
 SETTLE_CLOCKS = 3
-# Each level is held one clock, the comparators in turn, as the converter runs. A step is the
-# difference of two trips found in the same order of levels, and one-clock windows move a trip by
-# at most 0.5 mV against two-clock ones (make tolerance-study), at half the clocks.
-HOLD_CLOCKS = 1
+# Each level is held two clocks: with one-clock windows the steps read 6.4 to 8.4 mV at tt
+# (design notes).
+HOLD_CLOCKS = 2
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 ORDER = [DEFAULT_CODE] + list(range(DEFAULT_CODE + 1, CODES)) + list(range(DEFAULT_CODE - 1, -1, -1))
 
@@ -39,6 +40,7 @@ def main():
                                codes=[DEFAULT_CODE] * COMPARATORS)
     trips = {}
     widest = 0.0
+    widened = 0
     clock = 1
     for code in ORDER:
         if code == DEFAULT_CODE:
@@ -59,6 +61,7 @@ def main():
         clock = normal_search(session, searches, COMPARATOR_LIST, clock + SETTLE_CLOCKS, HOLD_CLOCKS)
         trips[code] = np.array([search.trip for search in searches])
         widest = max([widest] + [search.half_width for search in searches])
+        widened += sum(search.widened for search in searches)
     session.close()
 
     table = np.array([trips[code] for code in range(CODES)])
@@ -70,7 +73,11 @@ def main():
         print(f"default_code_c{comparator} = {code}")
     steps = np.diff(table, axis=0)
     print(f"step_min_mv = {steps.min():.3f}")
+    for comparator in COMPARATOR_LIST:
+        for code in range(CODES):
+            print(f"trip_c{comparator}_code{code}_mv = {table[code, comparator - 1]:.2f}")
     print(f"widest_bracket_mv = {widest:.1f}")
+    print(f"widened_searches = {widened}")
     print_cost(environment)
 
 

@@ -32,6 +32,7 @@ class Bisection:
         self.half_width = float(half_width_mv)
         self.resolution = float(resolution_mv)
         self.widenings_left = int(widenings)
+        self.widened = 0
         self.comparator = comparator
         self.decisions = 0
         self.trip = None
@@ -73,6 +74,7 @@ class Bisection:
         if self.widenings_left == 0:
             raise BracketEdgeError(f"comparator {self.comparator} ended at a bracket edge")
         self.widenings_left -= 1
+        self.widened += 1
         self.half_width *= 2.0
         self._start()
 

@@ -140,3 +140,14 @@ def test_scan_seeds_reject_garbled_fits():
         scan_seeds(NOMINAL, (1e-3, 0.0), float("nan"))
     with pytest.raises(MeasurementError):
         scan_seeds(NOMINAL[:6], (1e-3, 0.0), 1.05)
+
+
+def test_a_search_counts_its_widenings():
+    from model.search import Bisection
+    inside = Bisection(0.0, 4.0, 0.25)
+    outside = Bisection(0.0, 4.0, 0.25)
+    for search, trip in ((inside, 1.3), (outside, 6.1)):
+        while not search.done:
+            search.record(search.level > trip)
+    assert inside.widened == 0 and abs(inside.trip - 1.3) <= 0.25
+    assert outside.widened == 1 and abs(outside.trip - 6.1) <= 0.25

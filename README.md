@@ -140,12 +140,13 @@ is not yet shown.
 
 ## Trip accuracy and the time step
 
-Every normal-mode trip is a bisection in one continuous transient, so its accuracy is the
-search's resolution plus whatever the time step adds. `make step-convergence` searched the trips
-of comparators 1, 4 and 7 at code 4 to 0.05 mV at several largest steps and tolerances, with the
-levels of a pass in both orders (tt, mismatch-free). It ran on the first front end with the
-schematic slice, before the front-end repairs and the drawn slice. Each step is compared with
-5 ps in the same order.
+Every trip is a bisection in one continuous transient, so its accuracy is the search's
+resolution plus whatever the time step and the levels before it add. Three studies measured
+that, all at tt, mismatch-free, on comparators 1, 4 and 7 at code 4, searched to 0.05 mV.
+
+`make step-convergence`, normal mode, ran on the first front end with the schematic slice,
+before the front-end repairs and the drawn slice. Each step is compared with 5 ps in the same
+order of levels.
 
 | Largest step, trtol | Worst move against 5 ps | Order difference (comparator 4) | CPU s, one search |
 |---|---|---|---|
@@ -156,14 +157,30 @@ schematic slice, before the front-end repairs and the drawn slice. Each step is 
 | 50 ps, 7 | 4.50 mV | 2.95 mV | 129 to 136 |
 | 50 ps, 1 | 0.00 mV | 1.69 mV | 196 to 197 |
 
-Every converter run now uses a 50 ps largest step with trtol = 1, whose trips agree with the
-5 ps reference to the study's 0.05 mV. A trip figure below therefore carries its search's
-resolution (half of it either way) and no step error that the study could see: 1 mV for the
-test-mode scan, 0.25 mV for the trimmed trips and the decision bench, 0.1 mV for trim_taps. The
-order of the levels moved comparator 4's trip by 1.7 mV on the first front end, a memory of the
-level before that the repaired bias removes (the decision bench's quiet and after-full-scale
-trips differ by 0.1 to 1.1 mV at tt on the final front end). The study was not run again on the
-final front end.
+`make tolerance-study`, normal mode, final front end and extracted slice, against 50 ps with
+trtol = 1 in the same order (the order difference is between the two orders of one case):
+
+| Case | Worst move | Order difference | CPU s, one search |
+|---|---|---|---|
+| 50 ps, trtol 1, two-clock windows (reference) | 0 | 0.89 mV | 322 to 324 |
+| 50 ps, trtol 2 | 0.80 mV | 0.89 mV | 265 to 266 |
+| 50 ps, trtol 3 | 1.78 mV | 2.02 mV | 231 to 237 |
+| 50 ps, trtol 1, one-clock windows | 0.47 mV | 0.75 mV | 166 to 169 |
+
+The transparent cases of `make step-convergence` (final front end, extracted slice, each level
+held three clocks and decided a clock before its end) found the same trips, -304.57, +4.90 and
++314.41 mV, at 10 ps, at 50 ps with either tolerance and at 100 ps: a held level seen through
+the transparent T/H does not depend on the step.
+
+So normal-mode searches run at 50 ps with trtol = 1, test-mode runs (the scan, near_trip) at
+100 ps with the default tolerance, and the ramp and sine64, whose judged samples keep 25 mV
+from every threshold, at 50 ps with the default tolerance. A trip figure carries half its
+search's resolution either way (scan 2.5 mV, trimmed trips and the decision bench 0.25 mV,
+trim_taps 0.2 mV), and the levels before it move it by up to 0.9 mV at comparator 4 on the final
+front end (1.7 mV on the first): the order of the levels in a pass, and one-clock against
+two-clock windows, each move it that much. DNL and trim steps are differences of trips found in
+the same order, in which that memory largely cancels. The decision bench's quiet and
+after-full-scale trips show the same memory from a full-scale sample.
 
 ## The drawn slice
 
@@ -200,6 +217,7 @@ Two longer runs stay outside CI and are recorded here and in `doc/`:
 |---|---|---|
 | `make crossings` | each block's shortest bench and the ramp at ten crossed corners | `doc/crossings.md` (generated) |
 | `make step-convergence` | normal-mode and transparent trips against the time step, tt | Trip accuracy, above |
+| `make tolerance-study` | normal-mode trips at looser tolerances and with one-clock windows, tt | Trip accuracy, above |
 | `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
 
 ## Layout of the repository

@@ -297,6 +297,56 @@ hold: at 25 ps its held gain fell from 1.041 to 1.027 and the pedestal at -300 m
 -5.1 mV, while 5 ps gave gain_ratio 1.0391 against 1.0401 at 10 ps (fe_op, ff_cold, schematic
 front end, extracted slices). The T/H's turn-off needs the short step, so fe_op stays at 10 ps.
 
+### Transparent-mode searches decided on the next level
+
+The first transparent cases of the step study (c1, c4 and c7 searched with the T/H held
+transparent, two-clock windows back to back) found comparator 4 at -33.5 mV and comparator 7 at
+the edge of its widest bracket at every step. With the T/H transparent the comparators see the
+input at once, and the latch edge that decides a window comes 0.19 ns after the next window's
+level starts to move, so each decision was taken on the way to another comparator's level.
+Normal mode is not affected, because the T/H holds through that edge. The study now holds each
+transparent level three clocks and reads the decision of the edge a clock before the window
+ends (normal_search's read_clocks), and then finds c1, c4 and c7 at -304.57, +4.90 and
++314.41 mV at every step from 10 to 100 ps (scan_step_convergence, tt). The scan was never
+affected, since each of its levels lasts a whole 8-clock frame. near_trip was: its staircase ran
+two-clock windows back to back in test mode, so its "trip" mixed neighbouring levels. It now
+bisects with one level at a time, which stays in place until its decision is read.
+
+### One-clock windows and looser tolerances
+
+At 50 ps, trtol = 2 moved the trips of comparators 1 and 7 by up to 0.8 mV against trtol = 1,
+and trtol = 3 by up to 1.8 mV, for 17% and 27% less CPU, so normal-mode searches stay at
+trtol = 1. Holding each level one clock instead of two moved a trip by at most 0.47 mV, inside
+the 0.89 mV by which the order of the levels alone moves comparator 4 (tolerance_study, tt,
+mismatch-free, both orders, 0.05 mV searches). The trimmed search, whose figure is a width between trips
+found in the same order, now holds each level one clock; the decision bench, whose overdrives are
+set from its quiet trips, keeps two.
+
+### The scan's transparent fit read before the T/H was transparent
+
+The first scan seeded from the transparent gain read its three levels on clocks 3 to 8, and the
+trimmed run that reused that fit put its seeds 10.9 to 11.9 mV from the trimmed trips (trim, tt,
+2 samples), so every bracket widened twice. The back end raises transparent only once its reset
+synchronizer has let go, about clock 5, so the -300 mV level had been sampled in normal mode.
+The levels now take clocks 6, 7 and 8, one clock each, and the trimmed run measures both of
+its own fits again: its seeds then lay within 0.9 and 1.6 mV of the trips, and the scan's within
+6.3 and 11.3 mV of its trips, inside the +-20 mV bracket.
+
+### trim_taps with one-clock windows
+
+trim_taps with one-clock windows read a largest step of 8.4 mV and a smallest of 6.4 mV
+(trim_taps, tt, extracted slice, trips to 0.2 mV), and missed trim_step. Within one code every
+comparator's level follows its neighbour's, which moves with the code, so a step should carry
+little of the window's memory, yet the steps spread by 2 mV. With two-clock windows and the same
++-0.8 mV brackets to 0.2 mV the steps still spread from 6.3 to 7.9 mV (trim_step met at 7.9 mV,
+range 28.65 mV; 464 clocks), comparator 7 reading 7.6, 6.3 and 7.6 mV for three steps in a row,
+far beyond the 0.2 mV that the resolution allows. Neither run printed whether a search had
+widened; a widened search runs on after its neighbours have finished, so the level before each
+of its windows is its own instead of its neighbour's, and the memory of that level moves its trip
+(0.47 to 0.9 mV in the tolerance study). That cause is not shown. trim_taps now keeps two-clock
+windows, searches +-1.6 mV to 0.1 mV around seeds taken one step beyond the neighbouring code,
+and prints how many searches widened.
+
 ### Ladder dummies sized for the wrong sub-ladder
 
 The dummy sub-ladders at the ladder's ends were first sized for a sub-ladder of w = 0.35 um
