@@ -46,6 +46,25 @@ FIRST_FRAME_CLOCK = 8
 FIRST_WINDOW_CLOCK = 2
 
 
+COSIM = os.path.join(ROOT, "build", "rtl", "lestrel_cosim.vvp")
+
+
+def cosim_path(cwd=None, cosim=COSIM):
+    """The back end's .vvp as d_cosim's sim_args must name it.
+
+    ngspice lowercases the model line, sim_args included, so a clone whose path holds a capital
+    letter loses the file and d_cosim then waits for ever. The path is given relative to the
+    working directory, below the project's own lowercase folders, and one that still holds a
+    capital fails here.
+    """
+    if not os.path.isfile(cosim):
+        raise MeasurementError(f"{cosim} does not exist: run make rtl")
+    relative = os.path.relpath(cosim, cwd or os.getcwd())
+    if relative != relative.lower():
+        raise MeasurementError(f"ngspice would lowercase the back end's path {relative}; run from the project folder")
+    return relative
+
+
 def fixture_gain_ref(path=os.path.join(ROOT, "benches", "converter_fixture.spice")):
     """gain_ref as the converter fixture sets it (G x H at tt, which sets the ladder ends)."""
     try:
@@ -171,7 +190,7 @@ class ConverterSession:
         if self.backend:
             lines += [
                 f".include {ROOT}/benches/backend_fixture.spice",
-                f'.model lestrel_backend d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/lestrel_cosim.vvp"] delay=300p',
+                f'.model lestrel_backend d_cosim simulation="ivlng" sim_args=["{cosim_path()}"] delay=300p',
             ]
             lines += [f"v{control} {control}_s 0 dc 0 external" for control in CONTROLS]
         else:

@@ -57,3 +57,17 @@ def test_a_missing_vector_fails(tmp_path):
     with pytest.raises(MeasurementError):
         spice.vector("nowhere")
     spice.close()
+
+
+def test_cosim_path_is_relative_and_lowercase(tmp_path):
+    from converter import cosim_path
+    project = tmp_path / "CloneWithCapitals"
+    vvp = project / "build" / "rtl" / "lestrel_cosim.vvp"
+    vvp.parent.mkdir(parents=True)
+    vvp.write_text("")
+    assert cosim_path(cwd=str(project), cosim=str(vvp)) == os.path.join("build", "rtl", "lestrel_cosim.vvp")
+    # from beside the clone the path climbs through the capitals, which ngspice would lowercase
+    with pytest.raises(MeasurementError):
+        cosim_path(cwd=str(tmp_path), cosim=str(vvp))
+    with pytest.raises(MeasurementError):
+        cosim_path(cwd=str(project), cosim=str(project / "build" / "rtl" / "missing.vvp"))

@@ -89,25 +89,27 @@ fault caught.
 ### Crossed corners
 
 `make crossings` runs each block's shortest bench and the ramp at ten crossings of process
-against supply, temperature and the passives into `doc/crossings.md`. The document in the
-repository is the first run's, on the first converter (commit 21f9169, schematic slice): the
-ramp missed 7, 2 and 1 inner codes at sf hot, fs cold and ff hot with 1.71 V, and the preamp
-gain fell to 2.4 where the buffer's common mode moved. A second run on the final front end and
-the extracted slice (commit 6cc8da0) finished the ramp and fe_op at all ten crossings but was
-stopped in the settling runs, before it wrote its document. Its figures, read from its run
-folders:
+against supply, temperature and the passives, and writes `doc/crossings.md` (generated, with
+its generator in crossings/). Its last run (commit 017633a, final front end, extracted slice, 110
+minutes of wall time two runs at a time, 218 CPU minutes) met every row that its benches feed
+at every crossing:
 
 | Figure | Over the ten crossings | Row |
 |---|---|---|
 | ramp: codes seen, code errors, inner code errors | 8, 0, 0 at every crossing | 8, 0, 0 |
-| gain_ratio (fe_op) | 0.965 (sf hot) to 1.02 (tt at -20 C) | 0.95 to 1.05 |
+| gain_ratio (fe_op) | 0.965 (sf hot) to 1.020 (tt at -20 C) | 0.95 to 1.05 |
 | preamp gain, comparators 1, 4 and 7 (fe_op) | 3.18 (sf hot) to 4.65 | 3 |
 | tail margin (fe_op) | 138 mV (ss cold, low resistors) and up | 50 mV |
-| buffer output common mode (fe_op) | 331 to 496 mV (ff hot, high resistors) | within 80 mV of 400 mV |
+| tracking bandwidth (track_ac) | 739 MHz (ff hot at 1.71 V) to 1107 MHz | 600 MHz |
+| buffer pole (buffer_ac) | 0.83 GHz (ff hot at 1.71 V) to 1.16 GHz | 0.8 GHz |
+| settling error (settling) | 0.58 to 1.53 mV (fs cold) | 12.5 mV |
+| buffer output common mode (fe_op) | 331 to 496 mV (ff hot, high resistors) | within 80 mV of 400 mV (budget) |
 
-The output common mode at ff hot with high resistors (496 mV) and at tt hot (469 mV) lies more
-than 80 mV from the ladder, a budget that no row holds; the preamp gain there still reads 3.23
-and 3.75.
+The output common mode at ff hot with high resistors (496 mV) lies 96 mV from the ladder, past
+the 80 mV budget that no row holds; the preamp gain there still reads 3.23. On the first
+converter (commit 21f9169, schematic slice) the ramp had missed 7, 2 and 1 inner codes at sf
+hot, fs cold and ff hot with 1.71 V, and the preamp gain had fallen to 2.4 where the buffer's
+common mode moved; the front-end repairs (design review rows 17 and 18) mended both.
 
 ### Simulation cost
 

@@ -308,9 +308,10 @@ Normal mode is not affected, because the T/H holds through that edge. The study 
 transparent level three clocks and reads the decision of the edge a clock before the window
 ends (normal_search's read_clocks), and then finds c1, c4 and c7 at -304.57, +4.90 and
 +314.41 mV at every step from 10 to 100 ps (scan_step_convergence, tt). The scan was never
-affected, since each of its levels lasts a whole 8-clock frame. near_trip was: its staircase ran
-two-clock windows back to back in test mode, so its "trip" mixed neighbouring levels. It now
-bisects with one level at a time, which stays in place until its decision is read.
+affected, since each of its levels lasts a whole 8-clock frame. near_trip's staircase also ran
+two-clock windows back to back in test mode, so each decision saw the input on its way to the
+next step; its last pass had steps a microvolt apart, so its trip moved by less than that. It
+now bisects with one level at a time, which stays in place until its decision is read.
 
 ### One-clock windows and looser tolerances
 
@@ -346,6 +347,15 @@ of its windows is its own instead of its neighbour's, and the memory of that lev
 (0.47 to 0.9 mV in the tolerance study). That cause is not shown. trim_taps now keeps two-clock
 windows, searches +-1.6 mV to 0.1 mV around seeds taken one step beyond the neighbouring code,
 and prints how many searches widened.
+
+### The back end lost in a clone with a capital in its path
+
+In fresh clones at /tmp/ciA and /tmp/ciB every command bench with the back end (trim's scan,
+near_trip) failed with "first frame at clock -1", or waited for ever, because ngspice lowercases
+the d_cosim model line, sim_args included, and the .vvp at /tmp/cib/... does not exist. Every
+earlier run had sat in an all-lowercase path. The benches now name the .vvp relative to the
+working directory (the project folder), and fail at once if that path still holds a capital.
+The ramp and sine64 were not affected, because signoff copies the file into the run folder.
 
 ### Ladder dummies sized for the wrong sub-ladder
 
@@ -436,8 +446,11 @@ fe_op finds the trips of comparators 1 and 7 by DC sweeps over -0.35 to -0.25 V 
 fail and signoff voids the whole run, G and tail margin included. The run's log shows G = 0.856
 and G x H = 0.874 from the transient part, so with the T/H tracking the outer trips lie just
 beyond 350 mV. The ladder ends come from the bench, so a low G moves every threshold outward in
-input terms, and the same spread gives the ramp's 7 inner code errors there. It is open, and the
-crossing is listed as a failed run in doc/crossings.md.
+input terms, and the same spread gives the ramp's 7 inner code errors there (first converter,
+commit 21f9169). The front-end repairs of design review row 17 (a Widlar reference less a fixed
+current, L = 0.16 um tails) mended it: in the last crossings run (commit 017633a) G x H /
+gain_ref is 0.965 at sf_hot, both sweeps cross their trips, and the ramp has no inner code
+error there.
 
 ### Preamp gain below 3 where the buffer common mode moves
 
@@ -446,4 +459,7 @@ and 2.85 at comparators 1 and 7 at ss_cold_lowrc (1.71 V, -20 C, low resistors),
 project's row of 3 (schematic). The buffer output common mode is 564 mV and 303 mV there, 164 mV
 above and 97 mV below the 0.40 V ladder, where the budget allows 80 mV. The likely cause is that
 every I·R level follows the resistor corner while the replica tracks the transistor corner, and
-the crossings pull the two apart. It is open.
+the crossings pull the two apart (first converter, commit 21f9169). After the front-end repairs
+the last crossings run (commit 017633a) reads preamp gains of 3.23 and 4.0 at those two
+crossings, with the common mode at 496 and 346 mV; the 96 mV at ff_hot_low is still past the
+budget, which no row holds, and stays on signoff/pending.
