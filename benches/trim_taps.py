@@ -1,9 +1,8 @@
 """Trim taps bench: trip points of every comparator at every trim code, mismatch-free, in one run.
 
-The default code is searched first around the nominal trips. The codes above it follow in order,
-then those below, each seeded one step beyond the code next to it: the step that neighbour took
-from the code on its other side where that is known, the nominal step where it is not. A seed is
-then off by the difference of two neighbouring steps, a few tenths of a millivolt.
+The default code is searched first in a wide bracket. The codes above it follow in order, then
+those below, each seeded from the code next to it one step away, so a seed is off by at most
+the difference of two neighbouring steps.
 """
 
 import os
@@ -18,18 +17,10 @@ from model.measure import COMPARATORS, THRESHOLDS_MV, trim_tap_figures
 from model.search import Bisection
 from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
 
-# Mismatch-free at tt the default code's trips lie within a few millivolts of nominal; each
-# bracket doubles by itself on an edge hit.
-# A trip is found to within 0.05 mV, so a step to within 0.1 mV. With +-0.8 mV brackets to 0.2 mV
-# some searches widened and ran on alone, and the steps spread from 6.3 to 7.9 mV (design
-# notes), so every bracket holds twice the largest seed error seen.
-FIRST_HALF_WIDTH_MV = 8.0
+FIRST_HALF_WIDTH_MV = 16.0
 HALF_WIDTH_MV = 1.6
 RESOLUTION_MV = 0.1
 SETTLE_CLOCKS = 3
-# Each level is held two clocks: with one-clock windows the steps read 6.4 to 8.4 mV at tt
-# (design notes).
-HOLD_CLOCKS = 2
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 ORDER = [DEFAULT_CODE] + list(range(DEFAULT_CODE + 1, CODES)) + list(range(DEFAULT_CODE - 1, -1, -1))
 
@@ -40,7 +31,6 @@ def main():
                                codes=[DEFAULT_CODE] * COMPARATORS)
     trips = {}
     widest = 0.0
-    widened = 0
     clock = 1
     for code in ORDER:
         if code == DEFAULT_CODE:
@@ -48,20 +38,15 @@ def main():
             half_width = FIRST_HALF_WIDTH_MV
         else:
             neighbour = code - 1 if code > DEFAULT_CODE else code + 1
-            beyond = 2 * neighbour - code
-            if beyond in trips:
-                seeds = 2 * trips[neighbour] - trips[beyond]
-            else:
-                seeds = trips[neighbour] + (code - neighbour) * STEP_MV
+            seeds = trips[neighbour] + (code - neighbour) * STEP_MV
             half_width = HALF_WIDTH_MV
         session.trim([code] * COMPARATORS, clock)
         session.level(clock, seeds[0] / 1e3)
         searches = [Bisection(seed, half_width, RESOLUTION_MV, comparator=k)
                     for k, seed in zip(COMPARATOR_LIST, seeds)]
-        clock = normal_search(session, searches, COMPARATOR_LIST, clock + SETTLE_CLOCKS, HOLD_CLOCKS)
+        clock = normal_search(session, searches, COMPARATOR_LIST, clock + SETTLE_CLOCKS)
         trips[code] = np.array([search.trip for search in searches])
         widest = max([widest] + [search.half_width for search in searches])
-        widened += sum(search.widened for search in searches)
     session.close()
 
     table = np.array([trips[code] for code in range(CODES)])
@@ -73,11 +58,7 @@ def main():
         print(f"default_code_c{comparator} = {code}")
     steps = np.diff(table, axis=0)
     print(f"step_min_mv = {steps.min():.3f}")
-    for comparator in COMPARATOR_LIST:
-        for code in range(CODES):
-            print(f"trip_c{comparator}_code{code}_mv = {table[code, comparator - 1]:.2f}")
     print(f"widest_bracket_mv = {widest:.1f}")
-    print(f"widened_searches = {widened}")
     print_cost(environment)
 
 

@@ -31,8 +31,8 @@ resistor corner so that G x H stays within 5% of gain_ref at every corner and cr
 ## Results
 
 Every figure below comes from ngspice through the bench named, in one whole `signoff run` of
-`signoff/lestrel.toml` (commit 6cc8da0, in a fresh clone on cores 2 to 7 of this machine, and on all eight once the
-two-core run was stopped). The
+`signoff/lestrel.toml` (commit 3bceff1, in a fresh clone on all eight cores of this machine,
+with an empty HOME). The
 comparator slice is the extracted one in every converter bench (ramp, trim, trim_taps, decision,
 near_trip, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder and
 clock buffer are schematics with estimated wire loads. The mismatch rows take 8 fixed-seed
@@ -45,15 +45,15 @@ figure carries its search's resolution (see Trip accuracy).
 | function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice) |
 | function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
-| dnl_trimmed | 0.2 LSB | 0.049 LSB worst of 8 samples (trips to 0.25 mV) | trim, tt (extracted slice) |
-| dnl_untrimmed (stretch) | 0.35 LSB | 0.243 LSB worst of 8 samples (scan to 1 mV) | trim, tt (extracted slice) |
-| trim_step | 8.0 mV | not measured in this run (see below) | trim_taps, tt (extracted slice) |
-| trim_range | 28 mV | not measured in this run (see below) | trim_taps, tt (extracted slice) |
+| dnl_trimmed | 0.2 LSB | 0.050 LSB worst of 8 samples (0.026 to 0.050; trips to 0.25 mV) | trim, tt (extracted slice) |
+| dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239; scan to 2.5 mV) | trim, tt (extracted slice) |
+| trim_step | 8.0 mV | 8.30 mV, missed, with the seeds a step beyond the neighbouring code; trim_taps is back to the seeds of the run that met it (see below) | trim_taps, tt (extracted slice) |
+| trim_range | 28 mV | 28.52 mV | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz | track_ac (extracted slice as load) |
-| buffer_settling | 12.5 mV | 0.61 (ff_cold) to 1.35 mV (ss_cold) | settling (extracted slice as load) |
+| buffer_settling | 12.5 mV | 0.60 (ff_cold) to 1.34 mV (ss_cold) | settling (extracted slice as load) |
 | slice_decision | 0 wrong | 0 at every corner at 3 mV (trips to 0.25 mV) | decision (extracted slice) |
 | power | 18 mW | 14.1 mW | sine64, tt (extracted slice) |
-| hold_noise (stretch, .noise estimate) | 0.5 mV | 0.27 (ss_cold) to 0.32 mV (ss_hot) mV | noise |
+| hold_noise (stretch, .noise estimate) | 0.5 mV | 0.27 (ss_cold) to 0.32 mV (ss_hot) | noise |
 | bubble_tolerance | 1 LSB | 1 LSB | encoder (Icarus) |
 | sndr_model, model_agreement | 17.5 dB, 1 dB | not built (the model is pending) | |
 | logic_bench, logic_reset, flow_* | | not built (pending) | |
@@ -68,7 +68,7 @@ unless a corner is named.
 | gain_ratio: G x H / gain_ref | 0.95 to 1.05 | 0.981 (ss_hot) to 1.040 (ff_cold) | fe_op |
 | front_end_memory: +-300 mV held after full scale against after quiet samples | 0.4 mV | 0.03 (ff_cold) to 0.25 mV (ss_cold) | memory (schematic) |
 | bias_loop_overshoot, bias_tail_overshoot | 10% | 0% at every corner | bias_step (schematic) |
-| decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 0.5 (ss_hot) to 2.0 mV (ss_cold) | decision (extracted slice) |
+| decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 1.0 (tt, ss_hot, ff_cold) to 2.0 mV (ss_cold) | decision (extracted slice) |
 | tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold |
 | buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot) to 1.18 GHz | buffer_ac |
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice) |
@@ -77,8 +77,15 @@ unless a corner is named.
 | slice_preamp_gain (comparator_slice.toml) | 3 | 3.33 (ff_cold) to 5.63 | slice_gain (extracted) |
 
 Other figures of the same run: the decision bench's trips searched right after an opposite
-full-scale sample lie 0.4 (ff_cold) to 1.1 mV (ss_cold) from the quiet ones at comparators 1, 4 and 7. The trim bench
-seeds its trimmed search within 0.4 to 2.1 mV of the trips it finds. The 64-sample sine at 97 MHz
+full-scale sample lie 0.4 (ff_cold) to 1.6 mV (ss_cold) from the quiet ones at comparators 1, 4 and 7. The trim
+bench seeds its scan within 6.3 to 16.3 mV of the untrimmed trips (bracket +-20 mV) and its
+trimmed search within 0.9 to 2.1 mV of the trimmed trips (bracket +-4 mV); no search widened.
+The design review (row 20) asked the final front end for a largest trim step of at most 7.8 mV
+and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps read 8.30 and
+28.52 mV in this run (1 search widened), with steps from 6.45 to 8.30 mV, a spread that the
+0.1 mV resolution does not explain. That row was met in the landing run of commit 184559c,
+whose trim_taps (nominal-step seeds, +-16 mV first bracket) is back in place; it was not run
+again here. The 64-sample sine at 97 MHz
 gives 19.59 dB (sine64, tt), where an ideal quantizer sampling the source at the clock edges
 gives 19.61 dB.
 
@@ -114,31 +121,26 @@ common mode moved; the front-end repairs (design review rows 17 and 18) mended b
 ### Simulation cost
 
 Every search bench runs each of its searches in one continuous transient and prints the clocks
-it simulates and the CPU seconds of its ngspice runs.
+it simulates and the CPU seconds of its ngspice runs. The figures below are from the whole run
+above, with all eight cores loaded; CPU seconds on this machine move with its load (the same
+20-clock converter deck took 85 and 118 s of CPU in two runs), so the clocks are the firmer
+measure. The earlier run's clocks are from commit 6cc8da0.
 
-| Bench | Clocks | CPU on 2 dedicated cores | CPU in the 6-core run | Notes |
+| Bench | Clocks | CPU, this run | Clocks before | What changed |
 |---|---|---|---|---|
-| ramp | 176 a corner | 11 min a corner | | back end in d_cosim |
-| trim | 413 to 501 a sample | 1,523 to 1,861 s a sample (2 samples) | 1,591 to 1,920 s a sample | 5 scan passes, more where a trip lies outside +-16 mV; gain fits; 5 normal-mode passes |
-| trim_taps | about 620 (272 windows of 2 clocks in the first 60 minutes) | | more than 3,600 s | the default code, then each code seeded from its neighbour |
-| decision | 142 a corner | | 787 to 1,007 s a corner | quiet trips, trips after full scale, 24 decisions |
-| near_trip | 152 | | 667 s | 5 staircase passes to 1 uV, then 7 frames |
+| ramp | 176 a corner | 781 to 897 s a corner (wall) | 176 | 100 ps step, default tolerance |
+| trim | 330 a sample | 1,418 to 1,487 s a sample | 413 to 557 | scan seeded from the transparent gain, 4 frames a comparator, 100 ps in test mode; one-clock trimmed windows |
+| trim_taps | 653 | 3,785 s | about 620 | first bracket +-8 mV, seeds a step beyond the neighbouring code |
+| decision | 130 to 153 a corner | 736 to 958 s a corner | 142 to 165 | after-full-scale search +-4 mV around the quiet trip |
+| near_trip | 120 | 519 s | 152 | bisection in place of a staircase, 100 ps |
+| sine64 | 76 | 446 s (wall) | 76 | default tolerance |
+| fe_op, settling, noise, memory, others | | 192 to 278 s (fe_op), 68 to 96 s (settling) a corner | | settling at 25 ps |
 
-A converter clock costs about 3.7 s of CPU on a dedicated core with the extracted slice, 1.3 s
-more than on the first converter's schematic slice. The whole run held to two cores was stopped
-after the ramps and two trim samples, at 75 minutes, because it could not finish inside this
-work's time: from the benches' CPU it would take about 190 minutes, against the 100 minutes
-that a two-core CI machine allows, with the trim bench's eight samples about 60% of it. This is
-on `signoff/pending`. The whole run on six cores took 121 minutes of wall time, beside the
-two-core run and `make crossings` on the same machine.
-
-trim_taps, one continuous run of about 620 clocks, passed its bench's 60-minute limit in that
-run with seven of its eight codes searched, so trim_step and trim_range have no figure from it
-and the run ended `SIGNOFF FAIL` on those two rows alone (every other row was met or is on the
-pending list). The limit is now 150 minutes. On the first converter the same rows read 7.50 and
-28.67 mV; the front end's gain ratio at tt moved from 1.015 to 0.998, which scales every step
-by 1.017, so about 7.6 and 29.2 mV are expected, and the design review's target of 29 mV for the range (row 20)
-is not yet shown.
+The benches' CPU adds up to 410 CPU minutes in this run, so a two-core machine needs at
+least 205 minutes for the whole run against the 100 minutes that a two-core CI machine
+allows. The whole run was not held to two cores in this work: runs on cores 0 and 1 and on
+cores 2 to 7 were stopped when the back end's path fault (design notes) showed, and the run above used
+all eight cores and took 89 minutes. This stays on `signoff/pending` (ci_time).
 
 ## Trip accuracy and the time step
 

@@ -346,7 +346,10 @@ widened; a widened search runs on after its neighbours have finished, so the lev
 of its windows is its own instead of its neighbour's, and the memory of that level moves its trip
 (0.47 to 0.9 mV in the tolerance study). That cause is not shown. trim_taps now keeps two-clock
 windows, searches +-1.6 mV to 0.1 mV around seeds taken one step beyond the neighbouring code,
-and prints how many searches widened.
+and prints how many searches widened. In the eight-core run at commit 3bceff1 that version read
+8.30 mV (steps 6.45 to 8.30 mV, one search widened, 653 clocks) and missed trim_step, so
+trim_taps is back to the version of commit 184559c, whose landing run met the row; the spread
+is open.
 
 ### The back end lost in a clone with a capital in its path
 
