@@ -130,7 +130,7 @@ measure. The earlier run's clocks are from commit 6cc8da0.
 |---|---|---|---|---|
 | ramp | 176 a corner | 781 to 897 s a corner (wall) | 176 | 100 ps step, default tolerance |
 | trim | 330 a sample | 1,418 to 1,487 s a sample | 413 to 557 | scan seeded from the transparent gain, 4 frames a comparator, 100 ps in test mode; one-clock trimmed windows |
-| trim_taps | 653 | 3,785 s | about 620 | first bracket +-8 mV, seeds a step beyond the neighbouring code |
+| trim_taps | 653 | 3,785 s | about 620 | this run: first bracket +-8 mV, seeds a step beyond the neighbouring code (since reverted, see above) |
 | decision | 130 to 153 a corner | 736 to 958 s a corner | 142 to 165 | after-full-scale search +-4 mV around the quiet trip |
 | near_trip | 120 | 519 s | 152 | bisection in place of a staircase, 100 ps |
 | sine64 | 76 | 446 s (wall) | 76 | default tolerance |
