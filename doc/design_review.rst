@@ -186,9 +186,9 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
        library, with each comparator's next level waiting only for its own last decision; the
        step and tolerance are the cheapest that the convergence studies accept (test-mode runs
        at 100 ps, the ramp at 100 ps with the default tolerance, settling at 25 ps); the scan
-       is seeded from the transparent gain and takes four frames a comparator; trim_taps seeds
-       each code from the step its neighbour took; near_trip bisects; the block benches that no
-       row reads moved to a configuration outside CI.
+       is seeded from the transparent gain and takes four frames a comparator; near_trip bisects;
+       the block benches that no row reads moved to a configuration outside CI. The whole run
+       held to two cores is still above 100 minutes (signoff/pending, ci_time).
      - Every search bench prints ``simulated_clocks`` and ``cpu_seconds``; README gives each
        bench's cost and the whole run's minutes on two cores.
    * - 22

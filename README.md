@@ -42,18 +42,18 @@ figure carries its search's resolution (see Trip accuracy).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice) |
+| function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step) |
 | function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
-| dnl_trimmed | 0.2 LSB | 0.050 LSB worst of 8 samples (0.026 to 0.050; trips to 0.25 mV) | trim, tt (extracted slice) |
-| dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239; scan to 2.5 mV) | trim, tt (extracted slice) |
-| trim_step | 8.0 mV | 8.30 mV, missed, with the seeds a step beyond the neighbouring code; trim_taps is back to the seeds of the run that met it (see below) | trim_taps, tt (extracted slice) |
-| trim_range | 28 mV | 28.52 mV | trim_taps, tt (extracted slice) |
-| track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz | track_ac (extracted slice as load) |
-| buffer_settling | 12.5 mV | 0.60 (ff_cold) to 1.34 mV (ss_cold) | settling (extracted slice as load) |
-| slice_decision | 0 wrong | 0 at every corner at 3 mV (trips to 0.25 mV) | decision (extracted slice) |
-| power | 18 mW | 14.1 mW | sine64, tt (extracted slice) |
-| hold_noise (stretch, .noise estimate) | 0.5 mV | 0.27 (ss_cold) to 0.32 mV (ss_hot) | noise |
+| dnl_trimmed | 0.2 LSB | 0.050 LSB worst of 8 samples (0.026 to 0.050), 0.150 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
+| dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 100 ps step, so a width to +-0.025 LSB | trim, tt (extracted slice) |
+| trim_step | 8.0 mV | 8.30 mV, missed by 0.30 mV, with the seeds a step beyond the neighbouring code; trim_taps is back to the seeds of the run that met it (see below); trips to 0.1 mV at 50 ps with trtol = 1 | trim_taps, tt (extracted slice) |
+| trim_range | 28 mV | 28.52 mV, 0.52 mV margin, same run and trips | trim_taps, tt (extracted slice) |
+| track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz, 295 MHz margin | track_ac, every corner (schematic front end, extracted slices as load) |
+| buffer_settling | 12.5 mV | 0.60 (ff_cold) to 1.34 mV (ss_cold), 25 ps step (0.602 against 0.606 mV at 10 ps, ff_cold) | settling, every corner (schematic front end, extracted slices as load) |
+| slice_decision | 0 wrong | 0 at every corner at 3 mV past the quiet trip (trips to 0.25 mV at 50 ps with trtol = 1, two-clock windows) | decision (extracted slice) |
+| power | 18 mW | 14.1 mW, 3.9 mW margin | sine64, tt (extracted slice, 50 ps step) |
+| hold_noise (stretch, .noise estimate) | 0.5 mV | 0.27 (ss_cold) to 0.32 mV (ss_hot) | noise, every corner (schematic front end, extracted slices as load) |
 | bubble_tolerance | 1 LSB | 1 LSB | encoder (Icarus) |
 | sndr_model, model_agreement | 17.5 dB, 1 dB | not built (the model is pending) | |
 | logic_bench, logic_reset, flow_* | | not built (pending) | |
@@ -63,30 +63,32 @@ unless a corner is named.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| ramp_inner_codes: wrong codes 25 mV from every threshold | 0 | 0 at every corner | ramp |
-| ramp_judged_samples: fewest judged samples in a code | 5 | 10 | ramp |
-| gain_ratio: G x H / gain_ref | 0.95 to 1.05 | 0.981 (ss_hot) to 1.040 (ff_cold) | fe_op |
+| ramp_inner_codes: wrong codes 25 mV from every threshold | 0 | 0 at every corner | ramp (extracted slice, 100 ps step) |
+| ramp_judged_samples: fewest judged samples in a code | 5 | 10 at every corner | ramp (extracted slice) |
+| gain_ratio: G x H / gain_ref | 0.95 to 1.05 | 0.981 (ss_hot) to 1.040 (ff_cold), 0.010 margin; 10 ps step (1.039 at 5 ps, ff_cold) | fe_op (schematic front end, extracted slices as load) |
 | front_end_memory: +-300 mV held after full scale against after quiet samples | 0.4 mV | 0.03 (ff_cold) to 0.25 mV (ss_cold) | memory (schematic) |
 | bias_loop_overshoot, bias_tail_overshoot | 10% | 0% at every corner | bias_step (schematic) |
-| decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 1.0 (tt, ss_hot, ff_cold) to 2.0 mV (ss_cold) | decision (extracted slice) |
-| tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold |
-| buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot) to 1.18 GHz | buffer_ac |
-| preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice) |
-| near_trip_scan: undefined scan bits | 0 | 0 | near_trip, tt |
-| trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt |
+| decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 1.0 (tt, ss_hot, ff_cold) to 2.0 mV (ss_cold), no margin at ss_cold; overdrives of 3, 2, 1 and 0.5 mV from quiet trips to 0.25 mV at 50 ps with trtol = 1 | decision (extracted slice) |
+| tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold (schematic front end) |
+| buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot, 2% margin) to 1.18 GHz | buffer_ac (schematic buffer, extracted slices as load) |
+| preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
+| near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV from a trip found at a 100 ps step | near_trip, tt (extracted slice) |
+| trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt (extracted slice) |
 | slice_preamp_gain (comparator_slice.toml) | 3 | 3.33 (ff_cold) to 5.63 | slice_gain (extracted) |
 
 Other figures of the same run: the decision bench's trips searched right after an opposite
-full-scale sample lie 0.4 (ff_cold) to 1.6 mV (ss_cold) from the quiet ones at comparators 1, 4 and 7. The trim
+full-scale sample lie 0.4 (ff_cold) to 1.6 mV (ss_cold) from the quiet ones at comparators 1, 4 and 7
+(decision, extracted slice, both searches to 0.25 mV at 50 ps with trtol = 1). The trim
 bench seeds its scan within 6.3 to 16.3 mV of the untrimmed trips (bracket +-20 mV) and its
-trimmed search within 0.9 to 2.1 mV of the trimmed trips (bracket +-4 mV); no search widened.
+trimmed search within 0.9 to 2.1 mV of the trimmed trips (bracket +-4 mV); no search widened
+(trim, tt, 8 samples, extracted slice).
 The design review (row 20) asked the final front end for a largest trim step of at most 7.8 mV
 and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps read 8.30 and
 28.52 mV in this run (1 search widened), with steps from 6.45 to 8.30 mV, a spread that the
 0.1 mV resolution does not explain. That row was met in the landing run of commit 184559c,
 whose trim_taps (nominal-step seeds, +-16 mV first bracket) is back in place; it was not run
 again here. The 64-sample sine at 97 MHz
-gives 19.59 dB (sine64, tt), where an ideal quantizer sampling the source at the clock edges
+gives 19.59 dB (sine64, tt, extracted slice, 50 ps step), where an ideal quantizer sampling the source at the clock edges
 gives 19.61 dB.
 
 The drawn slice alone (`signoff run signoff/comparator_slice.toml`, the same run) ends
@@ -176,15 +178,18 @@ held three clocks and decided a clock before its end) found the same trips, -304
 +314.41 mV, at 10 ps, at 50 ps with either tolerance and at 100 ps: a held level seen through
 the transparent T/H does not depend on the step.
 
-So normal-mode searches run at 50 ps with trtol = 1, test-mode runs (the scan, near_trip) at
-100 ps with the default tolerance, and the ramp and sine64, whose judged samples keep 25 mV
-from every threshold, at 50 ps with the default tolerance. A trip figure carries half its
-search's resolution either way (scan 2.5 mV, trimmed trips and the decision bench 0.25 mV,
-trim_taps 0.2 mV), and the levels before it move it by up to 0.9 mV at comparator 4 on the final
-front end (1.7 mV on the first): the order of the levels in a pass, and one-clock against
-two-clock windows, each move it that much. DNL and trim steps are differences of trips found in
-the same order, in which that memory largely cancels. The decision bench's quiet and
-after-full-scale trips show the same memory from a full-scale sample.
+So normal-mode searches run at 50 ps with trtol = 1 and test-mode runs (the scan, near_trip)
+at 100 ps with the default tolerance. The ramp, whose judged samples keep 25 mV from every
+threshold, runs at 100 ps with the default tolerance (against 50 ps with trtol = 1 it changed one
+code of 166 at tt, the sample at 200.0 mV), and sine64 at 50 ps with the default tolerance. A
+trip figure carries half its search's resolution either way (scan 2.5 mV, trimmed trips and the
+decision bench 0.25 mV, trim_taps 0.1 mV), and the levels before it move it by up to 0.9 mV at
+comparator 4 on the final front end (1.7 mV on the first): the order of the levels in a pass,
+and one-clock against two-clock windows, each move it that much. DNL and trim steps are
+differences of trips found in the same order, but that memory does not cancel in them as
+hoped: trim_taps' steps spread from 6.3 to 8.4 mV over the runs here, beyond the resolution,
+and the cause is open (design notes). The decision bench's quiet and after-full-scale trips
+show the memory of a full-scale sample.
 
 ## The drawn slice
 
