@@ -26,12 +26,14 @@ TRIM_PINS = 21
 # the search's 0.05 mV, at three quarters of the cost of a 20 ps step (make step-convergence).
 STEP = 50e-12
 STEP_OPTIONS = "trtol=1"
-# With the T/H transparent the comparators see a level held for clocks, and trips searched at a
-# 100 ps step with the default tolerance equal those at 10 ps to the study's 0.05 mV, at half the
-# cost of 50 ps with trtol = 1 (make step-convergence, transparent cases), so test-mode runs
-# take that step.
-TEST_MODE_STEP = 100e-12
-TEST_MODE_OPTIONS = ""
+# With the T/H transparent the comparators see a level held for clocks: trips searched at a
+# 200 ps step with the default tolerance (trtol = 7) and device bypass lie within 0.05 mV of
+# those at 10 ps, and at 100 ps with bypass within 0.09 mV (make step-convergence, transparent
+# cases), so test-mode runs take 200 ps with bypass. A deck with the back end's XSPICE devices
+# gets trtol = 1 from ngspice unless xtrtol names another, so the test-mode runs name the
+# default; that halves a clock's cost against trtol = 1.
+TEST_MODE_STEP = 200e-12
+TEST_MODE_OPTIONS = "xtrtol=7 bypass=1"
 
 # A level in normal mode is held two clocks. Its first sample settles the T/H and the preamp
 # after the previous comparator's level, and the second is decided on the next rising edge and

@@ -19,9 +19,9 @@ vtest_mode test_mode_s 0 0
 vtrim_load trim_load_s 0 0
 vscan_in scan_in_s 0 0
 
-* The default truncation-error tolerance moves a trip by at most 4.5 mV at a 50 ps step (make
-* step-convergence), so only a sample that close to a threshold can change its code; trtol = 1,
-* which the trip searches need, costs half as much again.
+* ngspice runs a deck with XSPICE devices, as the back end's are, at trtol = 1 unless xtrtol
+* names another, so this record is taken with trtol = 1 at a 50 ps step, the setting of the
+* normal-mode trip searches.
 .options klu
 .save v(clkp) v(rst_n) v(vinp_s) v(vinn_s) v(code0) v(code1) v(code2) i(vdd) i(vrefp_source) i(vrefn_source)
 + v(ibias) v(vrefp_s) v(vrefn_s) v(vdd)

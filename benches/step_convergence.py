@@ -33,16 +33,19 @@ RESOLUTION_MV = 0.05
 SETTLE_CLOCKS = 3
 # (largest step in ps, extra options); the last is the reference
 CASES = ((50, ""), (20, ""), (10, ""), (50, "trtol=1"), (20, "trtol=1"), (5, ""))
-TRANSPARENT_CASES = ((10, ""), (50, ""), (50, "trtol=1"), (100, ""))
+# the last two with device bypass (an element whose terminal voltages moved less than the
+# tolerances keeps its last evaluation)
+TRANSPARENT_CASES = ((10, ""), (50, ""), (50, "trtol=1"), (100, ""), (100, "bypass=1"), (200, "bypass=1"))
 TARGETS = (1, 4, 7)
-# With --tolerance: looser truncation-error tolerances and one-clock windows at 50 ps, in both
-# orders, against the first case, which the full study found to agree with 5 ps. (step in ps,
-# options, clocks a level)
-TOLERANCE_CASES = ((50, "trtol=1", 2), (50, "trtol=2", 2), (50, "trtol=3", 2), (50, "trtol=1", 1))
+# With --tolerance: looser truncation-error tolerances, one-clock windows, device bypass and a
+# 100 ps step, in both orders, against the first case, which the full study found to agree with
+# 5 ps. (step in ps, options, clocks a level)
+TOLERANCE_CASES = ((50, "trtol=1", 2), (50, "trtol=2", 2), (50, "trtol=3", 2), (50, "trtol=1", 1),
+                   (50, "trtol=1 bypass=1", 2), (100, "trtol=1", 2), (100, "trtol=1 bypass=1", 2))
 
 
 def label(step_ps, options, hold=HOLD_CLOCKS):
-    return (f"{step_ps}ps" + ("_" + options.replace("=", "") if options else "")
+    return (f"{step_ps}ps" + ("_" + options.replace("=", "").replace(" ", "_") if options else "")
             + (f"_hold{hold}" if hold != HOLD_CLOCKS else ""))
 
 

@@ -172,17 +172,33 @@ trtol = 1 in the same order (the order difference is between the two orders of o
 | 50 ps, trtol 2 | 0.80 mV | 0.89 mV | 265 to 266 |
 | 50 ps, trtol 3 | 1.78 mV | 2.02 mV | 231 to 237 |
 | 50 ps, trtol 1, one-clock windows | 0.47 mV | 0.75 mV | 166 to 169 |
+| 50 ps, trtol 1, device bypass | 0.56 mV | 0.80 mV | 315 to 321 |
+| 100 ps, trtol 1 | 0.84 mV | 0.89 mV | 334 to 336 |
+| 100 ps, trtol 1, device bypass | 0.42 mV | 0.94 mV | 232 to 237 |
+
+In this table a case's worst move is against the reference in the same order of levels. The
+cases below the reference ran at commit 152994f's design (tolerance_study, tt, 8 cores loaded),
+where the reference's order difference and the worst moves of trtol 2 and 3 repeated those
+above. None of the cheaper cases
+keeps the trips within 0.25 mV, so normal-mode searches stay at 50 ps with trtol = 1 and no
+bypass.
 
 The transparent cases of `make step-convergence` (final front end, extracted slice, each level
 held three clocks and decided a clock before its end) found the same trips, -304.57, +4.90 and
-+314.41 mV, at 10 ps, at 50 ps with either tolerance and at 100 ps: a held level seen through
-the transparent T/H does not depend on the step.
++314.41 mV, at 10 ps, at 50 ps with either tolerance and at 100 ps; with device bypass the
+worst move against 10 ps was 0.09 mV at 100 ps and 0.05 mV at 200 ps, at a sixth of 10 ps's
+CPU. A held level seen through the transparent T/H does not depend on the step.
 
-So normal-mode searches run at 50 ps with trtol = 1 and test-mode runs (the scan, near_trip)
-at 100 ps with the default tolerance. The ramp, whose judged samples keep 25 mV from every
-threshold, runs at 100 ps with the default tolerance (against 50 ps with trtol = 1 it changed one
-code of 166 at tt, the sample at 200.0 mV), and sine64 at 50 ps with the default tolerance. A
-trip figure carries half its search's resolution either way (scan 2.5 mV, trimmed trips and the
+ngspice gives a deck that holds XSPICE devices (the back end's bridges and d_cosim) trtol = 1
+unless the option xtrtol names another value. The runs with the back end (the scan, near_trip,
+the ramp and sine64) therefore ran at trtol = 1 until now, whatever their options said. The
+test-mode runs now name xtrtol = 7 and take 200 ps with bypass, the setting of the transparent
+cases above. The ramp, whose judged samples keep 25 mV from every threshold, takes 100 ps with
+xtrtol = 7 and bypass: against trtol = 1 without bypass it changed three codes of 166 at tt, at
+-290.0, +100.0 and +295.0 mV, each within 10 mV of a trip and none judged. sine64 keeps
+trtol = 1 at 50 ps.
+
+A trip figure carries half its search's resolution either way (scan 2.5 mV, trimmed trips and the
 decision bench 0.25 mV, trim_taps 0.1 mV), and the levels before it move it by up to 0.9 mV at
 comparator 4 on the final front end (1.7 mV on the first): the order of the levels in a pass,
 and one-clock against two-clock windows, each move it that much. DNL and trim steps are

@@ -351,6 +351,21 @@ and prints how many searches widened. In the eight-core run at commit 3bceff1 th
 trim_taps is back to the version of commit 184559c, whose landing run met the row; the spread
 is open.
 
+### XSPICE devices set trtol to 1
+
+The runs with the back end (the scan, near_trip, the ramp and sine64) were written with the
+default truncation-error tolerance, and the README said so, but their logs read "Reducing trtol
+to 1 for xspice 'A' devices": ngspice takes trtol = 1 for any deck that holds XSPICE devices
+unless the option xtrtol names another value. Those runs paid for trtol = 1 all along, which is
+why a clock with the back end cost about twice one without it. The test-mode runs now name
+xtrtol = 7 with device bypass at a 200 ps step, which the transparent step study puts within
+0.05 mV of 10 ps, and the ramp takes xtrtol = 7 with bypass at 100 ps (three unjudged codes of
+166 changed at tt). A 28-clock test-mode deck took 60 s of CPU against 128 s (tt, four such runs at
+once), near_trip 193 against 519 s, and the ramp at tt 442 against 866 s of wall time
+(both with eight cores loaded). Normal-mode searches keep 50 ps with trtol = 1: bypass moved
+their trips by 0.56 mV and 100 ps by 0.84 mV (tolerance_study, tt), past the 0.25 mV they must
+hold.
+
 ### The back end lost in a clone with a capital in its path
 
 In fresh clones at /tmp/ciA and /tmp/ciB every command bench with the back end (trim's scan,
