@@ -8,8 +8,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from model.measure import MeasurementError, code_errors, codes_seen, judged_per_code
 from model.waveform import load_wrdata, sample, sampled_codes
 
-# code[2:0] is registered 2.5 clocks after the sampling edge; we read it half a clock later
-LATENCY_CLOCKS = 3.0
+# code[2:0] is registered on the falling edge 3 clocks after the sampling edge; we read it
+# half a clock later, away from both of its edges
+LATENCY_CLOCKS = 3.5
 # clocks after reset release before the first judged sample (capture and code pipeline)
 FLUSH_CLOCKS = 4
 INNER_MARGIN_MV = 25.0

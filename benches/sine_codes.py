@@ -10,7 +10,8 @@ from model.waveform import load_wrdata, sample, sampled_codes
 
 SAMPLES = 64
 CYCLES = 31
-LATENCY_CLOCKS = 3.0
+# read half a clock after the falling edge that registers code, 3 clocks after sampling
+LATENCY_CLOCKS = 3.5
 FLUSH_CLOCKS = 4
 
 

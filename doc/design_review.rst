@@ -218,8 +218,11 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - code[2:0] is captured half a period after therm_sync, so the encoder has 2.5 ns, and
        the slow corner's slack would be negative.
      - serious
-     - Register code on the falling edge after therm_sync (latency 3 clocks).
-     - Not built yet; it comes with the back end's flow (``signoff/pending``).
+     - code[2:0] is registered on the falling edge after therm_sync, 3 clocks after the
+       sampling instant, and the ramp and sine64 read it half a clock after that edge.
+     - ``logic`` (``tb/logic_tb.sv``) checks the latency and the unchanged frames and trim
+       chain against its own model, and ``ramp`` at tt still meets its rows. The slack itself
+       waits for the back end's flow (``signoff/pending``).
    * - 26
      - The sub-ladder ends built of 0.5 um units would merge to 4.0 or 4.5 um in LVS, 6% off.
      - minor

@@ -1,10 +1,11 @@
 `timescale 1ps / 1ps
 
 // Back end of the Lestrel flash converter. The comparators' thermometer code is
-// retimed by two falling-edge flops, bubble-corrected by a three-input majority
-// and encoded to binary on the rising edge. In test mode the T/H is held transparent
-// and the retimed thermometer code is shifted out on scan_out in 8-clock frames,
-// and the 21-bit reference trim is loaded serially from scan_in while trim_load is high.
+// retimed by two falling-edge flops, bubble-corrected by a three-input majority,
+// encoded to binary and registered on the next falling edge, 3 clocks after the
+// sampling instant. In test mode the T/H is held transparent and the retimed
+// thermometer code is shifted out on scan_out in 8-clock frames, and the 21-bit
+// reference trim is loaded serially from scan_in while trim_load is high.
 module lestrel_backend (
     input  logic        clk,
     input  logic        rst_n,
@@ -65,7 +66,9 @@ module lestrel_backend (
     assign encoded[2] = one_hot[4] | one_hot[5] | one_hot[6] | one_hot[7];
 
     // Code register
-    always_ff @(posedge clk or negedge reset_n)
+    // Registered on the falling edge, a whole period after therm_sync, because the encoder
+    // does not fit in half a period at the slow corner.
+    always_ff @(negedge clk or negedge reset_n)
         if (!reset_n)        code <= '0;
         else if (!test_mode) code <= encoded;
 

@@ -15,7 +15,7 @@ PERIOD = 5e-9
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def synthetic_record(trips_mv=None, latency_clocks=2.5, clocks=180):
+def synthetic_record(trips_mv=None, latency_clocks=3, clocks=180):
     """A ramp record as the bench writes it: the code follows the sample taken latency_clocks earlier."""
     step = 0.05e-9
     time = np.arange(0, clocks * PERIOD, step)
@@ -54,7 +54,7 @@ def test_swapped_input_sign_is_caught():
 
 def test_code_eight_clocks_late_is_caught():
     # a few clocks of latency move the ramp by less than the margin; eight clocks do not
-    assert ramp_figures(synthetic_record(latency_clocks=10.5), VDD)["code_errors_inner"] > 0
+    assert ramp_figures(synthetic_record(latency_clocks=11), VDD)["code_errors_inner"] > 0
 
 
 def test_threshold_off_by_60mv_fails_only_the_inner_count():

@@ -15,7 +15,7 @@ PERIOD = 5e-9
 
 
 def sine_record(clocks=76, code_error=None):
-    """A sine record as the bench writes it, the code following each sample 2.5 clocks later."""
+    """A sine record as the bench writes it, the code following each sample 3 clocks later."""
     time = np.arange(0, clocks * PERIOD, 0.05e-9)
     phase = (time % PERIOD) / PERIOD
     clkp = np.where(phase < 0.5, VDD, 0.0)
@@ -27,7 +27,7 @@ def sine_record(clocks=76, code_error=None):
         codes = np.clip(codes + code_error(np.arange(codes.size)), 0, 7)
     code_now = np.zeros_like(time, dtype=int)
     for edge, code in zip(falling, codes):
-        code_now[time >= edge + 2.5 * PERIOD] = code
+        code_now[time >= edge + 3 * PERIOD] = code
     record = {"time": time, "clkp": clkp, "rstn": rstn, "vdiff": vdiff}
     for bit in range(3):
         record[f"code{bit}"] = VDD * ((code_now >> bit) & 1)
