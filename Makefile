@@ -15,9 +15,11 @@ CROSSING_RUNS ?= 2
 RTL     := rtl/lestrel_backend.sv
 COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
+LOGIC   := build/tb/logic_tb.vvp
+RESET   := build/tb/reset_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench test check ramp step-convergence tolerance-study crossings clean
+.PHONY: all venv rtl layout extracted encoder-bench logic-bench test check ramp step-convergence tolerance-study crossings clean
 
 all: rtl layout
 
@@ -62,6 +64,23 @@ $(ENCODER): tb/encoder_tb.sv $(RTL)
 encoder-bench: $(ENCODER)
 	$(VVP) -n $< > build/tb/encoder.log; status=$$?; cat build/tb/encoder.log; \
 	test $$status -eq 0 && grep -q '^worst_bubble_error_lsb = [0-9]' build/tb/encoder.log
+
+$(LOGIC): tb/logic_tb.sv tb/backend_model.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s logic_tb -o $@ $^
+
+$(RESET): tb/reset_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s reset_tb -o $@ $^
+
+# Self-checking bench against the reference model, then the reset test; as above, a missing
+# figure fails the target
+logic-bench: $(LOGIC) $(RESET)
+	$(VVP) -n $(LOGIC) > build/tb/logic.log; status=$$?; cat build/tb/logic.log; \
+	test $$status -eq 0 && grep -q '^failures = [0-9]' build/tb/logic.log \
+	    && grep -q '^checks = [0-9]' build/tb/logic.log
+	$(VVP) -n $(RESET) > build/tb/reset.log; status=$$?; cat build/tb/reset.log; \
+	test $$status -eq 0 && grep -q '^unknown_after_reset = [0-9]' build/tb/reset.log
 
 # Unit tests of the model, measurements and trim procedure
 test: venv

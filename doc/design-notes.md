@@ -164,6 +164,27 @@ version ("VVP input file 12.0 can not be run with run time version 13.0"). The M
 Leaving test mode clears the frame on the same edge, so a schedule that dropped test_mode 6 ns
 after a frame began read a cut frame. A tester must drop test_mode in the idle slot or later.
 
+### Read-back compared before scan_out moved
+
+The first run of logic_tb failed two read-back checks: scan_out read 0 where comparator 1's
+MSB of 1 was held. The bench raised trim_load and compared scan_out in the same time step,
+before the continuous assignment behind scan_out had followed. The bench now waits 10 ps after
+raising trim_load, and every other comparison sits 2 ns after a clock edge.
+
+### A wrong code latency is invisible to the converter benches
+
+With code registered on the falling edge, we looked for the latency in the ramp at tt (commit
+f54ccb5) and could not pin it to one clock. The ramp climbs 5 mV a clock, and the untrimmed
+thresholds sit a few millivolts from their ideal values, so reading code at 2.5, 3.5 or 4.5
+clocks gives 15, 8 and 5 codes away from the ideal quantizer, all of them within 10 mV of a
+threshold. The 25 mV margin of the ramp's rows hides any shift of up to five clocks, and the
+SNDR of sine64 does not see a pure delay at all. The latency is therefore held by logic_tb,
+which checks code 100 ps before and after the falling edge 3 clocks from the sampling instant.
+On transistors we checked it once with the ramp deck's input replaced by steps between -350 and
++350 mV (tt, extracted slice, 100 ps step, not kept as a bench). The step sampled at 60 ns
+reached therm at 64.3 ns and code at 75.5 ns, 0.5 ns after the falling edge of clkp 3 clocks
+later, and the step back sampled at 105 ns reached code at 120.5 ns.
+
 ## Benches
 
 ### Comparisons and measures in ngspice control blocks
