@@ -177,13 +177,16 @@ With code registered on the falling edge, we looked for the latency in the ramp 
 f54ccb5) and could not pin it to one clock. The ramp climbs 5 mV a clock, and the untrimmed
 thresholds sit a few millivolts from their ideal values, so reading code at 2.5, 3.5 or 4.5
 clocks gives 15, 8 and 5 codes away from the ideal quantizer, all of them within 10 mV of a
-threshold. The 25 mV margin of the ramp's rows hides any shift of up to five clocks, and the
+threshold. The 25 mV margin of the ramp's rows hides a shift of a few clocks, and the
 SNDR of sine64 does not see a pure delay at all. The latency is therefore held by logic_tb,
 which checks code 100 ps before and after the falling edge 3 clocks from the sampling instant.
 On transistors we checked it once with the ramp deck's input replaced by steps between -350 and
 +350 mV (tt, extracted slice, 100 ps step, not kept as a bench). The step sampled at 60 ns
 reached therm at 64.3 ns and code at 75.5 ns, 0.5 ns after the falling edge of clkp 3 clocks
-later, and the step back sampled at 105 ns reached code at 120.5 ns.
+later, and the step back sampled at 105 ns reached code at 120.5 ns. Note that therm crossed
+mid-rail 1.8 ns after the rising edge that decided it and only 0.84 ns before clk_digital fell
+(1.4 ns and 1.2 ns on the step back), where the capture was planned a half period after the
+slave settles. No row reads this margin, and it was not measured at the slow corners.
 
 ## Benches
 
