@@ -19,7 +19,7 @@ LOGIC   := build/tb/logic_tb.vvp
 RESET   := build/tb/reset_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench logic-bench test check ramp step-convergence tolerance-study crossings clean
+.PHONY: all venv rtl layout extracted encoder-bench logic-bench test check ramp step-convergence tolerance-study crossings plots clean
 
 all: rtl layout
 
@@ -112,6 +112,20 @@ tolerance-study: rtl venv extracted
 # A missed row is recorded there; only a tool error stops the target.
 crossings: rtl venv extracted
 	$(PYTHON) crossings/crossings.py run --parallel $(CROSSING_RUNS)
+
+# Datasheet plots from a whole sign-off run (RUN, default the last one), outside CI. Their own
+# environment holds matplotlib, which nothing else needs.
+RUN ?= build/signoff/lestrel
+PLOT_VENV := build/plot-venv
+
+$(PLOT_VENV)/ready: doc/plot-requirements.txt
+	rm -rf $(PLOT_VENV)
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q --no-cache-dir -r doc/plot-requirements.txt
+	touch $@
+
+plots: $(PLOT_VENV)/ready
+	$(PLOT_VENV)/bin/python doc/plots.py $(RUN) doc
 
 clean:
 	rm -rf build
