@@ -17,7 +17,7 @@ COSIM   := build/rtl/lestrel_cosim.vvp
 ENCODER := build/tb/encoder_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench test check ramp step-convergence tolerance-study crossings clean
+.PHONY: all venv rtl layout extracted encoder-bench flow test check ramp step-convergence tolerance-study crossings clean
 
 all: rtl layout
 
@@ -62,6 +62,10 @@ $(ENCODER): tb/encoder_tb.sv $(RTL)
 encoder-bench: $(ENCODER)
 	$(VVP) -n $< > build/tb/encoder.log; status=$$?; cat build/tb/encoder.log; \
 	test $$status -eq 0 && grep -q '^worst_bubble_error_lsb = [0-9]' build/tb/encoder.log
+
+# The back end through the stock OpenROAD flow (sky130hd, 5 ns), timed at slow and fast corners
+flow:
+	python3 flow/backend_flow.py
 
 # Unit tests of the model, measurements and trim procedure
 test: venv

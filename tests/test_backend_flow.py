@@ -1,0 +1,102 @@
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
+
+from backend_flow import (FlowError, antenna_count, figures, klayout_drc_count, route_drc_count,
+                          session_figures)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "flow")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# Router DRC
+def test_route_drc_counts_entries():
+    assert route_drc_count(case("route_drc_two.rpt")) == 2
+    assert route_drc_count(case("route_drc_clean.rpt")) == 0
+
+
+def test_route_drc_garbled_or_missing_fails():
+    with pytest.raises(FlowError):
+        route_drc_count(case("route_drc_garbled.rpt"))
+    with pytest.raises(FlowError):
+        route_drc_count(case("absent.rpt"))
+
+
+# KLayout DRC
+def test_klayout_drc_counts_items():
+    assert klayout_drc_count(case("drc_three.lyrdb")) == 3
+    assert klayout_drc_count(case("drc_clean.lyrdb")) == 0
+
+
+def test_klayout_drc_truncated_or_missing_fails():
+    with pytest.raises(FlowError):
+        klayout_drc_count(case("drc_truncated.lyrdb"))
+    with pytest.raises(FlowError):
+        klayout_drc_count(case("absent.lyrdb"))
+
+
+# Antenna check
+def test_antenna_takes_last_check():
+    assert antenna_count(case("route_log_one_antenna.txt")) == 1
+
+
+def test_antenna_without_check_fails():
+    with pytest.raises(FlowError):
+        antenna_count(case("route_log_no_check.txt"))
+
+
+# Slack, unrouted nets and power
+def test_setup_worst_at_slow():
+    worst, unrouted, power_mw = session_figures(case("session_setup_worst.log"))
+    assert worst == {"slow": -0.1656, "fast": 0.1024}
+    assert unrouted == 2
+    assert power_mw == pytest.approx(1.23)
+
+
+def test_hold_worst_at_slow_setup_worst_at_fast():
+    worst, unrouted, _ = session_figures(case("session_hold_worst.log"))
+    assert worst == {"slow": -0.0420, "fast": 0.0610}
+    assert unrouted == 0
+
+
+@pytest.mark.parametrize("name", ["session_missing_hold.log", "session_unchecked.log",
+                                  "session_no_power.log", "absent.log"])
+def test_incomplete_session_fails(name):
+    with pytest.raises(FlowError):
+        session_figures(case(name))
+
+
+# Whole run
+def lay_out_run(root, route_drc, klayout_drc, route_log, session):
+    reports = os.path.join(root, "reports", "sky130hd", "lestrel_backend", "base")
+    logs = os.path.join(root, "logs", "sky130hd", "lestrel_backend", "base")
+    os.makedirs(reports)
+    os.makedirs(logs)
+    shutil.copy(case(route_drc), os.path.join(reports, "5_route_drc.rpt"))
+    shutil.copy(case(klayout_drc), os.path.join(reports, "6_drc.lyrdb"))
+    shutil.copy(case(route_log), os.path.join(logs, "5_2_route.log"))
+    shutil.copy(case(session), os.path.join(root, "session.log"))
+
+
+def test_violations_add_up(tmp_path):
+    lay_out_run(str(tmp_path), "route_drc_two.rpt", "drc_three.lyrdb", "route_log_one_antenna.txt",
+                "session_setup_worst.log")
+    result = figures(str(tmp_path))
+    assert result["violations"] == 2 + 3 + 1 + 2
+    assert result["worst_slack_slow_ns"] == -0.1656
+    assert result["worst_slack_fast_ns"] == 0.1024
+
+
+def test_run_with_a_missing_report_fails(tmp_path):
+    lay_out_run(str(tmp_path), "route_drc_clean.rpt", "drc_clean.lyrdb", "route_log_one_antenna.txt",
+                "session_hold_worst.log")
+    os.remove(os.path.join(str(tmp_path), "reports", "sky130hd", "lestrel_backend", "base", "6_drc.lyrdb"))
+    with pytest.raises(FlowError):
+        figures(str(tmp_path))

@@ -466,3 +466,18 @@ the crossings pull the two apart (first converter, commit 21f9169). After the fr
 the last crossings run (commit 017633a) reads preamp gains of 3.23 and 4.0 at those two
 crossings, with the common mode at 496 and 346 mV; the 96 mV at ff_hot_low is still past the
 budget, which no row holds, and stays on signoff/pending.
+
+## Back end flow
+
+### Code register with half a period at the slow corner
+
+With code registered on the rising edge, the stock flow leaves -0.166 ns of setup slack at the
+slow corner (ss_100C_1v60 with the 5% derate, routed, flow bench). The path starts at a
+therm_sync flop on the falling edge (dfrtn_1, whose clock to output is 1.0 ns into six loads),
+goes through the majority and one-hot logic and ends at code on the next rising edge. Timing
+repair after the clock tree brings it to -0.077 ns on placement parasitics and stops there, and
+the routed wires lose another 0.09 ns. Letting the repair change footprints (MATCH_CELL_FOOTPRINT
+= 0) gave the same -0.077 ns after the tree. The fix is in the RTL: code registered on the
+falling edge, so the encoder has a whole period. On a copy of the RTL with that one change the
+same flow gives +0.051 ns at slow and +0.122 ns at fast, with no violation. The worst path is
+then test_mode, 1 ns after the rising edge, into the code register's enable on the falling edge.
