@@ -124,10 +124,21 @@ def run(work=WORK):
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
 
+    # The kit's KLayout DRC deck asks for four threads, so a run-time copy asks for one
+    deck, replaced = re.subn(r"^threads\(\d+\)", "threads(1)",
+                             _read(os.path.join(flow_home, "platforms", "sky130hd", "drc", "sky130hd.lydrc")),
+                             flags=re.MULTILINE)
+    if replaced != 1:
+        raise FlowError("the KLayout DRC deck does not set its threads once")
+    deck_copy = os.path.join(work, "sky130hd.lydrc")
+    with open(deck_copy, "w") as handle:
+        handle.write(deck)
+
     # One thread in every tool, because CI may have two cores
     env = dict(os.environ, LESTREL_ROOT=ROOT, NUM_CORES="1")
     _run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}",
-          f"LESTREL_ROOT={ROOT}", "NUM_CORES=1", "finish", "drc"], os.path.join(work, "flow.log"), env)
+          f"LESTREL_ROOT={ROOT}", "NUM_CORES=1", f"KLAYOUT_DRC_FILE={deck_copy}", "finish", "drc"],
+         os.path.join(work, "flow.log"), env)
 
     env.update(RESULTS_DIR=os.path.join(work, "results", "sky130hd", DESIGN, "base"),
                LESTREL_SDC=os.path.join(ROOT, "flow", "lestrel_backend.sdc"))
