@@ -1,4 +1,4 @@
-# ORFS design configuration for the back end (sky130hd); flow/flow.py sets LESTREL_ROOT
+# ORFS configuration of the back end on sky130hd, run by flow/backend_flow.py
 export DESIGN_NAME     = lestrel_backend
 export DESIGN_NICKNAME = lestrel_backend
 export PLATFORM        = sky130hd

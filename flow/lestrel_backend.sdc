@@ -17,6 +17,8 @@ set therm [get_ports {therm[*]}]
 set_input_transition 0.1 [all_inputs]
 set_load 0.02 [all_outputs]
 
+# Port delays count from the registers' mean clock arrival once the tree is built, and from
+# the clk port before it.
 set outside [at_mean_arrival clk]
 
 # Comparator outputs

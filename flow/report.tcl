@@ -11,6 +11,7 @@ read_liberty -corner typical $liberty/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 set ::clock_tree_built 1
 read_sdc $::env(LESTREL_SDC)
+# The flow extracts one SPEF with its nominal rules, and every corner reads it.
 foreach corner {slow fast typical} {
     read_spef -corner $corner $results/6_final.spef
 }
