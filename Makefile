@@ -19,7 +19,7 @@ LOGIC   := build/tb/logic_tb.vvp
 RESET   := build/tb/reset_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench logic-bench test check ramp step-convergence tolerance-study crossings plots clean
+.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study crossings plots clean
 
 all: rtl layout
 
@@ -81,6 +81,10 @@ logic-bench: $(LOGIC) $(RESET)
 	    && grep -q '^checks = [0-9]' build/tb/logic.log
 	$(VVP) -n $(RESET) > build/tb/reset.log; status=$$?; cat build/tb/reset.log; \
 	test $$status -eq 0 && grep -q '^unknown_after_reset = [0-9]' build/tb/reset.log
+
+# The back end through the stock OpenROAD flow (sky130hd, 5 ns), timed at slow and fast corners
+flow:
+	python3 flow/backend_flow.py
 
 # Unit tests of the model, measurements and trim procedure
 test: venv
