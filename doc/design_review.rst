@@ -54,8 +54,10 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
        through two flop stages before the encoder and the scan register.
      - ``near_trip`` at tt: a test-mode run with the input a microvolt either side of a trip
        found with the T/H transparent prints ``undefined_scan_bits`` (project row
-       ``near_trip_scan``, none). The ramp at ss_hot with a sample within 10 uV of threshold 7
-       is not built.
+       ``near_trip_scan``, none). ``near_threshold`` at ss_hot: comparator 7's trip found in
+       normal mode to a microvolt, then a ramp of 5 mV steps with one level 5 uV above it, held
+       two clocks, read on the code pins through the back end (project row
+       ``near_threshold_codes``, no bit neither 0 nor 1).
    * - 5
      - Two equal 1.2 GHz poles give 772 MHz, and the buffer pole falls near 0.9 GHz at ss_hot.
      - minor

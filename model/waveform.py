@@ -61,6 +61,14 @@ def logic_levels(volts, vdd, margin=0.2):
     return high.astype(int)
 
 
+def undefined_levels(volts, vdd, margin=0.2):
+    """How many sampled logic voltages lie between margin*vdd and (1 - margin)*vdd."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.size == 0 or not np.all(np.isfinite(volts)):
+        raise MeasurementError("logic samples must be a non-empty set of finite voltages")
+    return int(np.sum((volts > margin * vdd) & (volts < (1.0 - margin) * vdd)))
+
+
 def sampled_codes(record, vdd, flush_clocks, latency_clocks):
     """Sampling instants after reset and the code that each one gave.
 

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 from ramp_codes import ramp_figures
 from model.measure import MeasurementError, ideal_code
-from model.waveform import crossings, load_wrdata, logic_levels
+from model.waveform import crossings, load_wrdata, logic_levels, undefined_levels
 
 VDD = 1.8
 PERIOD = 5e-9
@@ -99,3 +99,17 @@ def test_garbled_and_short_files_fail():
         load_wrdata(os.path.join(CASES, "wrdata_missing_column.txt"), ["clkp", "vdiff"])
     with pytest.raises(MeasurementError):
         load_wrdata(os.path.join(CASES, "no_such_file.txt"), ["clkp"])
+
+
+def test_undefined_levels_counts_only_mid_rail():
+    vdd = 1.8
+    assert undefined_levels([0.0, 1.8, 0.35, 1.45], vdd) == 0
+    assert undefined_levels([0.0, 0.9, 1.8, 0.37, 1.43], vdd) == 3
+    assert undefined_levels([0.9] * 4, vdd) == 4
+
+
+def test_undefined_levels_rejects_missing_input():
+    with pytest.raises(MeasurementError):
+        undefined_levels([], 1.8)
+    with pytest.raises(MeasurementError):
+        undefined_levels([0.0, float("nan")], 1.8)

@@ -251,7 +251,8 @@ Two longer runs stay outside CI and are recorded here and in `doc/`:
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `lestrel_core.spice`, the level above them |
 | rtl/ | the back end and its d_cosim wrapper |
-| tb/ | the encoder bench (Icarus) |
+| flow/ | the back end through the stock OpenROAD flow on sky130hd (script, configuration, constraints) |
+| tb/ | the encoder bench, the back end's self-checking bench with its own reference model, and the reset test (Icarus) |
 | benches/ | ngspice decks, their post-processing and the command benches |
 | model/ | measurements, the trip-point search and the trim procedure |
 | layout/ | the slice's klayout.db drawing script, its picture script and the extracted-netlist reducer |
