@@ -218,13 +218,20 @@ def sweep(folder, name, header, netlist, codes, vdd, small_signal):
     return log, hold_trips, output_trips
 
 
-def block_parameters(folder, header, netlist, vdd, temp_c, corner_name):
-    """Every model parameter from the block simulations at this corner, with the figures behind them."""
+def block_parameters(folder, header, netlist, vdd, temp_c, corner_name, untrimmed=False):
+    """Every model parameter from the block simulations at this corner, with the figures behind them.
+
+    Untrimmed, every comparator keeps the default code, as after reset.
+    """
     default = [DEFAULT_CODE] * COMPARATORS
 
     # Trim codes: the trim procedure on the typical, mismatch-free trips with the default codes
     # in place. At tt the corner's own run gives them, and runs again only if the codes change.
-    if corner_name == "tt":
+    if untrimmed:
+        typical_trips = None
+        codes = default
+        log, hold_trips, output_trips = sweep(folder, "model_sweep", header, netlist, codes, vdd, small_signal=True)
+    elif corner_name == "tt":
         log, hold_trips, output_trips = sweep(folder, "model_sweep", header, netlist, default, vdd, small_signal=True)
         typical_trips = hold_trips
         codes = choose_codes(typical_trips)

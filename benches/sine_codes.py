@@ -3,10 +3,15 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from model.converter import convert, fit_sine
 from model.measure import MeasurementError, ideal_code, sndr_db
 from model.waveform import load_wrdata, sample, sampled_codes
+from model_blocks import block_parameters, header_from_deck
 
 SAMPLES = 64
 CYCLES = 31
@@ -27,11 +32,26 @@ def sine_figures(record, vdd):
     }
 
 
+def model_figures(record, vdd, tran_db, folder, netlist, temp_c, corner):
+    """The model, with its block simulations run at this corner, on the same 64 sampling instants."""
+    header = header_from_deck(os.path.join(folder, "run.sp"), os.path.join(folder, "model_header.spice"))
+    parameters, _ = block_parameters(folder, header, netlist, vdd, temp_c, corner, untrimmed=True)
+    edges, _ = sampled_codes(record, vdd, FLUSH_CLOCKS, LATENCY_CLOCKS)
+    edges = edges[:SAMPLES]
+    period = float(np.median(np.diff(edges)))
+    source = fit_sine(record["time"], 1e3 * record["vdiff"], CYCLES / (SAMPLES * period))
+    model_db = sndr_db(convert(parameters, source, edges), CYCLES)
+    return {"sndr_model_db": model_db, "sndr_gap_db": abs(model_db - tran_db)}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     record = load_wrdata(os.path.join(folder, "sine64.txt"), ["clkp", "rstn", "vdiff", "code0", "code1", "code2"])
-    for name, value in sine_figures(record, vdd).items():
+    figures = sine_figures(record, vdd)
+    figures |= model_figures(record, vdd, figures["sndr_tran_db"], folder, os.environ["SIGNOFF_NETLIST"],
+                             float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+    for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -172,3 +172,20 @@ def ideal_gain_sndr_db(gain_ratio, source=None, times=None, cycles=RECORD_CYCLES
     times = record_times() if times is None else np.asarray(times)
     return sndr_db(ideal_code(gain_ratio * source(times)), cycles)
 
+
+
+def fit_sine(time, values_mv, frequency_hz):
+    """The sine of a known frequency that best fits a recorded source, by least squares."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values_mv, dtype=float)
+    if time.ndim != 1 or time.size < 4 or values.shape != time.shape:
+        raise MeasurementError("a sine fit needs matching time and value columns")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("the recorded source holds a value that is not a finite number")
+    angle = 2 * math.pi * frequency_hz * time
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(time)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    amplitude = math.hypot(sine, cosine)
+    if amplitude == 0:
+        raise MeasurementError("the recorded source holds no sine")
+    return Sine(amplitude, frequency_hz, math.atan2(cosine, sine))

@@ -466,3 +466,29 @@ the crossings pull the two apart (first converter, commit 21f9169). After the fr
 the last crossings run (commit 017633a) reads preamp gains of 3.23 and 4.0 at those two
 crossings, with the common mode at 496 and 346 mV; the 96 mV at ff_hot_low is still past the
 budget, which no row holds, and stays on signoff/pending.
+
+## Model
+
+### DC sweeps of the whole core in gmin stepping
+
+The first model bench found the trip points with a DC sweep of the input over +-420 mV in 2 mV
+steps, with the T/H tracking. Every one of the 421 points fell back to dynamic gmin stepping,
+with or without `rshunt` and with `itl2` raised to 1000, so the sweep alone took 8.5 minutes at
+tt against a budget of two minutes for the whole bench. The trips now come from a transient ramp
+up and back down at 4 mV/ns with both clock inputs held in the track phase, so the latch clocks
+stand still. The preamp lags the ramp by about 0.7 ns, which puts the two crossings 5.4 mV apart,
+and their mean cancels the lag: at tt a 1 ns step gives the same trips as 0.25 ns to 0.002 mV
+(-305.58 to +313.43 mV, code 4), at 15 s of CPU against 36 s.
+
+### Noise runs with nothing to save
+
+With a `.save` line for the ramp's nodes the two `.noise` runs stopped with "no data saved for
+Noise analysis" and the bench printed empty noise figures. The nodes are now named by a `save`
+command after the noise runs, just before the ramp. The figure reader takes an empty value as a
+missing figure, so such a run fails rather than passing a zero.
+
+### A bench script named like the package
+
+The bench was first written as benches/model.py. The tests put benches/ on the path, where that
+file hid the model/ package and every import of model.measure failed. The bench is now
+benches/model_bench.py.
