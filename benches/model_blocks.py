@@ -22,11 +22,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "lestrel.limits.toml")
 CELSIUS = 273.15
 
-# The ramp runs from -420 to +420 mV and back at 4 mV/ns, covering every trip with 50 mV to
-# spare at the outer ones. A 1 ns step gives the same trips as 0.25 ns to 0.002 mV (tt).
+# The ramp runs from -420 to +420 mV and back at 8 mV/ns, covering every trip with 50 mV to
+# spare at the outer ones. With a 1 ns step it gives the same trips as 4 mV/ns at 0.25 ns, to
+# 0.014 mV (tt).
 RAMP_V = 0.42
 RAMP_EDGE = 10e-9
-RAMP_TIME = 210e-9
+RAMP_TIME = 105e-9
 RAMP_STEP = 1e-9
 # 25 ps largest step, as the settling bench
 STEP_TIME = 25e-12

@@ -1,11 +1,4 @@
-"""Behavioural model of the converter, with its parameters taken from block simulations.
-
-A sample goes through the same chain as on silicon: the source is sampled on a jittered edge
-behind the tracking pole, keeps part of the previous sample (memory), picks up kT/C noise and the
-held gain, then the buffer settles towards G times the held value during hold and seven
-comparators decide against their trip points at the buffer output. The encoder is the back
-end's: a three-input majority over neighbours, then one-hot to binary.
-"""
+"""Behavioural model of the converter, with its parameters taken from block simulations."""
 
 import math
 from dataclasses import dataclass, fields
@@ -24,7 +17,11 @@ NOISE_SEED = 2026
 
 @dataclass(frozen=True)
 class Parameters:
-    """Block figures of one corner, each in the unit its name gives."""
+    """Block figures of one corner, each in the unit its name gives.
+
+    trips_mv are the comparators' trip points at the buffer output, differential. memory is the
+    fraction of the step from the previous sample that a sample keeps.
+    """
 
     buffer_gain: float
     held_gain: float
@@ -72,6 +69,8 @@ class Sine:
 
 
 # single terms
+# The tracking and settling terms follow sections III.A and III.B of "Design and characterization
+# of a 3-bit 24-GS/s flash ADC in 28 nm low-power digital CMOS" (eqs. 1, 4, 5 and 8).
 
 def kt_c_noise_mv(c_hold_f, temperature_k):
     """Differential kT/C noise of two hold capacitors, rms."""
@@ -111,7 +110,11 @@ def encode(therm):
 # the chain
 
 def held_values(parameters, source, times, rng):
-    """Differential held voltage (mV) at the hold node for each sampling instant."""
+    """Differential held voltage (mV) at the hold node for each sampling instant.
+
+    The source is sampled on a jittered edge behind the tracking pole, keeps part of the previous
+    sample, and picks up kT/C noise and the held gain.
+    """
     gain, lag = tracking_response(source.frequency_hz, parameters.f_th_hz)
     tracked = Sine(source.amplitude_mv * gain, source.frequency_hz, source.phase_rad - lag)
 
@@ -129,12 +132,13 @@ def held_values(parameters, source, times, rng):
 
 
 def buffer_outputs(parameters, source, times, rng):
-    """Differential buffer output (mV) at each decision instant."""
+    """Differential buffer output (mV) at each decision instant, where the comparators decide."""
     held, tracked, instants = held_values(parameters, source, times, rng)
     final = parameters.buffer_gain * held + parameters.output_offset_mv
 
-    # At the hold edge the buffer output still lags the tracked input by its own pole
-    # (eqs. 4 and 5, the lag taken as a delay), then settles towards the held value (eq. 8).
+    # At the hold edge the buffer output still lags the tracked input by its own pole (eqs. 4
+    # and 5), then settles towards the held value (eq. 8). Eq. 4 adds the phase inside an
+    # absolute value, but a first-order buffer lags, so the phase is taken off here.
     _, buffer_lag = tracking_response(source.frequency_hz, parameters.f_buf_hz)
     lag_s = buffer_lag / (2 * math.pi * source.frequency_hz)
     at_edge = (parameters.buffer_gain * (parameters.held_gain * tracked(instants - lag_s) + parameters.held_offset_mv)

@@ -475,10 +475,11 @@ The first model bench found the trip points with a DC sweep of the input over +-
 steps, with the T/H tracking. Every one of the 421 points fell back to dynamic gmin stepping,
 with or without `rshunt` and with `itl2` raised to 1000, so the sweep alone took 8.5 minutes at
 tt against a budget of two minutes for the whole bench. The trips now come from a transient ramp
-up and back down at 4 mV/ns with both clock inputs held in the track phase, so the latch clocks
-stand still. The preamp lags the ramp by about 0.7 ns, which puts the two crossings 5.4 mV apart,
-and their mean cancels the lag: at tt a 1 ns step gives the same trips as 0.25 ns to 0.002 mV
-(-305.58 to +313.43 mV, code 4), at 15 s of CPU against 36 s.
+up and back down with both clock inputs held in the track phase, so the latch clocks stand
+still. The preamp lags the ramp by about 0.7 ns, which puts the two crossings 5.4 mV apart at
+4 mV/ns, and their mean cancels the lag. At tt, 4 mV/ns gives the same trips at a 1 ns step as
+at 0.25 ns to 0.002 mV (-305.58 to +313.43 mV, code 4), and 8 mV/ns at 1 ns agrees with both to
+0.014 mV, at 10 s of CPU against 36 s. The bench uses 8 mV/ns and 1 ns.
 
 ### Noise runs with nothing to save
 
