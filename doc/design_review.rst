@@ -83,7 +83,8 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
        19.6 dB on 64 samples.
      - minor
      - Budget from 19.5 dB; the model takes its sampling delay and gain from the benches.
-     - ``sine64`` prints ``sndr_ideal_db`` at the samples it takes; the model bench is not built.
+     - ``sine64`` prints ``sndr_ideal_db`` at the samples it takes and ``sndr_model_db`` at the
+       same instants; the ``model`` bench prints ``sndr_ideal_gain_db`` on its 1,024-sample record.
    * - 9
      - A 200 fF hold node gives 0.22 mV of kT/C at 85 C.
      - minor
@@ -232,4 +233,5 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
        was 1.107 and an ideal quantizer gives 17.9 dB.
      - serious
      - G x H / gain_ref is held within 0.95 to 1.05 at every corner and crossing.
-     - As row 17; the model's SNDR budget per corner waits for the model.
+     - As row 17; the ``model`` bench prints ``gain_ratio`` and ``sndr_ideal_gain_db``, the SNDR
+       of an ideal quantizer at that ratio, beside ``sndr_db`` at every corner (row ``sndr_model``).

@@ -5,6 +5,7 @@ import re
 
 import numpy as np
 
+from model.converter import BOLTZMANN
 from model.measure import COMPARATORS, MeasurementError
 from model.waveform import crossings, sample
 
@@ -160,4 +161,4 @@ def hold_capacitance_f(hold_noise_v, temperature_k):
     """Capacitance whose differential kT/C noise is hold_noise_v (two sides, 2kT/C)."""
     if not hold_noise_v > 0:
         raise MeasurementError(f"hold noise must be positive, not {hold_noise_v}")
-    return 2 * 1.380649e-23 * temperature_k / hold_noise_v**2
+    return 2 * BOLTZMANN * temperature_k / hold_noise_v**2
