@@ -29,9 +29,13 @@ RAMP_V = 0.42
 RAMP_EDGE = 10e-9
 RAMP_TIME = 105e-9
 RAMP_STEP = 1e-9
-# 25 ps largest step, as the settling bench
-STEP_TIME = 25e-12
+# The step transient runs at a 50 ps largest step with time points forced every 10 ps from 0.4
+# to 1.0 ns after each falling clock edge, where the switch gate falls at every corner (0.55 to
+# 0.83 ns). A plain 25 ps step left the held gain 0.6% low and a memory of -0.6% at ff_cold.
+STEP_TIME = 50e-12
 STEP_STOP = (len(STEP_LEVELS_V) + 0.8) * PERIOD
+EDGE_WINDOW = (0.4e-9, 1.0e-9)
+EDGE_POINT = 10e-12
 
 SOURCES = """\
 voffset diff 0 dc 0 ac 1
@@ -113,6 +117,16 @@ def ramp_deck(header, netlist, codes, vdd, small_signal):
     return "\n".join(lines) + "\n"
 
 
+def edge_grid():
+    """A source whose corners force time points around every sampling edge, loaded by 1 kohm."""
+    points = ["0 0"]
+    count = round((EDGE_WINDOW[1] - EDGE_WINDOW[0]) / EDGE_POINT) + 1
+    for k in range(1, len(STEP_LEVELS_V) + 1):
+        points += [f"{k * PERIOD + EDGE_WINDOW[0] + i * EDGE_POINT:.5e} {i % 2}m" for i in range(count)]
+    rows = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "vgrid grid 0 pwl(" + "\n+ ".join(rows) + ")\nrgrid grid 0 1k\n"
+
+
 def step_deck(header, netlist, codes):
     """Normal mode, one level a sample, each set at the start of its track phase."""
     points = ["0 0"]
@@ -122,7 +136,7 @@ def step_deck(header, netlist, codes):
             points.append(f"{start:.4e} {before} {start + 100e-12:.4e} {after}")
     lines = [
         deck_head("Lestrel model, held levels after opposite full-scale samples", header, netlist, codes)
-        .replace("voffset diff 0 dc 0 ac 1", "voffset diff 0 pwl(" + " ".join(points) + ")"),
+        .replace("voffset diff 0 dc 0 ac 1", "voffset diff 0 pwl(" + " ".join(points) + ")") + edge_grid(),
         ".save v(clkp) v(xcore.xtrack.gate) v(xcore.lclk) v(xcore.lclkb) v(diff)",
         ".save v(xcore.holdp) v(xcore.holdn) v(xcore.outp) v(xcore.outn)",
         ".options klu",
@@ -254,6 +268,9 @@ def block_parameters(folder, header, netlist, vdd, temp_c, corner_name, untrimme
     run_ngspice(folder, "model_step", step_deck(header, netlist, codes))
     record = load_wrdata(os.path.join(folder, "step.txt"), ["clkp", "gate", "lclk", "lclkb", "source", "hold", "output"])
     step = step_figures(record, vdd)
+    if not EDGE_WINDOW[0] + 0.1e-9 <= step["sample_delay_s"] <= EDGE_WINDOW[1] - 0.1e-9:
+        raise MeasurementError(f"the switch gate falls {step['sample_delay_s'] * 1e12:.0f} ps after the clock, "
+                               "too near the edge of the fine-step window")
 
     temperature_k = temp_c + CELSIUS
     parameters = Parameters(

@@ -493,3 +493,24 @@ missing figure, so such a run fails rather than passing a zero.
 The bench was first written as benches/model.py. The tests put benches/ on the path, where that
 file hid the model/ package and every import of model.measure failed. The bench is now
 benches/model_bench.py.
+
+### Held gain and memory against the time step
+
+The step transient first ran at a 25 ps largest step, as the settling bench does. There it read a
+memory of -1,400 to -2,200 ppm at tt, ss_cold and ff_cold and +100 ppm at ss_hot, which no
+circuit effect explained. The same deck at ff_cold against a 5 ps step:
+
+| Step | Held gain H | Held offset (mV) | Memory, falling and rising (ppm) | CPU s |
+|---|---|---|---|---|
+| 5 ps (reference) | 1.04012 | -0.01 | 2, 21 | 171 |
+| 10 ps | 1.04093 | -0.15 | 698, 668 | 100 |
+| 25 ps | 1.03377 | 3.02 | -5,683, 1,323 | 40 |
+| 25 ps, trtol = 1 | 1.03883 | 0.05 | 301, 424 | 68 |
+| 50 ps, trtol = 1 | 1.03795 | 0.00 | -324, 51 | 53 |
+| 50 ps, 10 ps points around each sampling edge | 1.04008 | -0.01 | 71, 9 | 71 |
+
+The memory was the integration error at the switch's opening edge, and the held gain moved with it
+by 0.6%, which would have moved gain_ratio by as much. The bench now runs at 50 ps and forces
+time points every 10 ps from 0.4 to 1.0 ns after each falling clock edge, where the switch gate
+falls at every corner, and it stops if the measured gate edge comes within 0.1 ns of either end of
+that window. The CPU times were taken two runs at a time on a loaded machine.
