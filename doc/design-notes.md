@@ -500,17 +500,17 @@ The step transient first ran at a 25 ps largest step, as the settling bench does
 memory of -1,400 to -2,200 ppm at tt, ss_cold and ff_cold and +100 ppm at ss_hot, which no
 circuit effect explained. The same deck at ff_cold against a 5 ps step:
 
-| Step | Held gain H | Held offset (mV) | Memory, falling and rising (ppm) | CPU s |
+| Step | Held gain H | Held offset (mV) | Memory, falling and rising (ppm) | Wall s |
 |---|---|---|---|---|
 | 5 ps (reference) | 1.04012 | -0.01 | 2, 21 | 171 |
 | 10 ps | 1.04093 | -0.15 | 698, 668 | 100 |
-| 25 ps | 1.03377 | 3.02 | -5,683, 1,323 | 40 |
+| 25 ps | 1.03377 | 3.02 | -5,683, 1,323 | not timed alone |
 | 25 ps, trtol = 1 | 1.03883 | 0.05 | 301, 424 | 68 |
 | 50 ps, trtol = 1 | 1.03795 | 0.00 | -324, 51 | 53 |
-| 50 ps, 10 ps points around each sampling edge | 1.04008 | -0.01 | 71, 9 | 71 |
+| 50 ps, 10 ps points 0.45 to 0.95 ns after each clock edge | 1.04008 | -0.01 | 71, 9 | 71 |
 
 The memory was the integration error at the switch's opening edge, and the held gain moved with it
 by 0.6%, which would have moved gain_ratio by as much. The bench now runs at 50 ps and forces
 time points every 10 ps from 0.4 to 1.0 ns after each falling clock edge, where the switch gate
 falls at every corner, and it stops if the measured gate edge comes within 0.1 ns of either end of
-that window. The CPU times were taken two runs at a time on a loaded machine.
+that window. The wall times were taken one or two runs at a time on a loaded machine.
