@@ -11,9 +11,11 @@ from model.waveform import crossings, sample
 
 PERIOD = 5e-9
 # The T/H input steps at the start of the track phase before each of these samples (falling
-# clock edge k at k periods). Samples 5 and 8 repeat their predecessor, so 4 against 5 and 7
-# against 8 show what an opposite full-scale sample leaves behind.
-STEP_LEVELS_V = (0.0, 0.0, 0.4, -0.3, -0.3, -0.4, 0.3, 0.3)
+# clock edge k at k periods). The -300 mV after +400 mV and the +300 mV after -400 mV are each
+# repeated, so each pair shows what an opposite full-scale sample leaves behind.
+STEP_LEVELS_V = (0.0, 0.4, -0.3, -0.3, -0.4, 0.3, 0.3)
+FALLING = 2
+RISING = 5
 # each level is read this long before the latch clock rises at the end of its hold, so the
 # masters' kickback is not in the reading
 READ_BEFORE_DECISION = 0.1e-9
@@ -120,18 +122,18 @@ def step_figures(record, vdd, levels_v=STEP_LEVELS_V):
     output = sample(time, record["output"], reads)
     source = np.asarray(levels_v, dtype=float)
 
-    # gains and offsets from the repeated samples, -300 mV (5) and +300 mV (8)
-    low, high = 4, 7
+    # gains and offsets from the repeated samples, -300 and +300 mV
+    low, high = FALLING + 1, RISING + 1
     held_gain = (hold[high] - hold[low]) / (source[high] - source[low])
     buffer_gain = (output[high] - output[low]) / (hold[high] - hold[low])
     held_offset = 0.5 * (hold[high] + hold[low]) - held_gain * 0.5 * (source[high] + source[low])
     output_offset = 0.5 * (output[high] + output[low]) - buffer_gain * 0.5 * (hold[high] + hold[low])
 
-    # What sample 4 keeps of sample 3, and 7 of 6, against the same level repeated, as a
-    # fraction of the step between them
+    # What a sample keeps of the opposite full-scale sample before it, against the same level
+    # repeated, as a fraction of the step between them
     scale = buffer_gain * held_gain
-    kept_falling = (output[3] - output[4]) / (scale * (source[2] - source[3]))
-    kept_rising = (output[6] - output[7]) / (scale * (source[5] - source[6]))
+    kept_falling = (output[FALLING] - output[low]) / (scale * (source[FALLING - 1] - source[FALLING]))
+    kept_rising = (output[RISING] - output[high]) / (scale * (source[RISING - 1] - source[RISING]))
 
     figures = {
         "held_gain": held_gain,
