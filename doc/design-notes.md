@@ -517,6 +517,54 @@ goes through the majority and one-hot logic and ends at code on the next rising 
 repair after the clock tree brings it to -0.077 ns on placement parasitics and stops there, and
 the routed wires lose another 0.09 ns. Letting the repair change footprints (MATCH_CELL_FOOTPRINT
 = 0) gave the same -0.077 ns after the tree. The fix is in the RTL: code registered on the
-falling edge, so the encoder has a whole period. On a copy of the RTL with that one change the
-same flow gives +0.051 ns at slow and +0.122 ns at fast, with no violation. The worst path is
+falling edge, so the encoder has a whole period. With that change in the RTL the same flow gives
++0.051 ns at slow and +0.122 ns at fast, with no violation (flow bench, commit 30617e5). The worst path is
 then test_mode, 1 ns after the rising edge, into the code register's enable on the falling edge.
+
+## Model
+
+### DC sweeps of the whole core in gmin stepping
+
+The first model bench found the trip points with a DC sweep of the input over +-420 mV in 2 mV
+steps, with the T/H tracking. Every one of the 421 points fell back to dynamic gmin stepping,
+with or without `rshunt` and with `itl2` raised to 1000, so the sweep alone took 8.5 minutes at
+tt against a budget of two minutes for the whole bench. The trips now come from a transient ramp
+up and back down with both clock inputs held in the track phase, so the latch clocks stand
+still. The preamp lags the ramp by about 0.7 ns, which puts the two crossings 5.4 mV apart at
+4 mV/ns, and their mean cancels the lag. At tt, 4 mV/ns gives the same trips at a 1 ns step as
+at 0.25 ns to 0.002 mV (-305.58 to +313.43 mV, code 4), and 8 mV/ns at 1 ns agrees with both to
+0.014 mV, at 10 s of CPU against 36 s. The bench uses 8 mV/ns and 1 ns.
+
+### Noise runs with nothing to save
+
+With a `.save` line for the ramp's nodes the two `.noise` runs stopped with "no data saved for
+Noise analysis" and the bench printed empty noise figures. The nodes are now named by a `save`
+command after the noise runs, just before the ramp. The figure reader takes an empty value as a
+missing figure, so such a run fails rather than passing a zero.
+
+### A bench script named like the package
+
+The bench was first written as benches/model.py. The tests put benches/ on the path, where that
+file hid the model/ package and every import of model.measure failed. The bench is now
+benches/model_bench.py.
+
+### Held gain and memory against the time step
+
+The step transient first ran at a 25 ps largest step, as the settling bench does. There it read a
+memory of -1,400 to -2,200 ppm at tt, ss_cold and ff_cold and +100 ppm at ss_hot, which no
+circuit effect explained. The same deck at ff_cold against a 5 ps step:
+
+| Step | Held gain H | Held offset (mV) | Memory, falling and rising (ppm) | Wall s |
+|---|---|---|---|---|
+| 5 ps (reference) | 1.04012 | -0.01 | 2, 21 | 171 |
+| 10 ps | 1.04093 | -0.15 | 698, 668 | 100 |
+| 25 ps | 1.03377 | 3.02 | -5,683, 1,323 | not timed alone |
+| 25 ps, trtol = 1 | 1.03883 | 0.05 | 301, 424 | 68 |
+| 50 ps, trtol = 1 | 1.03795 | 0.00 | -324, 51 | 53 |
+| 50 ps, 10 ps points 0.45 to 0.95 ns after each clock edge | 1.04008 | -0.01 | 71, 9 | 71 |
+
+The memory was the integration error at the switch's opening edge, and the held gain moved with it
+by 0.6%, which would have moved gain_ratio by as much. The bench now runs at 50 ps and forces
+time points every 10 ps from 0.4 to 1.0 ns after each falling clock edge, where the switch gate
+falls at every corner, and it stops if the measured gate edge comes within 0.1 ns of either end of
+that window. The wall times were taken one or two runs at a time on a loaded machine.
