@@ -55,8 +55,12 @@ figure carries its search's resolution (see Trip accuracy).
 | power | 18 mW | 14.1 mW, 3.9 mW margin | sine64, tt (extracted slice, 50 ps step) |
 | hold_noise (stretch, .noise estimate) | 0.5 mV | 0.27 (ss_cold) to 0.32 mV (ss_hot) | noise, every corner (schematic front end, extracted slices as load) |
 | bubble_tolerance | 1 LSB | 1 LSB | encoder (Icarus) |
-| sndr_model, model_agreement | 17.5 dB, 1 dB | not built (the model is pending) | |
-| logic_bench, logic_reset, flow_* | | not built (pending) | |
+| sndr_model | 17.5 dB | 18.71 (ff_cold) to 19.59 dB (ss_hot), 1.21 dB margin; 1,024 samples of 509 cycles, trim codes from typical (code 4 for all seven) | model, every corner (Python model; parameters from block simulations of the schematic front end with extracted slices) |
+| model_agreement | 1 dB | 0.197 dB (model 19.388 dB against the transistors' 19.585 dB), 0.80 dB margin | sine64, tt (extracted slice, 50 ps step; model from block simulations at tt, untrimmed) |
+| logic_bench | 0 failures | 0 failures in 10,309 checks | logic (Icarus, against the bench's own reference model) |
+| logic_reset | 0 outputs | 0 unknown outputs after reset | logic (Icarus) |
+| flow_violations | 0 | 0 (DRC, antenna and unrouted nets) | flow (OpenROAD, sky130hd, routed) |
+| flow_slack_slow, flow_slack_fast | 0 ns | +0.051 ns (slow, ss 100 C 1.60 V) and +0.122 ns (fast), with a 5% derate | flow (OpenROAD, sky130hd, routed) |
 
 The project adds rows of its own for the design review's cases. They hold at every corner
 unless a corner is named.
@@ -74,6 +78,7 @@ unless a corner is named.
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
 | near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV from a trip found at a 100 ps step | near_trip, tt (extracted slice) |
 | trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt (extracted slice) |
+| near_threshold_codes: code bits neither 0 nor 1 | 0 | 0, on a ramp of 5 mV steps with one level 5 uV above comparator 7's trip found to 1 uV (codes 6666767777: the near level decided 7 and then 6) | near_threshold, ss_hot (extracted slice, 50 ps step, trtol = 1) |
 | slice_preamp_gain (comparator_slice.toml) | 3 | 3.33 (ff_cold) to 5.63 | slice_gain (extracted) |
 
 Other figures of the same run: the decision bench's trips searched right after an opposite
