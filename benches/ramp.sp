@@ -19,13 +19,12 @@ vtest_mode test_mode_s 0 0
 vtrim_load trim_load_s 0 0
 vscan_in scan_in_s 0 0
 
-* The judged samples keep 25 mV from every threshold, so the ramp takes a 100 ps step with the
-* default truncation-error tolerance and device bypass. ngspice gives a deck with XSPICE devices
-* trtol = 1 unless xtrtol names another, so the tolerance is named here. Against trtol = 1
-* without bypass at the same step this changed three codes of 166 at tt, the samples at -290.0,
-* +100.0 and +295.0 mV, each within 10 mV of a trip and none judged, and took half the time
-* (ramp, tt, final front end, extracted slice).
-.options klu xtrtol=7 bypass=1
+* ngspice runs a deck with XSPICE devices, as the back end's are, at trtol = 1 unless xtrtol
+* names another. The ramp keeps that: with xtrtol = 7 and device bypass it had 4 wrong codes
+* 25 mV or more from a threshold at ff_cold, comparator 1 firing from -350 mV (ramp, ff_cold,
+* extracted slice, commit a358ec1), while tt, ss_cold and ss_hot held. At trtol = 1, 100 ps
+* against 50 ps changed one code of 166 at tt, the sample at 200.0 mV.
+.options klu
 .save v(clkp) v(rst_n) v(vinp_s) v(vinn_s) v(code0) v(code1) v(code2)
 .tran 50p {ramp_stop + 4*period} 0 100p
 

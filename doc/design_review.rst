@@ -224,8 +224,10 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - code[2:0] is registered on the falling edge after therm_sync, 3 clocks after the
        sampling instant, and the ramp and sine64 read it half a clock after that edge.
      - ``logic`` (``tb/logic_tb.sv``) checks the latency and the unchanged frames and trim
-       chain against its own model, and ``ramp`` at tt still meets its rows. The slack itself
-       waits for the back end's flow (``signoff/pending``).
+       chain against its own model, and ``ramp`` at tt still meets its rows. ``flow`` times the
+       routed back end at the slow and fast corners with a 5% derate (rows ``flow_slack_slow``
+       and ``flow_slack_fast``): +0.051 and +0.122 ns, against -0.166 ns at slow with code on
+       the rising edge.
    * - 26
      - The sub-ladder ends built of 0.5 um units would merge to 4.0 or 4.5 um in LVS, 6% off.
      - minor

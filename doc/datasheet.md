@@ -57,9 +57,30 @@ The figures come from ngspice through the project's benches on the kit's models.
 tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -20 C),
 each with its resistor and capacitor corner. The comparator slice is the extracted one in every
 converter bench; the track-and-hold, buffer, ladder and clock buffer are schematics with
-estimated wiring. Mismatch figures take 8 fixed-seed samples at tt. @@RUNS@@
+estimated wiring. Mismatch figures take 8 fixed-seed samples at tt. The transistor figures are
+from the whole sign-off run of commit a358ec1 held to two cores, whose circuits and benches are
+the released ones except for the code register's latency, the model and the back end's own
+benches; the model, the sine's SNDR and the power split are from runs at commit 3e593e0 and
+later, named in the project's README.
 
-@@CHARACTERISTICS@@
+| Parameter | Min | Typ (tt) | Max | Run |
+|---|---|---|---|---|
+| Resolution | | 3 bits | | |
+| Full scale, differential | | 800 mV p-p | | set by vrefp - vrefn and gain_ref |
+| Missing codes on a 200 MS/s ramp | | none | | ramp, every corner (extracted slice) |
+| Wrong codes 25 mV or more from a threshold | | 0 | 0 | ramp, every corner |
+| DNL after trim, worst of 8 mismatch samples | | | 0.050 LSB | trim, tt (extracted slice) |
+| DNL before trim, worst of 8 samples | | | 0.239 LSB | trim, tt (extracted slice) |
+| Trim step, largest | | | 7.75 mV | trim_taps, tt (extracted slice, mismatch-free) |
+| Trim range, corrected offset | 28.80 mV | | | trim_taps, tt |
+| Tracking bandwidth from a 500 ohm source | 895 MHz (ff_cold) | | 1022 MHz (ss_cold) | track_ac (schematic front end, extracted slices as load) |
+| Settling error 1.25 ns into hold | | | 1.34 mV (ss_cold) | settling |
+| Hold noise, rms | 0.27 mV | | 0.32 mV (ss_hot) | noise (.noise estimate) |
+| Gain to the buffer output over gain_ref (G x H / gain_ref) | 0.981 (ss_hot) | 1.00 | 1.040 (ff_cold) | fe_op |
+| Smallest overdrive decided right after full scale | | 1.0 mV | 2.0 mV (ss_cold) | decision (extracted slice) |
+| SNDR at 97 MHz, 64-sample coherent sine, transistors | | 19.59 dB | | sine64, tt (extracted slice) |
+| SNDR near Nyquist, model, 1,024 samples | 18.71 dB (ff_cold) | 19.31 dB | 19.59 dB (ss_hot) | model (Python model, parameters from block simulations) |
+| Power, analog, 97 MHz sine | | 14.1 mW | | sine64, tt (extracted slice) |
 
 ## Timing
 
@@ -77,16 +98,21 @@ estimated wiring. Mismatch figures take 8 fixed-seed samples at tt. @@RUNS@@
 
 | Block | Power at tt |
 |---|---|
-| Comparator slices (7) | @@P_SLICES@@ |
-| Input buffer | @@P_BUFFER@@ |
-| Clock buffer | @@P_CLOCK@@ |
-| Reference ladder (from vrefp and vrefn) | @@P_LADDER@@ |
-| Track-and-hold driver | @@P_TRACK@@ |
-| Bias input | @@P_BIAS@@ |
-| Analog total | @@P_TOTAL@@ |
-| Back end, estimate from the OpenROAD flow | @@P_BACKEND@@ |
+| Comparator slices (7) | 6.77 mW (0.97 mW each) |
+| Input buffer | 5.29 mW |
+| Clock buffer | 1.71 mW |
+| Reference ladder (from vrefp and vrefn) | 0.17 mW |
+| Track-and-hold driver | 0.10 mW |
+| Bias input | 0.07 mW |
+| Analog total | 14.12 mW |
+| Back end, estimate from the OpenROAD flow | 1.25 mW |
 
-@@POWER_NOTE@@
+The analog figures are averages over 32 clocks with the 64-sample sine's input, each block on
+its own supply branch (power_split, tt, extracted slices, schematic front end; a study bench
+outside CI). Their sum agrees with sine64's 14.1 mW. The back end's figure is OpenSTA's estimate
+on the routed netlist at typical with default switching activities (flow). The power row reads
+the transistor figure; with the back end's estimate added the converter draws about 15.4 mW at
+typical, under the 18 mW limit.
 
 ## Layout
 
@@ -104,8 +130,9 @@ the following.
 
 1. Assert rst_n, release it, and raise test_mode. The track-and-hold goes transparent, so a
    level held at the input reaches every comparator directly.
-2. Hold a level for one 8-clock frame and read the frame: frame marks the first bit, and bit k
-   of the frame (k = 0 first) is comparator 7 - k's decision on that level.
+2. Hold a level for an 8-clock window aligned with the frames. The frame that starts six clocks
+   after the window starts carries the decisions on that level: frame marks the first bit, and
+   bit k of the frame (k = 0 first) is comparator 7 - k's decision.
 3. Bisect each comparator's trip over the frames. Our procedure searches +-20 mV around the
    expected trip to 2.5 mV in four frames a comparator, with the seven searches interleaved.
 4. Choose each comparator's code so that its threshold lands nearest its ideal place. The trim
@@ -118,4 +145,21 @@ transparent gain, about 1.05 at typical; our procedure measures both gains and a
 
 ## Not met or not measured
 
-@@NOT_MET@@
+Every row of the specification is met in the run named above, except for the time the whole
+verification takes on a two-core machine, which is a project figure and not the product's.
+The following are not met or not measured.
+
+- Only the comparator slice is drawn. The track-and-hold, buffer, ladder, clock buffer and back
+  end are simulated as schematics with estimated wiring, so the converter's area, and anything
+  that the wiring of those blocks would move, is not known.
+- Mismatch is simulated at tt only. The trim is found at tt and held at the other corners, where
+  the DNL after trim is not simulated.
+- Three design budgets without a row are missed: the extracted preamp bandwidth (371 MHz at tt
+  and 276 MHz at ss_hot against 500 MHz), the buffer's output common mode (81.5 mV below the
+  ladder at ss_cold and 96 mV above it at the ff crossing with 1.71 V, 85 C and high resistors,
+  against 80 mV), and the preamp gain with 80 mV of common-mode difference at ff_cold (2.89
+  against 3). The rows that these budgets serve are met.
+- The time from the slave latch's output to the back end's first capture edge was seen once at
+  tt (0.84 ns against the planned half period) and not at the slow corners.
+- The clock jitter in the model is an estimate from the switch gate's noise at rest, and the
+  hold noise is a .noise estimate; neither is a transient noise simulation.
