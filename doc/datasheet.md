@@ -82,6 +82,27 @@ later, named in the project's README.
 | SNDR near Nyquist, model, 1,024 samples | 18.71 dB (ff_cold) | 19.31 dB | 19.59 dB (ss_hot) | model (Python model, parameters from block simulations) |
 | Power, analog, 97 MHz sine | | 14.1 mW | | sine64, tt (extracted slice) |
 
+## Curves
+
+![ramp transfer](ramp_transfer.png)
+
+The transfer on a full-scale ramp at 200 MS/s and tt, one sample every 5 mV (ramp, extracted
+slice).
+
+![DNL before and after trim](dnl_trim.png)
+
+DNL of each inner code in every mismatch sample, before trim (scanned through the test mode)
+and after it (trim, tt, 8 samples, extracted slice). The red lines are the limits, 0.35 and
+0.2 LSB.
+
+![SNDR against frequency](sndr_frequency.png)
+
+The model's SNDR on a 1,024-sample coherent record against the input frequency at every corner,
+with the trim codes held from typical, and the transistor converter's SNDR on the 64-sample sine
+at 96.9 MHz and tt (model, sine64). The plots are made by `make plots` (doc/plots.py) from the
+whole run of commit eaa0fc1, in which the ramp ran with xtrtol = 7 and bypass; its tt ramp has
+no wrong code.
+
 ## Timing
 
 | Parameter | Value |
