@@ -128,26 +128,25 @@ common mode moved; the front-end repairs (design review rows 17 and 18) mended b
 ### Simulation cost
 
 Every search bench runs each of its searches in one continuous transient and prints the clocks
-it simulates and the CPU seconds of its ngspice runs. The figures below are from the whole run
-above, with all eight cores loaded; CPU seconds on this machine move with its load (the same
-20-clock converter deck took 85 and 118 s of CPU in two runs), so the clocks are the firmer
-measure. The earlier run's clocks are from commit 6cc8da0.
+it simulates and the CPU seconds of its ngspice runs. The whole `.ci/run` held to two cores
+(`taskset -c 0,1`, a fresh clone with an empty HOME, commit a358ec1) took 146.8 minutes, against
+the 100 minutes that a two-core CI machine allows. Its benches took these core minutes (wall
+time of each job, one job a core):
 
-| Bench | Clocks | CPU, this run | Clocks before | What changed |
-|---|---|---|---|---|
-| ramp | 176 a corner | 781 to 897 s a corner (wall) | 176 | 100 ps step, default tolerance |
-| trim | 330 a sample | 1,418 to 1,487 s a sample | 413 to 557 | scan seeded from the transparent gain, 4 frames a comparator, 100 ps in test mode; one-clock trimmed windows |
-| trim_taps | 653 | 3,785 s | about 620 | this run: first bracket +-8 mV, seeds a step beyond the neighbouring code (since reverted, see above) |
-| decision | 130 to 153 a corner | 736 to 958 s a corner | 142 to 165 | after-full-scale search +-4 mV around the quiet trip |
-| near_trip | 120 | 519 s | 152 | bisection in place of a staircase, 100 ps |
-| sine64 | 76 | 446 s (wall) | 76 | default tolerance |
-| fe_op, settling, noise, memory, others | | 192 to 278 s (fe_op), 68 to 96 s (settling) a corner | | settling at 25 ps |
+| Bench | Clocks | Core minutes | What it costs and why |
+|---|---|---|---|
+| trim | 330 a sample | 112 (13.3 to 14.7 a sample) | the scan at 200 ps with xtrtol = 7 and bypass, 4 frames a comparator; the trimmed search at 50 ps with trtol = 1, one-clock windows |
+| trim_taps | 649 | 62 | 56 trips to 0.1 mV at 50 ps with trtol = 1, two-clock windows, in one transient |
+| decision | 130 to 153 a corner | 53 | quiet and after-full-scale searches to 0.25 mV and the overdrive checks |
+| ramp | 176 a corner | 28 | 100 ps (this run with xtrtol = 7 and bypass, since undone, see Trip accuracy) |
+| fe_op | | 13 | 10 ps step, which the held gain needs |
+| settling, sine64, near_trip, noise, memory, others | | 21 | settling at 25 ps, sine64 at 50 ps with trtol = 1, near_trip at 200 ps with xtrtol = 7 and bypass |
 
-The benches' CPU adds up to 410 CPU minutes in this run, so a two-core machine needs at
-least 205 minutes for the whole run against the 100 minutes that a two-core CI machine
-allows. The whole run was not held to two cores in this work: runs on cores 0 and 1 and on
-cores 2 to 7 were stopped when the back end's path fault (design notes) showed, and the run above used
-all eight cores and took 89 minutes. This stays on `signoff/pending` (ci_time).
+That run was before the ramp went back to trtol = 1 and before the model, flow, logic and
+near_threshold benches and two faults came in, which add about 40 core minutes, so about
+165 minutes are expected for the released commit on two cores. The normal-mode searches need
+50 ps with trtol = 1 (Trip accuracy), and trim_taps alone is an hour of one core. This stays on
+`signoff/pending` (ci_time). On six cores (commit eaa0fc1) the whole run took 85 minutes.
 
 ## Trip accuracy and the time step
 
@@ -198,9 +197,12 @@ ngspice gives a deck that holds XSPICE devices (the back end's bridges and d_cos
 unless the option xtrtol names another value. The runs with the back end (the scan, near_trip,
 the ramp and sine64) therefore ran at trtol = 1 until now, whatever their options said. The
 test-mode runs now name xtrtol = 7 and take 200 ps with bypass, the setting of the transparent
-cases above. The ramp, whose judged samples keep 25 mV from every threshold, takes 100 ps with
-xtrtol = 7 and bypass: against trtol = 1 without bypass it changed three codes of 166 at tt, at
--290.0, +100.0 and +295.0 mV, each within 10 mV of a trip and none judged. sine64 keeps
+cases above. The ramp took 100 ps with xtrtol = 7 and bypass for one run: against trtol = 1 it changed
+three codes of 166 at tt, each within 10 mV of a trip, but at ff_cold comparator 1 fired from
+-350 mV and 4 samples 25 mV or more from a threshold took a wrong code (ramp, commit a358ec1),
+so the ramp is back at trtol = 1. The test-mode scan kept xtrtol = 7 with bypass: over the 8
+mismatch samples at tt its untrimmed trips lie within 0.05 mV of those found at trtol = 1 and
+100 ps, with the same codes (trim, commits 3bceff1 and a358ec1). It runs at tt only. sine64 keeps
 trtol = 1 at 50 ps.
 
 A trip figure carries half its search's resolution either way (scan 2.5 mV, trimmed trips and the

@@ -383,12 +383,19 @@ to 1 for xspice 'A' devices": ngspice takes trtol = 1 for any deck that holds XS
 unless the option xtrtol names another value. Those runs paid for trtol = 1 all along, which is
 why a clock with the back end cost about twice one without it. The test-mode runs now name
 xtrtol = 7 with device bypass at a 200 ps step, which the transparent step study puts within
-0.05 mV of 10 ps, and the ramp takes xtrtol = 7 with bypass at 100 ps (three unjudged codes of
-166 changed at tt). A 28-clock test-mode deck took 60 s of CPU against 128 s (tt, four such runs at
-once), near_trip 193 against 519 s, and the ramp at tt 442 against 866 s of wall time
-(both with eight cores loaded). Normal-mode searches keep 50 ps with trtol = 1: bypass moved
-their trips by 0.56 mV and 100 ps by 0.84 mV (tolerance_study, tt), past the 0.25 mV they must
-hold.
+0.05 mV of 10 ps; over the 8 mismatch samples their untrimmed trips stayed within 0.05 mV of the
+trtol = 1 run, with the same codes, at about 55% of the CPU (trim, tt). near_trip took 193
+against 519 s. Normal-mode searches keep 50 ps with trtol = 1: bypass moved their trips by
+0.56 mV and 100 ps by 0.84 mV (tolerance_study, tt), past the 0.25 mV they must hold.
+
+### The ramp with xtrtol = 7 and bypass at ff_cold
+
+The ramp took xtrtol = 7 with bypass for one whole run, after the same setting changed only
+three unjudged codes of 166 at tt. At ff_cold it gave codes_seen 8 and no error 50 mV from a
+threshold, but comparator 1 fired from -350 mV, 50 mV early, and 4 samples 25 mV or more from a
+threshold were wrong, so ramp_inner_codes failed (ramp, ff_cold, extracted slice, commit
+a358ec1). Which of the two options caused it was not run apart. The ramp is back at trtol = 1
+without bypass, where every corner held in every earlier run.
 
 ### The back end lost in a clone with a capital in its path
 
