@@ -30,9 +30,11 @@ resistor corner so that G x H stays within 5% of gain_ref at every corner and cr
 
 ## Results
 
-Every figure below comes from ngspice through the bench named, in one whole `signoff run` of
-`signoff/lestrel.toml` (commit 3bceff1, in a fresh clone on all eight cores of this machine,
-with an empty HOME). The
+Every figure below comes from ngspice, the model, Icarus or OpenROAD through the bench named, in
+one whole `signoff run` of `signoff/lestrel.toml` (commit eaa0fc1, in a fresh clone on six cores
+of this machine, with an empty HOME), except the ramp rows, which come from the run of commit
+5d9a846 after the ramp went back to trtol = 1 (the run of eaa0fc1 missed ramp_inner_codes at
+ff_cold, see Trip accuracy). The analog circuits are the same in both. The
 comparator slice is the extracted one in every converter bench (ramp, trim, trim_taps, decision,
 near_trip, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder and
 clock buffer are schematics with estimated wire loads. The mismatch rows take 8 fixed-seed
@@ -45,10 +47,10 @@ figure carries its search's resolution (see Trip accuracy).
 | function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step) |
 | function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
-| dnl_trimmed | 0.2 LSB | 0.050 LSB worst of 8 samples (0.026 to 0.050), 0.150 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
+| dnl_trimmed | 0.2 LSB | 0.054 LSB worst of 8 samples (0.024 to 0.054), 0.146 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 100 ps step, so a width to +-0.025 LSB | trim, tt (extracted slice) |
-| trim_step | 8.0 mV | 8.30 mV, missed by 0.30 mV, with the seeds a step beyond the neighbouring code; trim_taps is back to the seeds of the run that met it (see below); trips to 0.1 mV at 50 ps with trtol = 1 | trim_taps, tt (extracted slice) |
-| trim_range | 28 mV | 28.52 mV, 0.52 mV margin, same run and trips | trim_taps, tt (extracted slice) |
+| trim_step | 8.0 mV | 7.75 mV, 0.25 mV margin, steps from 7.05 to 7.75 mV; trips to 0.1 mV at 50 ps with trtol = 1 | trim_taps, tt (extracted slice) |
+| trim_range | 28 mV | 28.80 mV, 0.80 mV margin, same run and trips | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz, 295 MHz margin | track_ac, every corner (schematic front end, extracted slices as load) |
 | buffer_settling | 12.5 mV | 0.60 (ff_cold) to 1.34 mV (ss_cold), 25 ps step (0.602 against 0.606 mV at 10 ps, ff_cold) | settling, every corner (schematic front end, extracted slices as load) |
 | slice_decision | 0 wrong | 0 at every corner at 3 mV past the quiet trip (trips to 0.25 mV at 50 ps with trtol = 1, two-clock windows) | decision (extracted slice) |
@@ -76,7 +78,7 @@ unless a corner is named.
 | tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold (schematic front end) |
 | buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot, 2% margin) to 1.18 GHz | buffer_ac (schematic buffer, extracted slices as load) |
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
-| near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV from a trip found at a 100 ps step | near_trip, tt (extracted slice) |
+| near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV from a trip found at a 200 ps step (xtrtol = 7, bypass) | near_trip, tt (extracted slice) |
 | trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt (extracted slice) |
 | near_threshold_codes: code bits neither 0 nor 1 | 0 | 0, on a ramp of 5 mV steps with one level 5 uV above comparator 7's trip found to 1 uV (codes 6666767777: the near level decided 7 and then 6) | near_threshold, ss_hot (extracted slice, 50 ps step, trtol = 1) |
 | slice_preamp_gain (comparator_slice.toml) | 3 | 3.33 (ff_cold) to 5.63 | slice_gain (extracted) |
@@ -85,14 +87,13 @@ Other figures of the same run: the decision bench's trips searched right after a
 full-scale sample lie 0.4 (ff_cold) to 1.6 mV (ss_cold) from the quiet ones at comparators 1, 4 and 7
 (decision, extracted slice, both searches to 0.25 mV at 50 ps with trtol = 1). The trim
 bench seeds its scan within 6.3 to 16.3 mV of the untrimmed trips (bracket +-20 mV) and its
-trimmed search within 0.9 to 2.1 mV of the trimmed trips (bracket +-4 mV); no search widened
+trimmed search within 1.1 to 2.1 mV of the trimmed trips (bracket +-4 mV); no search widened
 (trim, tt, 8 samples, extracted slice).
 The design review (row 20) asked the final front end for a largest trim step of at most 7.8 mV
-and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps read 8.30 and
-28.52 mV in this run (1 search widened), with steps from 6.45 to 8.30 mV, a spread that the
-0.1 mV resolution does not explain. That row was met in the landing run of commit 184559c,
-whose trim_taps (nominal-step seeds, +-16 mV first bracket) is back in place; it was not run
-again here. The 64-sample sine at 97 MHz
+and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps read 7.75 and
+28.80 mV, so the step meets that target and the range misses it by 0.2 mV (trim_taps, tt,
+extracted slice, the version with nominal-step seeds and a +-16 mV first bracket, which gave the
+same figures in the runs of commits a358ec1 and eaa0fc1). The 64-sample sine at 97 MHz
 gives 19.59 dB (sine64, tt, extracted slice, 50 ps step), where an ideal quantizer sampling the source at the clock edges
 gives 19.61 dB.
 
@@ -210,8 +211,9 @@ decision bench 0.25 mV, trim_taps 0.1 mV), and the levels before it move it by u
 comparator 4 on the final front end (1.7 mV on the first): the order of the levels in a pass,
 and one-clock against two-clock windows, each move it that much. DNL and trim steps are
 differences of trips found in the same order, but that memory does not cancel in them as
-hoped: trim_taps' steps spread from 6.3 to 8.4 mV over the runs here, beyond the resolution,
-and the cause is open (design notes). The decision bench's quiet and after-full-scale trips
+hoped: trim_taps' steps spread from 6.3 to 8.4 mV over the variants tried (design notes),
+beyond the resolution, while the released version gave 7.05 to 7.75 mV in two whole runs; the
+cause of the spread is open. The decision bench's quiet and after-full-scale trips
 show the memory of a full-scale sample.
 
 ## The drawn slice
