@@ -57,11 +57,9 @@ The figures come from ngspice through the project's benches on the kit's models.
 tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -20 C),
 each with its resistor and capacitor corner. The comparator slice is the extracted one in every
 converter bench; the track-and-hold, buffer, ladder and clock buffer are schematics with
-estimated wiring. Mismatch figures take 8 fixed-seed samples at tt. The transistor figures are
-from the whole sign-off run of commit a358ec1 held to two cores, whose circuits and benches are
-the released ones except for the code register's latency, the model and the back end's own
-benches; the model, the sine's SNDR and the power split are from runs at commit 3e593e0 and
-later, named in the project's README.
+estimated wiring. Mismatch figures take 8 fixed-seed samples at tt. Every figure is from the
+whole sign-off run of commit eaa0fc1, except the ramp's (commit 5d9a846, at the released time
+step) and the power split (a study bench at tt); the project's README names each bench.
 
 | Parameter | Min | Typ (tt) | Max | Run |
 |---|---|---|---|---|
