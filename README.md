@@ -143,11 +143,12 @@ time of each job, one job a core):
 | fe_op | | 13 | 10 ps step, which the held gain needs |
 | settling, sine64, near_trip, noise, memory, others | | 21 | settling at 25 ps, sine64 at 50 ps with trtol = 1, near_trip at 200 ps with xtrtol = 7 and bypass |
 
-That run was before the ramp went back to trtol = 1 and before the model, flow, logic and
-near_threshold benches and two faults came in, which add about 40 core minutes, so about
-165 minutes are expected for the released commit on two cores. The normal-mode searches need
+That run was before the model, flow, logic and near_threshold benches and two more faults came
+in. The six-core run of commit eaa0fc1, which has them, took 85 minutes and 305 core minutes of
+benches (model 7, near_threshold 6, flow 5), and the ramp's return to trtol = 1 adds about 28, so
+about 170 minutes are expected for the released commit on two cores. The normal-mode searches need
 50 ps with trtol = 1 (Trip accuracy), and trim_taps alone is an hour of one core. This stays on
-`signoff/pending` (ci_time). On six cores (commit eaa0fc1) the whole run took 85 minutes.
+`signoff/pending` (ci_time).
 
 ## Trip accuracy and the time step
 
