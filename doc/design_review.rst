@@ -188,10 +188,11 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - Every search runs in one continuous transient a sample through the ngspice shared
        library, with each comparator's next level waiting only for its own last decision; the
        step and tolerance are the cheapest that the convergence studies accept (test-mode runs
-       at 100 ps, the ramp at 100 ps with the default tolerance, settling at 25 ps); the scan
+       at 200 ps with xtrtol = 7 and bypass, the ramp at 100 ps with trtol = 1, settling at
+       25 ps); the scan
        is seeded from the transparent gain and takes four frames a comparator; near_trip bisects;
        the block benches that no row reads moved to a configuration outside CI. The whole run
-       held to two cores is still above 100 minutes (signoff/pending, ci_time).
+       held to two cores took 146.8 minutes at commit a358ec1 (signoff/pending, ci_time).
      - Every search bench prints ``simulated_clocks`` and ``cpu_seconds``; README gives each
        bench's cost and the whole run's minutes on two cores.
    * - 22
@@ -200,8 +201,9 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - A convergence study searched the trips of comparators 1, 4 and 7 at 50, 20, 10 and 5 ps
        and at 50 and 20 ps with trtol = 1, in two orders of levels. Every normal-mode search
        runs at 50 ps with trtol = 1, which agrees with 5 ps to the study's 0.05 mV resolution.
-       On the final front end trtol = 2 and 3 moved trips by 0.8 and 1.8 mV, and transparent
-       trips did not move from 10 to 100 ps.
+       On the final front end trtol = 2 and 3 moved trips by 0.8 and 1.8 mV, device bypass
+       0.56 mV and 100 ps 0.84 mV, and transparent trips moved at most 0.09 mV from 10 to
+       200 ps, with bypass.
      - ``make step-convergence`` and ``make tolerance-study`` (README gives the tables).
    * - 23
      - The track_hold comment put the weak NOR pull-up's delay on the wrong edge.

@@ -48,7 +48,7 @@ figure carries its search's resolution (see Trip accuracy).
 | function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
 | dnl_trimmed | 0.2 LSB | 0.054 LSB worst of 8 samples (0.024 to 0.054), 0.146 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
-| dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 100 ps step, so a width to +-0.025 LSB | trim, tt (extracted slice) |
+| dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
 | trim_step | 8.0 mV | 7.75 mV, 0.25 mV margin, steps from 7.05 to 7.75 mV; trips to 0.1 mV at 50 ps with trtol = 1 | trim_taps, tt (extracted slice) |
 | trim_range | 28 mV | 28.80 mV, 0.80 mV margin, same run and trips | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz, 295 MHz margin | track_ac, every corner (schematic front end, extracted slices as load) |
