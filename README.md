@@ -246,7 +246,7 @@ crossing report, then `signoff run` on every configuration in `signoff/`:
 repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has every failure on the list in `signoff/pending`, which CI prints.
 
-Two longer runs stay outside CI and are recorded here and in `doc/`:
+Longer runs stay outside CI and are recorded here and in `doc/`:
 
 | Command | What it runs | Record |
 |---|---|---|
@@ -254,6 +254,8 @@ Two longer runs stay outside CI and are recorded here and in `doc/`:
 | `make step-convergence` | normal-mode and transparent trips against the time step, tt | Trip accuracy, above |
 | `make tolerance-study` | normal-mode trips at looser tolerances and with one-clock windows, tt | Trip accuracy, above |
 | `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
+| `make flow` | the back end through the OpenROAD flow alone (the `flow` bench runs it in CI) | `build/flow/` |
+| `make plots RUN=build/signoff/lestrel` | the datasheet's curves from a whole run | `doc/*.png` |
 
 ## Layout of the repository
 
