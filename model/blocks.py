@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from model.converter import BOLTZMANN
-from model.measure import COMPARATORS, MeasurementError
+from model.measure import COMPARATORS, MeasurementError, matching_columns
 from model.waveform import crossings, sample
 
 PERIOD = 5e-9
@@ -50,12 +50,7 @@ def ramp_trips(source_v, output_v, preamps_v):
     so the mean of the two crossings is the static trip. Returns the trips at the hold node and
     at the buffer output, in mV.
     """
-    source = np.asarray(source_v, dtype=float)
-    output = np.asarray(output_v, dtype=float)
-    if source.ndim != 1 or source.size < 3 or output.shape != source.shape:
-        raise MeasurementError("the ramp needs matching source and output columns")
-    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(output))):
-        raise MeasurementError("the ramp holds a value that is not a finite number")
+    source, output = matching_columns(source_v, output_v, 3, "the ramp")
     if len(preamps_v) != COMPARATORS:
         raise MeasurementError(f"expected {COMPARATORS} preamp columns, got {len(preamps_v)}")
     hold_trips, output_trips = [], []

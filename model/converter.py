@@ -5,7 +5,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from model.measure import COMPARATORS, MeasurementError, ideal_code, sndr_db
+from model.measure import COMPARATORS, MeasurementError, ideal_code, matching_columns, sndr_db
 
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 200e6
@@ -180,12 +180,7 @@ def ideal_gain_sndr_db(gain_ratio, source=None, times=None, cycles=RECORD_CYCLES
 
 def fit_sine(time, values_mv, frequency_hz):
     """The sine of a known frequency that best fits a recorded source, by least squares."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values_mv, dtype=float)
-    if time.ndim != 1 or time.size < 4 or values.shape != time.shape:
-        raise MeasurementError("a sine fit needs matching time and value columns")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError("the recorded source holds a value that is not a finite number")
+    time, values = matching_columns(time, values_mv, 4, "a sine fit")
     angle = 2 * math.pi * frequency_hz * time
     basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(time)])
     (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)

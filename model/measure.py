@@ -25,6 +25,17 @@ def _finite_array(values, name):
     return array
 
 
+def matching_columns(first, second, min_size, what):
+    """Two record columns as arrays of one length, at least min_size long, every value finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size < min_size or second.shape != first.shape:
+        raise MeasurementError(f"{what} needs two matching columns of at least {min_size} values")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(f"{what} holds a value that is not a finite number")
+    return first, second
+
+
 def ideal_code(vin_mv):
     """Code of an ideal quantizer: the number of thresholds below the input."""
     vin = np.asarray(vin_mv, dtype=float)

@@ -16,40 +16,28 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-# Router DRC
-def test_route_drc_counts_entries():
-    assert route_drc_count(case("route_drc_two.rpt")) == 2
-    assert route_drc_count(case("route_drc_clean.rpt")) == 0
+# Router DRC, KLayout DRC and the antenna check
+@pytest.mark.parametrize("count, name, expected", [
+    (route_drc_count, "route_drc_two.rpt", 2),
+    (route_drc_count, "route_drc_clean.rpt", 0),
+    (klayout_drc_count, "drc_three.lyrdb", 3),
+    (klayout_drc_count, "drc_clean.lyrdb", 0),
+    (antenna_count, "route_log_one_antenna.txt", 1),
+])
+def test_violation_counts(count, name, expected):
+    assert count(case(name)) == expected
 
 
-def test_route_drc_garbled_or_missing_fails():
+@pytest.mark.parametrize("count, name", [
+    (route_drc_count, "route_drc_garbled.rpt"),
+    (route_drc_count, "absent.rpt"),
+    (klayout_drc_count, "drc_truncated.lyrdb"),
+    (klayout_drc_count, "absent.lyrdb"),
+    (antenna_count, "route_log_no_check.txt"),
+])
+def test_garbled_or_missing_report_fails(count, name):
     with pytest.raises(FlowError):
-        route_drc_count(case("route_drc_garbled.rpt"))
-    with pytest.raises(FlowError):
-        route_drc_count(case("absent.rpt"))
-
-
-# KLayout DRC
-def test_klayout_drc_counts_items():
-    assert klayout_drc_count(case("drc_three.lyrdb")) == 3
-    assert klayout_drc_count(case("drc_clean.lyrdb")) == 0
-
-
-def test_klayout_drc_truncated_or_missing_fails():
-    with pytest.raises(FlowError):
-        klayout_drc_count(case("drc_truncated.lyrdb"))
-    with pytest.raises(FlowError):
-        klayout_drc_count(case("absent.lyrdb"))
-
-
-# Antenna check
-def test_antenna_takes_last_check():
-    assert antenna_count(case("route_log_one_antenna.txt")) == 1
-
-
-def test_antenna_without_check_fails():
-    with pytest.raises(FlowError):
-        antenna_count(case("route_log_no_check.txt"))
+        count(case(name))
 
 
 # Slack, unrouted nets and power

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, code_errors, codes_seen, dnl_lsb, ideal_code, trim_tap_figures,
-                           judged_per_code, sndr_db, therm_from_frames, worst_abs)
+from model.measure import (MeasurementError, code_errors, codes_seen, dnl_lsb, ideal_code, judged_per_code,
+                           matching_columns, sndr_db, therm_from_frames, trim_tap_figures, worst_abs)
 
 
 def test_ideal_code_edges():
@@ -162,3 +162,17 @@ def test_trim_taps_reject_garbled_tables():
         trim_tap_figures(tap_table()[:7])
     with pytest.raises(MeasurementError):
         trim_tap_figures(tap_table()[::-1])
+
+
+def test_matching_columns_pass_equal_finite_columns():
+    first, second = matching_columns([1, 2, 3], [4.0, 5.0, 6.0], 3, "case")
+    assert first.tolist() == [1.0, 2.0, 3.0] and second.tolist() == [4.0, 5.0, 6.0]
+
+
+def test_matching_columns_reject_short_unequal_or_garbled():
+    with pytest.raises(MeasurementError):
+        matching_columns([1, 2], [3, 4], 3, "case")
+    with pytest.raises(MeasurementError):
+        matching_columns([1, 2, 3], [3, 4], 2, "case")
+    with pytest.raises(MeasurementError):
+        matching_columns([1, 2, float("nan")], [3, 4, 5], 2, "case")
