@@ -93,7 +93,12 @@ The design review (row 20) asked the final front end for a largest trim step of 
 and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps read 7.75 and
 28.80 mV, so the step meets that target and the range misses it by 0.2 mV (trim_taps, tt,
 extracted slice, the version with nominal-step seeds and a +-16 mV first bracket, which gave the
-same figures in the runs of commits a358ec1 and eaa0fc1). The 64-sample sine at 97 MHz
+same figures in the runs of commits a358ec1 and eaa0fc1). A comparator's therm output settles 0.64 (ss_hot), 0.71 (ss_cold), 0.84 (tt) and 1.03 ns
+(ff_cold) before the falling edge of clk_digital that captures it, with the input alternating
+between -350 and +350 mV so that comparators 1 and 7 see 50 mV of overdrive (capture_margin, a
+study bench outside CI, extracted slice, 20 ps step, trtol = 1; 0.645 ns at ss_hot with a 10 ps
+step), less than the half period that
+the timing plan counted on (signoff/pending). The 64-sample sine at 97 MHz
 gives 19.59 dB (sine64, tt, extracted slice, 50 ps step), where an ideal quantizer sampling the source at the clock edges
 gives 19.61 dB.
 

@@ -178,7 +178,9 @@ The following are not met or not measured.
   ladder at ss_cold and 96 mV above it at the ff crossing with 1.71 V, 85 C and high resistors,
   against 80 mV), and the preamp gain with 80 mV of common-mode difference at ff_cold (2.89
   against 3). The rows that these budgets serve are met.
-- The time from the slave latch's output to the back end's first capture edge was seen once at
-  tt (0.84 ns against the planned half period) and not at the slow corners.
+- A comparator's output settles only 0.64 ns (ss_hot) to 1.03 ns (ff_cold) before the clock edge
+  of the back end's first capture flop, with 50 mV of overdrive, where the timing plan counted on
+  half a period. It exceeds the flop's setup time at the slow corner, and decisions closer to a
+  trip are resolved by the second flop stage.
 - The clock jitter in the model is an estimate from the switch gate's noise at rest, and the
   hold noise is a .noise estimate; neither is a transient noise simulation.

@@ -372,8 +372,10 @@ of its windows is its own instead of its neighbour's, and the memory of that lev
 windows, searches +-1.6 mV to 0.1 mV around seeds taken one step beyond the neighbouring code,
 and prints how many searches widened. In the eight-core run at commit 3bceff1 that version read
 8.30 mV (steps 6.45 to 8.30 mV, one search widened, 653 clocks) and missed trim_step, so
-trim_taps is back to the version of commit 184559c, whose landing run met the row; the spread
-is open.
+trim_taps is back to the version of commit 184559c, whose landing run met the row. That version
+read 7.75 mV (steps 7.05 to 7.75 mV) and a range of 28.80 mV in the whole runs of commits a358ec1,
+eaa0fc1 and 5d9a846 (trim_taps, tt, extracted slice, trips to 0.1 mV at 50 ps with trtol = 1).
+Why the other variants spread is still not shown.
 
 ### XSPICE devices set trtol to 1
 
