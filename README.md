@@ -44,8 +44,8 @@ figure carries its search's resolution (see Trip accuracy).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step) |
-| function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice) |
+| function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step, trtol = 1) |
+| function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice, 100 ps step, trtol = 1) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
 | dnl_trimmed | 0.2 LSB | 0.054 LSB worst of 8 samples (0.024 to 0.054), 0.146 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
@@ -69,7 +69,7 @@ unless a corner is named.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| ramp_inner_codes: wrong codes 25 mV from every threshold | 0 | 0 at every corner | ramp (extracted slice, 100 ps step) |
+| ramp_inner_codes: wrong codes 25 mV from every threshold | 0 | 0 at every corner | ramp (extracted slice, 100 ps step, trtol = 1) |
 | ramp_judged_samples: fewest judged samples in a code | 5 | 10 at every corner | ramp (extracted slice) |
 | gain_ratio: G x H / gain_ref | 0.95 to 1.05 | 0.981 (ss_hot) to 1.040 (ff_cold), 0.010 margin; 10 ps step (1.039 at 5 ps, ff_cold) | fe_op (schematic front end, extracted slices as load) |
 | front_end_memory: +-300 mV held after full scale against after quiet samples | 0.4 mV | 0.03 (ff_cold) to 0.25 mV (ss_cold) | memory (schematic) |
@@ -78,9 +78,9 @@ unless a corner is named.
 | tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold (schematic front end) |
 | buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot, 2% margin) to 1.18 GHz | buffer_ac (schematic buffer, extracted slices as load) |
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
-| near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV from a trip found at a 200 ps step (xtrtol = 7, bypass) | near_trip, tt (extracted slice) |
+| near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV either side of a trip searched to 1 uV at a 200 ps step with xtrtol = 7 and bypass (transparent trips at that setting lie within 0.05 mV of 10 ps) | near_trip, tt (extracted slice) |
 | trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt (extracted slice) |
-| near_threshold_codes: code bits neither 0 nor 1 | 0 | 0, on a ramp of 5 mV steps with one level 5 uV above comparator 7's trip found to 1 uV (codes 6666767777: the near level decided 7 and then 6) | near_threshold, ss_hot (extracted slice, 50 ps step, trtol = 1) |
+| near_threshold_codes: code bits neither 0 nor 1 | 0 | 0, on a ramp of 5 mV steps with one level 5 uV above comparator 7's trip searched to 1 uV (at 50 ps with trtol = 1, which agrees with 5 ps to 0.05 mV; codes 6666767777: the near level decided 7 and then 6) | near_threshold, ss_hot (extracted slice, 50 ps step, trtol = 1) |
 | slice_preamp_gain (comparator_slice.toml) | 3 | 3.33 (ff_cold) to 5.63 | slice_gain (extracted) |
 
 Other figures of the same run: the decision bench's trips searched right after an opposite

@@ -65,18 +65,18 @@ step) and the power split (a study bench at tt); the project's README names each
 |---|---|---|---|---|
 | Resolution | | 3 bits | | |
 | Full scale, differential | | 800 mV p-p | | set by vrefp - vrefn and gain_ref |
-| Missing codes on a 200 MS/s ramp | | none | | ramp, every corner (extracted slice) |
+| Missing codes on a 200 MS/s ramp | | none | | ramp, every corner (extracted slice, 100 ps step, trtol = 1) |
 | Wrong codes 25 mV or more from a threshold | | 0 | 0 | ramp, every corner |
-| DNL after trim, worst of 8 mismatch samples | | | 0.050 LSB | trim, tt (extracted slice) |
-| DNL before trim, worst of 8 samples | | | 0.239 LSB | trim, tt (extracted slice) |
-| Trim step, largest | | | 7.75 mV | trim_taps, tt (extracted slice, mismatch-free) |
+| DNL after trim, worst of 8 mismatch samples | | | 0.054 LSB | trim, tt (extracted slice; trips to 0.25 mV at 50 ps, trtol = 1) |
+| DNL before trim, worst of 8 samples | | | 0.239 LSB | trim, tt (extracted slice; scan trips to 2.5 mV at 200 ps) |
+| Trim step, largest | | | 7.75 mV | trim_taps, tt (extracted slice, mismatch-free; trips to 0.1 mV at 50 ps, trtol = 1) |
 | Trim range, corrected offset | 28.80 mV | | | trim_taps, tt |
-| Tracking bandwidth from a 500 ohm source | 895 MHz (ff_cold) | | 1022 MHz (ss_cold) | track_ac (schematic front end, extracted slices as load) |
-| Settling error 1.25 ns into hold | | | 1.34 mV (ss_cold) | settling |
-| Hold noise, rms | 0.27 mV | | 0.32 mV (ss_hot) | noise (.noise estimate) |
-| Gain to the buffer output over gain_ref (G x H / gain_ref) | 0.981 (ss_hot) | 1.00 | 1.040 (ff_cold) | fe_op |
-| Smallest overdrive decided right after full scale | | 1.0 mV | 2.0 mV (ss_cold) | decision (extracted slice) |
-| SNDR at 97 MHz, 64-sample coherent sine, transistors | | 19.59 dB | | sine64, tt (extracted slice) |
+| Tracking bandwidth from a 500 ohm source | 895 MHz (ff_cold) | 914 MHz | 1022 MHz (ss_cold) | track_ac (schematic front end, extracted slices as load) |
+| Settling error 1.25 ns into hold | 0.60 mV (ff_cold) | 0.92 mV | 1.34 mV (ss_cold) | settling (schematic front end, extracted slices as load, 25 ps step) |
+| Hold noise, rms | 0.27 mV (ss_cold) | 0.30 mV | 0.32 mV (ss_hot) | noise (.noise estimate, schematic front end, extracted slices as load) |
+| Gain to the buffer output over gain_ref (G x H / gain_ref) | 0.981 (ss_hot) | 0.998 | 1.040 (ff_cold) | fe_op (schematic front end, extracted slices as load, 10 ps step) |
+| Smallest overdrive decided right after full scale | | 1.0 mV | 2.0 mV (ss_cold) | decision (extracted slice; quiet trips to 0.25 mV at 50 ps, trtol = 1) |
+| SNDR at 97 MHz, 64-sample coherent sine, transistors | | 19.59 dB | | sine64, tt (extracted slice, 50 ps step, trtol = 1) |
 | SNDR near Nyquist, model, 1,024 samples | 18.71 dB (ff_cold) | 19.31 dB | 19.59 dB (ss_hot) | model (Python model, parameters from block simulations) |
 | Power, analog, 97 MHz sine | | 14.1 mW | | sine64, tt (extracted slice) |
 
