@@ -98,8 +98,8 @@ check: test rtl extracted
 	    signoff run $$config || exit $$?; \
 	done
 
-# Main job: the converter on a full-scale ramp at typical
-ramp: rtl venv
+# Main job: the converter on a full-scale ramp at typical, with the drawn slice extracted
+ramp: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/lestrel.toml ramp --corner tt
 
 # Normal-mode and test-mode trips against the time step, at tt (outside CI, about an hour)
