@@ -19,7 +19,7 @@ LOGIC   := build/tb/logic_tb.vvp
 RESET   := build/tb/reset_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study crossings plots clean
+.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study trim-taps-orders crossings plots clean
 
 all: rtl layout
 
@@ -111,6 +111,13 @@ step-convergence: rtl venv extracted
 # orders of levels, at tt (outside CI, about 15 minutes on four cores)
 tolerance-study: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml tolerance_study --corner tt
+
+# trim_taps with the levels of each pass going up and going down through the comparators, both
+# at once on two cores, at tt (outside CI, about an hour)
+trim-taps-orders: rtl venv extracted
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/lestrel.toml trim_taps --corner tt & \
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml trim_taps_down --corner tt; \
+	down=$$?; wait $$!; up=$$?; test $$up -eq 0 -a $$down -eq 0
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.

@@ -1,9 +1,9 @@
 """Decision bench: comparators 1, 4 and 7 past their own trip, after an opposite full-scale decision.
 
-Each trip is searched twice in one run: between quiet levels near the trips (each level held two
-clocks), and with every level one clock long right after a full-scale sample of the other sign.
-Their difference is the trip's memory of the last sample. The overdrives are set from the quiet
-trip, as a tester would find it.
+Each trip is searched three times in one run: between quiet levels near the trips (each level
+held two clocks), and twice with every level one clock long right after a full-scale sample,
+once of each sign. Their differences from the quiet trip are the trip's memory of the last
+sample. The overdrives are set from the quiet trip, as a tester would find it.
 """
 
 import os
@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np
 
 from converter import ConverterSession, Environment, normal_search, print_cost, run_bench
-from model.measure import COMPARATORS, THRESHOLDS_MV
+from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError
 from model.search import Bisection
 from model.trim import DEFAULT_CODE, STEP_MV
 
@@ -30,11 +30,10 @@ RESOLUTION_MV = 0.25
 SETTLE_CLOCKS = 3
 
 
-def full_scale_search(session, searches, comparators, start_clock):
-    """Bisections whose every level follows a full-scale sample of the opposite side of its trip.
+def full_scale_search(session, searches, comparators, start_clock, full_scale_mv):
+    """Bisections whose every level follows one full-scale sample of the given sign.
 
-    Each window is two clocks: full scale, then the level, decided on its own sample. The full-scale
-    sample lies on the other side of the seed (the quiet trip) from the level.
+    Each window is two clocks: full scale, then the level, decided on its own sample.
     """
     clock = start_clock
     last = {}
@@ -48,12 +47,31 @@ def full_scale_search(session, searches, comparators, start_clock):
                 search.record(session.decision(comparator, previous, hold_clocks=2))
                 if search.done:
                     continue
-            side = 1.0 if search.level >= search.seed else -1.0
-            session.level(clock, -side * FULL_SCALE_MV / 1e3)
+            session.level(clock, full_scale_mv / 1e3)
             session.level(clock + 1, search.level / 1e3)
             last[index] = clock
             clock += 2
     return clock
+
+
+def memory_figures(quiet_trips, after_trips):
+    """Each comparator's largest trip move after full scale of either sign, and the worst of them.
+
+    after_trips maps the full-scale sign to the trips found after it, in the order of quiet_trips.
+    """
+    quiet = np.asarray(quiet_trips, dtype=float)
+    if quiet.ndim != 1 or quiet.size == 0 or not np.all(np.isfinite(quiet)):
+        raise MeasurementError("quiet trips must be a list of finite numbers")
+    if sorted(after_trips) != [-1, 1]:
+        raise MeasurementError("trips after full scale of both signs are needed")
+    moves = []
+    for sign in (-1, 1):
+        after = np.asarray(after_trips[sign], dtype=float)
+        if after.shape != quiet.shape or not np.all(np.isfinite(after)):
+            raise MeasurementError("trips after full scale must match the quiet trips")
+        moves.append(np.abs(after - quiet))
+    worst = np.max(moves, axis=0)
+    return worst, float(worst.max())
 
 
 def main():
@@ -72,11 +90,13 @@ def main():
     clock = normal_search(session, quiet, comparators, 1 + SETTLE_CLOCKS)
     quiet_trips = np.array([search.trip for search in quiet])
 
-    # trips right after full scale of the other side
-    loud = [Bisection(seed, LOUD_HALF_WIDTH_MV, RESOLUTION_MV, comparator=k)
-            for k, seed in zip(comparators, quiet_trips)]
-    clock = full_scale_search(session, loud, comparators, clock + 1)
-    loud_trips = np.array([search.trip for search in loud])
+    # trips right after full scale of each sign
+    after = {}
+    for sign in (1, -1):
+        loud = [Bisection(seed, LOUD_HALF_WIDTH_MV, RESOLUTION_MV, comparator=k)
+                for k, seed in zip(comparators, quiet_trips)]
+        clock = full_scale_search(session, loud, comparators, clock + 1, sign * FULL_SCALE_MV)
+        after[sign] = np.array([search.trip for search in loud])
 
     # each decision right after an opposite full-scale one, one clock a sample
     checks = []
@@ -98,11 +118,13 @@ def main():
              if all(ok for ok, check in zip(right, checks) if check[0] >= overdrive)]
     print(f"wrong_decisions = {wrong_at_limit}")
     print(f"trip_mv = {np.max(np.abs(quiet_trips - nominal)):.3f}")
-    for comparator, trip, after in zip(comparators, quiet_trips, loud_trips):
+    moves, memory = memory_figures(quiet_trips, after)
+    for comparator, trip, plus, minus, move in zip(comparators, quiet_trips, after[1], after[-1], moves):
         print(f"trip_c{comparator}_mv = {trip:.3f}")
-        print(f"trip_after_full_scale_c{comparator}_mv = {after:.3f}")
-        print(f"trip_memory_c{comparator}_mv = {after - trip:.3f}")
-    print(f"trip_memory_mv = {np.max(np.abs(loud_trips - quiet_trips)):.3f}")
+        print(f"trip_after_plus_full_scale_c{comparator}_mv = {plus:.3f}")
+        print(f"trip_after_minus_full_scale_c{comparator}_mv = {minus:.3f}")
+        print(f"memory_c{comparator}_mv = {move:.3f}")
+    print(f"memory_mv = {memory:.3f}")
     for ok, (overdrive, comparator, sign, _) in zip(right, checks):
         side = "above" if sign > 0 else "below"
         amount = f"{overdrive:g}".replace(".", "p")

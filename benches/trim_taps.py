@@ -1,10 +1,14 @@
-"""Trim taps bench: trip points of every comparator at every trim code, mismatch-free, in one run.
+"""Trim taps bench: trip points of every comparator at every trim code, mismatch-free.
 
 The default code is searched first in a wide bracket. The codes above it follow in order, then
 those below, each seeded from the code next to it one step away, so a seed is off by at most
-the difference of two neighbouring steps.
+the difference of two neighbouring steps. The comparators can be split into groups that run in
+processes of their own, each group interleaved in one transient.
 """
 
+import argparse
+import concurrent.futures
+import multiprocessing
 import os
 import sys
 
@@ -13,7 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np
 
 from converter import ConverterSession, Environment, normal_search, print_cost, run_bench
-from model.measure import COMPARATORS, THRESHOLDS_MV, trim_tap_figures
+from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError, trim_tap_figures
 from model.search import Bisection
 from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
 
@@ -23,18 +27,33 @@ RESOLUTION_MV = 0.1
 SETTLE_CLOCKS = 3
 COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 ORDER = [DEFAULT_CODE] + list(range(DEFAULT_CODE + 1, CODES)) + list(range(DEFAULT_CODE - 1, -1, -1))
+# one comparator alone waits out the decision latency, so a group interleaves at least three
+SMALLEST_GROUP = 3
 
 
-def main():
+def comparator_groups(groups, order):
+    """The comparators split into groups of neighbours, each listed in the order of its levels."""
+    if groups < 1 or COMPARATORS // groups < SMALLEST_GROUP:
+        raise MeasurementError(f"{groups} groups leave fewer than {SMALLEST_GROUP} comparators in one")
+    if order not in ("up", "down"):
+        raise MeasurementError(f"unknown order {order!r}")
+    split = [list(part) for part in np.array_split(COMPARATOR_LIST, groups)]
+    return [part[::-1] if order == "down" else part for part in split]
+
+
+def search_group(comparators, name):
+    """Every code's trips of one group of comparators, in one transient; with its cost."""
     environment = Environment()
-    session = ConverterSession(environment, "taps", [f"therm{k}" for k in range(COMPARATORS)], backend=False,
+    environment.folder = os.path.join(environment.folder, name)
+    os.makedirs(environment.folder, exist_ok=True)
+    session = ConverterSession(environment, "taps", [f"therm{k - 1}" for k in comparators], backend=False,
                                codes=[DEFAULT_CODE] * COMPARATORS)
     trips = {}
     widest = 0.0
     clock = 1
     for code in ORDER:
         if code == DEFAULT_CODE:
-            seeds = np.asarray(THRESHOLDS_MV) + (DEFAULT_CODE - 3.5) * STEP_MV
+            seeds = np.array([THRESHOLDS_MV[k - 1] for k in comparators]) + (DEFAULT_CODE - 3.5) * STEP_MV
             half_width = FIRST_HALF_WIDTH_MV
         else:
             neighbour = code - 1 if code > DEFAULT_CODE else code + 1
@@ -43,13 +62,37 @@ def main():
         session.trim([code] * COMPARATORS, clock)
         session.level(clock, seeds[0] / 1e3)
         searches = [Bisection(seed, half_width, RESOLUTION_MV, comparator=k)
-                    for k, seed in zip(COMPARATOR_LIST, seeds)]
-        clock = normal_search(session, searches, COMPARATOR_LIST, clock + SETTLE_CLOCKS)
+                    for k, seed in zip(comparators, seeds)]
+        clock = normal_search(session, searches, comparators, clock + SETTLE_CLOCKS)
         trips[code] = np.array([search.trip for search in searches])
         widest = max([widest] + [search.half_width for search in searches])
     session.close()
+    table = {k: [trips[code][index] for code in range(CODES)] for index, k in enumerate(comparators)}
+    return table, widest, environment.clocks, environment.cpu_seconds
 
-    table = np.array([trips[code] for code in range(CODES)])
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--order", choices=("up", "down"), default="up")
+    parser.add_argument("--groups", type=int, default=1)
+    arguments = parser.parse_args(arguments)
+    groups = comparator_groups(arguments.groups, arguments.order)
+    names = [f"{arguments.order}_group{index + 1}" for index in range(len(groups))]
+    if len(groups) == 1:
+        results = [search_group(groups[0], names[0])]
+    else:
+        context = multiprocessing.get_context("spawn")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=len(groups), mp_context=context,
+                                                    max_tasks_per_child=1) as pool:
+            results = list(pool.map(search_group, groups, names))
+
+    columns, widest, clocks, cpu = {}, 0.0, 0, 0.0
+    for table, group_widest, group_clocks, group_cpu in results:
+        columns.update(table)
+        widest = max(widest, group_widest)
+        clocks += group_clocks
+        cpu += group_cpu
+    table = np.array([columns[k] for k in COMPARATOR_LIST]).T
     step_max, corrected = trim_tap_figures(table)
     defaults = choose_codes(table[DEFAULT_CODE], from_codes=[DEFAULT_CODE] * COMPARATORS)
     print(f"step_max_mv = {step_max:.3f}")
@@ -58,7 +101,12 @@ def main():
         print(f"default_code_c{comparator} = {code}")
     steps = np.diff(table, axis=0)
     print(f"step_min_mv = {steps.min():.3f}")
+    for code in range(CODES):
+        for comparator in COMPARATOR_LIST:
+            print(f"trip_code{code}_c{comparator}_mv = {table[code, comparator - 1]:.3f}")
     print(f"widest_bracket_mv = {widest:.1f}")
+    environment = Environment()
+    environment.clocks, environment.cpu_seconds = clocks, cpu
     print_cost(environment)
 
 

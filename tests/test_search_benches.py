@@ -37,15 +37,22 @@ class FakeSession:
     def trim(self, codes, clock):
         self.code_changes.append((clock, list(codes)))
 
+    def level_at(self, clock):
+        """The level in force on a clock's sample, None before the first."""
+        earlier = [start for start in self.levels if start <= clock]
+        return self.levels[max(earlier)] if earlier else None
+
     def decision(self, comparator, start, hold_clocks=2):
         codes = [codes for clock, codes in self.code_changes if clock <= start][-1]
-        return bool(self.levels[start] > self.trip(comparator, codes))
+        return bool(self.level_at(start + hold_clocks - 1) > self.trip(comparator, codes))
 
     def close(self):
         self.environment.clocks += self.last_clock
 
 
 class FakeEnvironment:
+    folder = "."
+
     def __init__(self):
         self.vdd, self.clocks, self.cpu_seconds = 1.8, 0, 0.0
 
@@ -60,11 +67,19 @@ def test_normal_search_finds_known_trips_in_either_order():
             assert abs(search.trip - session.trip(k, [4] * 7)) <= 0.05
 
 
-def test_trim_taps_reads_the_steps_it_was_given(monkeypatch, capsys):
+@pytest.mark.parametrize("order", ["up", "down"])
+def test_trim_taps_reads_the_steps_it_was_given(monkeypatch, capsys, tmp_path, order):
+    monkeypatch.setattr(FakeEnvironment, "folder", str(tmp_path))
     monkeypatch.setattr(trim_taps, "Environment", FakeEnvironment)
     monkeypatch.setattr(trim_taps, "ConverterSession", FakeSession)
-    trim_taps.main()
+    trim_taps.main(["--order", order])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    # every trip where the model put it, whatever the order of levels
+    session = FakeSession(FakeEnvironment(), "x", [], False)
+    for code in (0, 4, 7):
+        for comparator in (1, 7):
+            assert float(printed[f"trip_code{code}_c{comparator}_mv"]) == pytest.approx(
+                session.trip(comparator, [code] * 7), abs=trim_taps.RESOLUTION_MV)
     # the largest step is comparator 7's 7.7 mV, the smallest comparator 1's 7.4 mV; each trip
     # lies within half the resolution, so a step within one resolution
     step_tolerance = trim_taps.RESOLUTION_MV + 1e-9
@@ -72,3 +87,67 @@ def test_trim_taps_reads_the_steps_it_was_given(monkeypatch, capsys):
     assert float(printed["step_min_mv"]) == pytest.approx(7.4, abs=step_tolerance)
     # the worst range is the smallest step's: 3.5 steps plus half a step
     assert float(printed["range_mv"]) == pytest.approx(4.0 * 7.4, abs=1.5 * step_tolerance)
+
+
+class MemorySession(FakeSession):
+    """A converter whose trip moves after a full-scale sample, by a different amount for each sign."""
+
+    # trip move in mV after +400 and after -400 mV, per comparator 1, 4 and 7
+    MOVES = {1: (-0.5, 1.2), 4: (0.7, -0.3), 7: (-0.2, 0.1)}
+
+    def decision(self, comparator, start, hold_clocks=2):
+        codes = [codes for clock, codes in self.code_changes if clock <= start][-1]
+        trip = self.trip(comparator, codes)
+        decided = start + hold_clocks - 1
+        previous = self.level_at(decided - 1)
+        if previous is not None and abs(previous) >= 399:
+            after_plus, after_minus = self.MOVES[comparator]
+            trip += after_plus if previous > 0 else after_minus
+        return bool(self.level_at(decided) > trip)
+
+
+def test_decision_bench_reads_the_memory_it_was_given(monkeypatch, capsys):
+    import decision
+    monkeypatch.setattr(decision, "Environment", FakeEnvironment)
+    monkeypatch.setattr(decision, "ConverterSession", MemorySession)
+    decision.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    tolerance = decision.RESOLUTION_MV + 1e-9
+    assert float(printed["memory_c1_mv"]) == pytest.approx(1.2, abs=tolerance)
+    assert float(printed["memory_c4_mv"]) == pytest.approx(0.7, abs=tolerance)
+    assert float(printed["memory_c7_mv"]) == pytest.approx(0.2, abs=tolerance)
+    assert float(printed["memory_mv"]) == pytest.approx(1.2, abs=tolerance)
+    # the move's sign is kept in the trips themselves
+    assert float(printed["trip_after_minus_full_scale_c1_mv"]) - float(printed["trip_c1_mv"]) == pytest.approx(
+        1.2, abs=tolerance)
+    assert float(printed["trip_after_plus_full_scale_c4_mv"]) - float(printed["trip_c4_mv"]) == pytest.approx(
+        0.7, abs=tolerance)
+
+
+def test_memory_figures_pick_the_worst_sign_in_either_order():
+    import decision
+    quiet = [1.0, 2.0]
+    for plus, minus in (([1.5, 2.0], [1.0, 1.1]), ([1.0, 1.1], [1.5, 2.0])):
+        moves, worst = decision.memory_figures(quiet, {1: plus, -1: minus})
+        assert moves == pytest.approx([0.5, 0.9])
+        assert worst == pytest.approx(0.9)
+
+
+def test_memory_figures_refuse_missing_or_garbled_trips():
+    import decision
+    with pytest.raises(MeasurementError):
+        decision.memory_figures([1.0, 2.0], {1: [1.0, 2.0]})
+    with pytest.raises(MeasurementError):
+        decision.memory_figures([1.0, 2.0], {1: [1.0], -1: [1.0, 2.0]})
+    with pytest.raises(MeasurementError):
+        decision.memory_figures([1.0, float("nan")], {1: [1.0, 2.0], -1: [1.0, 2.0]})
+
+
+def test_trim_taps_groups_keep_at_least_three_comparators_each():
+    assert trim_taps.comparator_groups(1, "up") == [[1, 2, 3, 4, 5, 6, 7]]
+    assert trim_taps.comparator_groups(2, "up") == [[1, 2, 3, 4], [5, 6, 7]]
+    assert trim_taps.comparator_groups(2, "down") == [[4, 3, 2, 1], [7, 6, 5]]
+    with pytest.raises(MeasurementError):
+        trim_taps.comparator_groups(3, "up")
+    with pytest.raises(MeasurementError):
+        trim_taps.comparator_groups(1, "sideways")
