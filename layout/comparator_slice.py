@@ -221,8 +221,10 @@ def floorplan():
                         short_drain=True),
                    pmos("dummy_boost_r", 3, 0.3, "boost_source", "boost_source", "boost_source",
                         "boost_source", tap=True, mirror=True)]
-    cmos = [pmos("cmos_in_p", 3, 0.15, "cmos_out", "slave_n", "cmos_tail", "cmos_tail", tap=True),
-            pmos("cmos_in_n", 3, 0.15, "cmos_mirror", "slave_p", "cmos_tail", "cmos_tail")]
+    # the CMOS stage's pair split about the slave in the same way
+    cmos_left = [pmos("cmos_in_p", 3, 0.15, "cmos_out", "slave_n", "cmos_tail", "cmos_tail", tap=True)]
+    cmos_right = [pmos("cmos_in_n", 3, 0.15, "cmos_mirror", "slave_p", "cmos_tail", "cmos_tail", tap=True,
+                       mirror=True)]
     return [
         tail_row(),
         ladder_row(),
@@ -231,7 +233,7 @@ def floorplan():
         pair_row("pair_bottom", ["b_sig2", "a_ref2", "b_ref2", "a_sig2"], ("bleed_p2", "bleed_n2")),
         load_row(),
         latch_row("master", left=boost_left, right=boost_right),
-        latch_row("slave", right=cmos),
+        latch_row("slave", left=cmos_left, right=cmos_right),
         output_row(),
     ]
 

@@ -8,7 +8,7 @@ import klayout.lay as lay
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 # drawn layers only; implants, markers and texts hide the devices at this scale
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (66, 13)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (66, 13)}
 
 
 def plot(gds, png, width=900):
