@@ -27,8 +27,9 @@ MIRRORED = [("master_p", "master_n", 990), ("slave_p", "slave_n", 1980), ("pre_n
             ("source_a", "source_b", 4950), ("vip", "vin", 6270), ("lclk", "lclkb", 6270)]
 TRUNKS = {net: AXIS + sign * offset
           for left, right, offset in MIRRORED for net, sign in ((left, -1), (right, 1))}
-# bias_p and the supplies run the slice's full height, so they keep to the edges
-TRUNKS.update(bias_p=46000, vss=45000, vdd=2000)
+# bias_p and the supplies run the slice's full height, so they keep to the edges, and nbias
+# with them, away from the inputs
+TRUNKS.update(bias_p=46000, vss=45000, vdd=2000, nbias=3000)
 
 HIGH = ["pre_p", "pre_n"]
 
@@ -38,9 +39,9 @@ PLANS = {
     "pair_top_top": ["pre_n", "pre_p", None],
     "pair_top_bottom": ["refp", "refn", "source_a", "source_b", "vss", "vip", "vss", "vin", "vss", "nbias"],
     "pair_bottom_top": ["pre_p", None, "pre_n", None],
-    "pair_bottom_bottom": ["refp", "refn", "source_a", "source_b", "vss", "vip", "vss", "vin", "vss", "nbias"],
+    "pair_bottom_bottom": ["pre_n", "pre_p", "refp", "refn", "source_a", "source_b", "vss", "vip", "vss", "vin", "vss", "nbias"],
     "loads_top": ["pre_p", None, "pre_n", None],
-    "master_bottom": ["pre_n", "pre_p", None, "master_track", "boost_source", "master_p", "master_n",
+    "master_bottom": ["pre_n", "pre_p", None, "master_track", "master_p", "master_n",
                       "vss", "lclk", "vss", "lclkb", "vss"],
     "slave_bottom": ["slave_track", "master_n", "master_p", "slave_p", "slave_n",
                      "vss", "lclk", "vss", "lclkb", "vss"],
@@ -97,11 +98,12 @@ def tree_row(bias):
     return Row("tree", n_items + p_items[:1] + p_items[:0:-1])
 
 
-def pair_row(name, order, bleeds):
+def pair_row(name, order, bleeds, middle=()):
     """One row of the input quads, mirrored about the axis with pair A and B swapped.
 
     Every unit sits in the well of its own source, a dummy at each end shares the well of its
-    neighbour, and a bleed unit with its own dummy stands at either end.
+    neighbour, and a bleed unit with its own dummy stands at either end. Items in middle go on
+    the axis between the two halves.
     """
     devices = {
         "a_sig": ("pre_n", "vip", "source_a"), "a_ref": ("pre_p", "refp", "source_a"),
@@ -122,7 +124,9 @@ def pair_row(name, order, bleeds):
         nmos(left, 18, 0.35, "pre_p" if "_p" in left else "pre_n", "nbias", "vss", nf=2, short_drain=True),
         Tap(f"tap_{name}_n_left", "n", "vss", 9),
         pmos(f"dummy_{name}_l", 9, 0.18, first, first, first, first, tap=True),
-        *units,
+        *units[:len(units) // 2],
+        *middle,
+        *units[len(units) // 2:],
         pmos(f"dummy_{name}_r", 9, 0.18, last, last, last, last, tap=True, mirror=True),
         Tap(f"tap_{name}_n_right", "n", "vss", 9),
         nmos(right, 18, 0.35, "pre_p" if "_p" in right else "pre_n", "nbias", "vss", nf=2,
@@ -213,14 +217,15 @@ def output_row():
 
 
 def floorplan():
-    # the boost pair split about the latch, each half with its own dummy
-    boost_left = [pmos("dummy_boost_l", 3, 0.3, "boost_source", "boost_source", "boost_source",
-                       "boost_source", tap=True),
-                  pmos("boost_p", 3, 0.3, "pre_p", "pre_n", "boost_source", "boost_source", short_drain=True)]
-    boost_right = [pmos("boost_n", 3, 0.3, "pre_n", "pre_p", "boost_source", "boost_source", mirror=True,
-                        short_drain=True),
-                   pmos("dummy_boost_r", 3, 0.3, "boost_source", "boost_source", "boost_source",
-                        "boost_source", tap=True, mirror=True)]
+    # the boost pair on the axis between the second quad row's halves, so that the preamp
+    # outputs need no tracks beside the master latch's drains
+    boost = [pmos("dummy_boost_l", 3, 0.3, "boost_source", "boost_source", "boost_source", "boost_source",
+                  tap=True),
+             pmos("boost_p", 3, 0.3, "pre_p", "pre_n", "boost_source", "boost_source", short_drain=True),
+             pmos("boost_n", 3, 0.3, "pre_n", "pre_p", "boost_source", "boost_source", mirror=True,
+                  short_drain=True),
+             pmos("dummy_boost_r", 3, 0.3, "boost_source", "boost_source", "boost_source", "boost_source",
+                  tap=True, mirror=True)]
     # the CMOS stage's pair split about the slave in the same way
     cmos_left = [pmos("cmos_in_p", 3, 0.15, "cmos_out", "slave_n", "cmos_tail", "cmos_tail", tap=True)]
     cmos_right = [pmos("cmos_in_n", 3, 0.15, "cmos_mirror", "slave_p", "cmos_tail", "cmos_tail", tap=True,
@@ -230,9 +235,9 @@ def floorplan():
         ladder_row(),
         tree_row(bias=nmos("bias_unit", 10, 1, "bias_p", "nbias", "vss", tap=True)),
         pair_row("pair_top", ["a_sig1", "b_ref1", "a_ref1", "b_sig1"], ("bleed_n1", "bleed_p1")),
-        pair_row("pair_bottom", ["b_sig2", "a_ref2", "b_ref2", "a_sig2"], ("bleed_p2", "bleed_n2")),
+        pair_row("pair_bottom", ["b_sig2", "a_ref2", "b_ref2", "a_sig2"], ("bleed_p2", "bleed_n2"), boost),
         load_row(),
-        latch_row("master", left=boost_left, right=boost_right),
+        latch_row("master"),
         latch_row("slave", left=cmos_left, right=cmos_right),
         output_row(),
     ]
