@@ -20,7 +20,6 @@ PROBED = ["refp", "pre_p", "pre_n", "master_p", "master_n", "source_a", "source_
 SENSITIVE = ["pre_p", "pre_n", "refp", "half0", "half1", "quad0", "quad1", "quad2", "quad3",
              "master_p", "master_n", "slave_p", "slave_n"]
 
-
 AXIS = 24000
 # trunk offsets from the axis in nm: the first net of each pair left, its twin right
 MIRRORED = [("master_p", "master_n", 990), ("slave_p", "slave_n", 1980), ("pre_n", "pre_p", 2970),
@@ -31,15 +30,17 @@ TRUNKS = {net: AXIS + sign * offset
 # with them, away from the inputs
 TRUNKS.update(bias_p=46000, vss=45000, vdd=2000, nbias=3000)
 
+# trunks on met4, clear of the met2 tracks they cross
 HIGH = ["pre_p", "pre_n"]
 
 # Track order in the channels that hold a through-bus, from the row outward. Each bus sits
 # between vss shields, and nbias stays away from vip and vin.
+INPUTS = ["vss", "vip", "vss", "vin", "vss", "nbias"]
 PLANS = {
     "pair_top_top": ["pre_n", "pre_p", None],
-    "pair_top_bottom": ["refp", "refn", "source_a", "source_b", "vss", "vip", "vss", "vin", "vss", "nbias"],
+    "pair_top_bottom": ["refp", "refn", "source_a", "source_b"] + INPUTS,
     "pair_bottom_top": ["pre_p", None, "pre_n", None],
-    "pair_bottom_bottom": ["pre_n", "pre_p", "refp", "refn", "source_a", "source_b", "vss", "vip", "vss", "vin", "vss", "nbias"],
+    "pair_bottom_bottom": ["pre_n", "pre_p", "refp", "refn", "source_a", "source_b"] + INPUTS,
     "loads_top": ["pre_p", None, "pre_n", None],
     "master_bottom": ["pre_n", "pre_p", None, "master_track", "master_p", "master_n",
                       "vss", "lclk", "vss", "lclkb", "vss"],
@@ -141,7 +142,8 @@ def tail_row():
     count = {"a": 0, "b": 0}
     for side in "abbaabbaabbaab":
         count[side] += 1
-        tails.append(pmos(f"tail_{side}{count[side]}", 28, 0.45, f"source_{side}", "bias_p", "vdd", "vdd", nf=2))
+        tails.append(pmos(f"tail_{side}{count[side]}", 28, 0.45, f"source_{side}", "bias_p", "vdd", "vdd",
+                          nf=2))
     # dummies on bias_p, because Magic gives a device with both ends on vdd the whole net's area
     dummy = [pmos(f"dummy_tails_{end}", 14, 0.45, "bias_p", "bias_p", "bias_p", "vdd") for end in ("l", "r")]
     left = [pmos("master_tail", 60, 0.45, "master_tail", "bias_p", "vdd", "vdd", nf=4),
@@ -165,17 +167,17 @@ def centred(left, core, right):
 
 def load_row():
     """Preamp, master and slave loads, each pair mirrored about the axis, dummies at the ends."""
-    def resistors(side):
-        net, stage = ("p", 1) if side == "p" else ("n", -1)
+    def half(net):
         group = [Resistor(f"slave_load_{net}2", 0.35, 9.065, "vss", f"slave_load_{net}"),
                  Resistor(f"slave_load_{net}1", 0.35, 9.065, f"slave_{net}", f"slave_load_{net}"),
                  Resistor(f"master_load_{net}", 0.35, 10.8, f"master_{net}", "vss"),
                  Resistor(f"dummy_load_{net}", 1.41, 8.925, "vss", "vss"),
                  Resistor(f"load_{net}2", 1.41, 8.925, f"load_{net}", "vss"),
                  Resistor(f"load_{net}1", 1.41, 8.925, f"load_{net}", f"pre_{net}")]
-        return group if stage > 0 else group[::-1]
-    return Row("loads", [Resistor("dummy_slave_l", 0.35, 9.065, "vss", "vss"), *resistors("p"),
-                         *resistors("n"), Resistor("dummy_slave_r", 0.35, 9.065, "vss", "vss")])
+        return group if net == "p" else group[::-1]
+
+    return Row("loads", [Resistor("dummy_slave_l", 0.35, 9.065, "vss", "vss"), *half("p"), *half("n"),
+                         Resistor("dummy_slave_r", 0.35, 9.065, "vss", "vss")])
 
 
 def latch_row(stage, left=(), right=()):
@@ -226,7 +228,7 @@ def floorplan():
                   short_drain=True),
              pmos("dummy_boost_r", 3, 0.3, "boost_source", "boost_source", "boost_source", "boost_source",
                   tap=True, mirror=True)]
-    # the CMOS stage's pair split about the slave in the same way
+    # the CMOS stage's pair split about the slave, so that slave_p and slave_n gates mirror
     cmos_left = [pmos("cmos_in_p", 3, 0.15, "cmos_out", "slave_n", "cmos_tail", "cmos_tail", tap=True)]
     cmos_right = [pmos("cmos_in_n", 3, 0.15, "cmos_mirror", "slave_p", "cmos_tail", "cmos_tail", tap=True,
                        mirror=True)]
@@ -251,6 +253,9 @@ def build(path):
     slice_.plans = PLANS
     slice_.stack(floorplan(), 0)
     tracks, _ = wire(slice_, buses=BUSES, first=SENSITIVE, trunks=TRUNKS, high=HIGH)
+    missing = set(PORTS + PROBED) - set(tracks)
+    if missing:
+        raise ValueError(f"no track to label for {', '.join(sorted(missing))}")
     label(slice_, tracks, PORTS)
     label(slice_, tracks, sorted(set(tracks) - set(PORTS)), port=False)
     os.makedirs(os.path.dirname(path), exist_ok=True)

@@ -13,7 +13,8 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 def rows_of(name):
     with open(os.path.join(CASES, name)) as handle:
         coupling, nets = read(handle.readlines())
-    return {(pair[0], aggressor): (values, ok) for pair, aggressor, values, ok in table(coupling, nets)}, coupling
+    rows = {(pair[0], aggressor): (values, ok) for pair, aggressor, values, ok in table(coupling, nets)}
+    return rows, coupling
 
 
 def test_known_couplings_in_either_net_order():

@@ -137,9 +137,10 @@ typical, under the 18 mW limit.
 
 ![comparator slice](comparator_slice.png)
 
-The comparator slice is drawn and extracted: 48.00 x 149.57 um (7,180 um2), DRC and LVS clean in
-the kit's rules. The preamp inputs sit in common-centroid quads with end dummies, the latches are
-mirrored about the slice's axis and the trim sub-ladder is one row with dummies at its ends. The
+The comparator slice is drawn and extracted: 48.00 x 178.16 um (8,551 um2), DRC and LVS clean in
+the kit's rules. The preamp inputs sit in common-centroid quads centred on the slice's axis, every
+differential pair is wired on mirrored coordinates, every matched row has end dummies and the trim
+sub-ladder is one row with dummies at its ends. The
 other analog blocks and the back end are not drawn yet, so the converter has no total area.
 
 ## Finding and writing the trim
@@ -173,8 +174,8 @@ The following are not met or not measured.
   that the wiring of those blocks would move, is not known.
 - Mismatch is simulated at tt only. The trim is found at tt and held at the other corners, where
   the DNL after trim is not simulated.
-- Three design budgets without a row are missed: the extracted preamp bandwidth (371 MHz at tt
-  and 276 MHz at ss_hot against 500 MHz), the buffer's output common mode (81.5 mV below the
+- Three design budgets without a row are missed: the extracted preamp bandwidth (443 MHz at tt
+  and 329 MHz at ss_hot against 500 MHz, slice_gain), the buffer's output common mode (81.5 mV below the
   ladder at ss_cold and 96 mV above it at the ff crossing with 1.71 V, 85 C and high resistors,
   against 80 mV), and the preamp gain with 80 mV of common-mode difference at ff_cold (2.89
   against 3). The rows that these budgets serve are met.

@@ -425,6 +425,13 @@ heads) and below (gates, lower heads). Every pin goes straight to its net's met2
 that reaches several channels gets one met3 trunk. The shared nets (vip, vin, lclk, lclkb, nbias,
 vdd, vss) run the full 48 um width, so seven slices can abut at that pitch.
 
+The differential pairs do not take their trunks from the median pin, which put one twin's trunk
+beside a clock and the other's in free space. The script gives them by hand, mirrored about
+x = 24 um (TRUNKS), and every other trunk keeps two columns away from them. The channels that
+carry a through-bus get a written track order (PLANS), in which a net may appear twice (a vss
+shield) and an empty entry leaves a track free. For example, the gate channel of a quad row reads
+refp, refn, source_a, source_b, vss, vip, vss, vin, vss, nbias from the row outward.
+
 ### Width models of res_high_po
 
 The kit's ngspice library has its own model for each of the five listed widths, and at 2.85 um
@@ -487,6 +494,84 @@ schematic front end), because the quads' wiring adds to the buffer output what t
 settling error rose from 0.08 to 0.92 mV at tt and to 1.35 mV at ss_cold, still a tenth of the
 12.5 mV row. This is open: the next cut of the slice's input wiring or of the buffer's load
 resistors has to win the margin back.
+
+### Clock and nbias coupling on one twin
+
+In Magic's netlist of the first drawing, master_n carried 1.15 fF to lclk against 0.06 fF on
+master_p, slave_n 1.75 fF to lclkb against 0.21 fF, and vip 11.2 fF to nbias against 0.37 fF on
+vin. The median rule had put one twin's trunk or track 0.14 um from a full-width bus and the
+other's nowhere near it. With mirrored trunks, vss between the buses and the latch outputs and
+nbias beyond the last shield, every one of the 20 pair rows of layout/coupling.py matches within
+0.2 fF or 10% (the table is in README.md). The latches keep 0.18 against 0.29 fF to lclk, and the
+same the other way round to lclkb, because lclk's gate lies left of the axis and lclkb's right.
+
+### Trunks that settle next to the preamp outputs
+
+With the preamp trunks placed by hand, the free-column search put the bias_p and then the vdd
+trunk one column from pre_p, 4.7 fF each. bias_p, vdd, vss and nbias now have fixed trunks at the
+slice's edges, and no searched trunk comes within two columns of a placed one. Two trunks placed
+990 nm either side of the axis coupled pre_p to pre_n by 4.5 fF, which counts twice for a
+differential signal, so the preamp trunks sit 2.97 um from the axis and the master and slave
+trunks inside them.
+
+### Loads mirrored instead of interleaved
+
+The preamp loads were interleaved p n n p against gradients, but no order of two series
+resistors a side can be both common-centroid and its own mirror with pre_p and pre_n exchanged.
+Mirrored drops won, so the loads read p2 p1 n1 n2 with the preamp outputs on the two inner heads.
+Each load's centroid then lies 1.9 um from the axis.
+
+### All-vdd dummies and the reducer
+
+Tail dummies with every terminal on vdd made Magic give one of them the whole vdd node's
+diffusion (as = 187 um2, ps = 1.2358k), and layout/reduce_extracted.py stopped on the "k" suffix.
+The tail dummies now sit on bias_p (gate, source and drain), which LVS drops like any shorted
+dummy.
+
+### Latch-up distance in the output row
+
+The slave and CMOS-stage tails moved to the output row to make room for the tail dummies, and
+Magic flagged their 18 um fingers as too far from the 2 um well taps (LU.3). The taps there are
+now the row's full height.
+
+### The planted fault no longer built
+
+The quad fault drops refn from the second quad row, and the track plan refused a planned net
+with no pin in its channel, so the faulty layout was never written and the fault counted as not
+caught. A planned net without a pin now leaves its track empty, and LVS catches the fault.
+
+### Preamp outputs below 400 MHz
+
+The preamp outputs carry 26.7 and 27.4 fF of wiring, down from 42.8 and 42.1 fF, and the
+extracted preamp reaches 329 MHz at ss_hot (443 MHz at tt, slice_gain). The aim was 400 MHz at
+ss_hot. With every wire capacitance on pre_p and pre_n scaled in a copy of the extracted ss_hot
+deck (slice_gain), the first drawing gives 376 MHz at 35% of its wiring (15 fF), 386 MHz at 30%
+and 398 MHz at 25% (10.6 fF), and this drawing 378 MHz at 15 fF and 404 MHz at 10 fF. So 400 MHz
+needs about 10 fF a side, and the 15 fF that was budgeted gives about 377 MHz.
+
+Three changes bought the 16 fF. The drain strips of the pairs, bleeds and boost pair leave the
+finger on local interconnect and take metal 1 only over their top contacts, which halves the
+coupling of a drain to the source strips beside it (2.85 to 1.53 fF for one pair unit in Magic,
+drawn alone). The preamp trunks run on met4 and the boost pair sits on the axis of the second
+quad row, so no preamp track runs past the master latch's drains. About 10 fF of what remains
+on each output lies inside its devices (drain to source and gate of four pair units, two bleed
+units and a boost device), and the 69 um trunk carries about 6 fF, close to what Magic gives a
+lone met4 line of that length (5.2 fF). A wider track pitch (600 against 460 nm) changed nothing. A lower figure
+needs fewer drain fingers on the preamp outputs or shorter rows between the quads and the master
+latch.
+
+We tried lighter bleeds in a copy of the extracted deck (every bleed finger's w, ad and as
+scaled, slice_gain, not the schematic): at 75% of their width the preamp reaches 332 MHz at
+ss_hot with a lowest gain of 3.44 at ff_cold, at 50% 379 MHz with 3.50. The bench does not print
+the output common mode, which lighter bleeds raise, so neither is a proposal yet.
+
+### Scratch decks without hsa
+
+The first copies of the slice_gain deck, run by hand outside signoff, read the kit without
+`ngbehavior=hsa` and gave 335 against 329 MHz at ss_hot and a gain of 3.49 against 3.33 at
+ff_cold for the unchanged netlist. A copy must be run with a `.spiceinit` that sets hsa, named by
+SPICE_USERINIT_DIR, and must reproduce signoff's figure before it is changed. The figures above
+come from such runs.
 
 ## Crossed corners
 
