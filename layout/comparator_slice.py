@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import Mos, Resistor, Tap  # noqa: E402
-from rows import Gap, Row, Slice, label, row_width, wire  # noqa: E402
+from rows import WELL_GAP, Gap, Row, Slice, label, row_width, wire  # noqa: E402
 
 WIDTH = 48.0
 PORTS = ["vip", "vin", "tap_lo", "tap_hi", "refn", "trim0", "trim1", "trim2",
@@ -228,6 +228,9 @@ def floorplan():
                   short_drain=True),
              pmos("dummy_boost_r", 3, 0.3, "boost_source", "boost_source", "boost_source", "boost_source",
                   tap=True, mirror=True)]
+    # the first quad row leaves the same room on its axis, so that both rows place their units
+    # alike and each input device keeps its centroid on the axis
+    room = Gap((row_width(boost) + WELL_GAP) / 1000)
     # the CMOS stage's pair split about the slave, so that slave_p and slave_n gates mirror
     cmos_left = [pmos("cmos_in_p", 3, 0.15, "cmos_out", "slave_n", "cmos_tail", "cmos_tail", tap=True)]
     cmos_right = [pmos("cmos_in_n", 3, 0.15, "cmos_mirror", "slave_p", "cmos_tail", "cmos_tail", tap=True,
@@ -236,7 +239,7 @@ def floorplan():
         tail_row(),
         ladder_row(),
         tree_row(bias=nmos("bias_unit", 10, 1, "bias_p", "nbias", "vss", tap=True)),
-        pair_row("pair_top", ["a_sig1", "b_ref1", "a_ref1", "b_sig1"], ("bleed_n1", "bleed_p1")),
+        pair_row("pair_top", ["a_sig1", "b_ref1", "a_ref1", "b_sig1"], ("bleed_n1", "bleed_p1"), [room]),
         pair_row("pair_bottom", ["b_sig2", "a_ref2", "b_ref2", "a_sig2"], ("bleed_p2", "bleed_n2"), boost),
         load_row(),
         latch_row("master"),

@@ -233,22 +233,23 @@ slave latches and the output stage. Every differential pair of nets (vip and vin
 master_p and master_n, slave_p and slave_n, source_a and source_b) has its drops and its trunk on
 coordinates mirrored about the slice's axis at x = 24 um:
 
-- The quads are ABBA-type in both rows but swapped between them (a_sig1 b_ref1 a_ref1 b_sig1 over
-  b_sig2 a_ref2 b_ref2 a_sig2), so each input device and each quad has its centroid on the axis,
-  and the row is its own mirror image with pairs A and B exchanged.
+- The quad rows alternate pairs A and B and are swapped between them (a_sig1 b_ref1 a_ref1 b_sig1
+  over b_sig2 a_ref2 b_ref2 a_sig2, units at the same four places in both rows), so each input
+  device and each quad has its centroid on the axis, and each row is its own mirror image with
+  pairs A and B exchanged.
 - The tails run a b b a about the axis, the loads p2 p1 n1 n2, and the boost pair sits on the
-  axis between the halves of the second quad row.
+  axis between the halves of the second quad row (the first leaves the same room empty).
 - The latches and the CMOS stage's pair are mirrored devices (drain and tap on the other side).
 
 Every matched row has a dummy at each end (tails, quads, bleeds, loads, latches, boost pair).
 The buses that run the full width (vip, vin, lclk, lclkb, nbias, vdd, vss) cannot be mirrored, so
 each channel that holds them stacks vss, vip, vss, vin, vss (and the same for lclk and lclkb),
-nbias lies beyond the last vss, and each bus has one via per row it serves. The preamp outputs
+nbias lies beyond the last vss, and the twins of each pair of buses have one via a row each. The preamp outputs
 leave their drains on local interconnect and run their trunks on met4. Every inner net carries a
 text label, so the extracted netlist keeps the schematic's net names.
 
 `signoff/comparator_slice.toml` checks the slice alone: DRC clean in the kit's KLayout deck and
-Magic's rules, LVS match, 995 fF of extracted wiring, the preamp gain of the extracted slice at
+Magic's rules, LVS match, 1,000 fF of extracted wiring, the preamp gain of the extracted slice at
 every corner, and the planted quad fault caught by LVS. Every converter bench simulates the
 extracted slice, with the fingers that Magic extracts one by one merged back into multi-finger
 devices (137 transistors into 77).
@@ -258,12 +259,12 @@ signoff/comparator_slice.toml`), for the earlier drawing of commit 310995a and t
 
 | Corner | Schematic | Commit 310995a | This drawing |
 |---|---|---|---|
-| tt | 657 MHz | 371 MHz | 443 MHz |
-| ss_cold | | 278 MHz | 333 MHz |
-| ss_hot | 478 MHz | 276 MHz | 329 MHz |
-| ff_cold | | 551 MHz | 661 MHz |
+| tt | 657 MHz | 371 MHz | 442 MHz |
+| ss_cold | | 278 MHz | 332 MHz |
+| ss_hot | 478 MHz | 276 MHz | 328 MHz |
+| ff_cold | | 551 MHz | 659 MHz |
 
-The wiring on each preamp output fell from 42.8 and 42.1 fF to 26.7 and 27.4 fF. The 400 MHz
+The wiring on each preamp output fell from 42.8 and 42.1 fF to 26.8 and 27.6 fF. The 400 MHz
 aimed at for ss_hot is not reached (Preamp outputs below 400 MHz in doc/design-notes.md). The
 preamp gain did not move (3.33 at ff_cold to 5.63 at ss_cold).
 
@@ -277,7 +278,7 @@ matched within 0.2 fF or 10%):
 | vip / vin | vdd | 0.10 / 0.21 | 0.09 / 0.09 |
 | pre_p / pre_n | lclk | 0.16 / 0.29 | 0.01 / 0.01 |
 | pre_p / pre_n | lclkb | 0.09 / 0.00 | 0.01 / 0.00 |
-| pre_p / pre_n | nbias | 1.18 / 1.25 | 0.80 / 0.80 |
+| pre_p / pre_n | nbias | 1.18 / 1.25 | 0.79 / 0.79 |
 | pre_p / pre_n | vdd | 0.25 / 0.08 | 0.00 / 0.00 |
 | master_p / master_n | lclk | 0.06 / 1.15 | 0.18 / 0.29 |
 | master_p / master_n | lclkb | 0.12 / 0.37 | 0.29 / 0.18 |
@@ -285,8 +286,8 @@ matched within 0.2 fF or 10%):
 | slave_p / slave_n | lclk | 0.21 / 0.19 | 0.29 / 0.16 |
 | slave_p / slave_n | lclkb | 0.21 / 1.75 | 0.15 / 0.32 |
 | slave_p / slave_n | vdd | 2.47 / 0.13 | 0.00 / 0.00 |
-| source_a / source_b | nbias | 0.22 / 0.50 | 0.21 / 0.26 |
-| source_a / source_b | vdd | 27.80 / 33.86 | 24.74 / 26.02 |
+| source_a / source_b | nbias | 0.22 / 0.50 | 0.20 / 0.22 |
+| source_a / source_b | vdd | 27.80 / 33.86 | 24.74 / 26.03 |
 | all 20 rows | matched | 12 | 20 |
 
 Rows where every figure is below 0.02 fF in both drawings (vip and vin to the clocks, source_a

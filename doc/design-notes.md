@@ -542,8 +542,8 @@ caught. A planned net without a pin now leaves its track empty, and LVS catches 
 
 ### Preamp outputs below 400 MHz
 
-The preamp outputs carry 26.7 and 27.4 fF of wiring, down from 42.8 and 42.1 fF, and the
-extracted preamp reaches 329 MHz at ss_hot (443 MHz at tt, slice_gain). The aim was 400 MHz at
+The preamp outputs carry 26.8 and 27.6 fF of wiring, down from 42.8 and 42.1 fF, and the
+extracted preamp reaches 328 MHz at ss_hot (442 MHz at tt, slice_gain). The aim was 400 MHz at
 ss_hot. With every wire capacitance on pre_p and pre_n scaled in a copy of the extracted ss_hot
 deck (slice_gain), the first drawing gives 376 MHz at 35% of its wiring (15 fF), 386 MHz at 30%
 and 398 MHz at 25% (10.6 fF), and this drawing 378 MHz at 15 fF and 404 MHz at 10 fF. So 400 MHz
@@ -564,6 +564,13 @@ We tried lighter bleeds in a copy of the extracted deck (every bleed finger's w,
 scaled, slice_gain, not the schematic): at 75% of their width the preamp reaches 332 MHz at
 ss_hot with a lowest gain of 3.44 at ff_cold, at 50% 379 MHz with 3.50. The bench does not print
 the output common mode, which lighter bleeds raise, so neither is a proposal yet.
+
+### Input devices off their centroids
+
+Putting the boost pair between the halves of the second quad row pushed that row's units 3.8 um
+outward, so a_sig and b_ref had their centroids 1.88 um right of the axis and a_ref and b_sig
+1.88 um left of it, while each quad as a whole stayed centred. The first quad row now leaves the
+same room empty on its axis, and every input device has its two units at the same x in both rows.
 
 ### Scratch decks without hsa
 
