@@ -293,6 +293,24 @@ matched within 0.2 fF or 10%):
 Rows where every figure is below 0.02 fF in both drawings (vip and vin to the clocks, source_a
 and source_b to the clocks, the latches to nbias) are left out.
 
+Of the converter benches, only decision has been run on this drawing, at each corner (schematic
+track-and-hold, buffer, ladder and clock buffer, extracted slice, trips to 0.25 mV at 50 ps with
+trtol = 1, not repeated at half the step). Every decision came out right, and the smallest
+overdrive decided right was 0.5 (ss_cold, ss_hot) to 1 mV (tt, ff_cold). The trips searched
+right after a 400 mV sample of the other sign lie 0.125 (ss_cold) to 1.125 mV (ss_hot,
+comparator 1) from the trips between quiet levels, against 0.4 to 1.6 mV with the drawing of
+commit 310995a:
+
+| Corner | Smallest overdrive | Largest trip memory | At comparator |
+|---|---|---|---|
+| tt | 1 mV | 0.375 mV | 7 |
+| ss_cold | 0.5 mV | 0.125 mV | 1, 4 and 7 |
+| ss_hot | 0.5 mV | 1.125 mV | 1 |
+| ff_cold | 1 mV | 0.375 mV | 4 and 7 |
+
+The converter's rows and figures earlier in this README were recorded with the drawing of commit
+310995a and have not been rerun on this one.
+
 ## Running it
 
 The main job runs the whole converter, back end included, on a full-scale ramp at typical and
@@ -317,6 +335,7 @@ Longer runs stay outside CI and are recorded here and in `doc/`:
 | `make step-convergence` | normal-mode and transparent trips against the time step, tt | Trip accuracy, above |
 | `make tolerance-study` | normal-mode trips at looser tolerances and with one-clock windows, tt | Trip accuracy, above |
 | `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
+| `python3 layout/coupling.py build/extracted/comparator_slice.spice` | each differential pair's coupling to lclk, lclkb, nbias and vdd, twins side by side (exit status 1 when a pair differs) | The drawn slice, above |
 | `make flow` | the back end through the OpenROAD flow alone (the `flow` bench runs it in CI) | `build/flow/` |
 | `make plots RUN=build/signoff/lestrel` | the datasheet's curves from a whole run | `doc/*.png` |
 

@@ -546,7 +546,7 @@ The preamp outputs carry 26.8 and 27.6 fF of wiring, down from 42.8 and 42.1 fF,
 extracted preamp reaches 328 MHz at ss_hot (442 MHz at tt, slice_gain). The aim was 400 MHz at
 ss_hot. With every wire capacitance on pre_p and pre_n scaled in a copy of the extracted ss_hot
 deck (slice_gain), the first drawing gives 376 MHz at 35% of its wiring (15 fF), 386 MHz at 30%
-and 398 MHz at 25% (10.6 fF), and this drawing 378 MHz at 15 fF and 404 MHz at 10 fF. So 400 MHz
+and 398 MHz at 25% (10.6 fF), and this drawing 377 MHz at 15 fF and 403 MHz at 10 fF. So 400 MHz
 needs about 10 fF a side, and the 15 fF that was budgeted gives about 377 MHz.
 
 Three changes bought the 16 fF. The drain strips of the pairs, bleeds and boost pair leave the
@@ -561,8 +561,8 @@ needs fewer drain fingers on the preamp outputs or shorter rows between the quad
 latch.
 
 We tried lighter bleeds in a copy of the extracted deck (every bleed finger's w, ad and as
-scaled, slice_gain, not the schematic): at 75% of their width the preamp reaches 332 MHz at
-ss_hot with a lowest gain of 3.44 at ff_cold, at 50% 379 MHz with 3.50. The bench does not print
+scaled, slice_gain, not the schematic): at 75% of their width the preamp reaches 331 MHz at
+ss_hot with a lowest gain of 3.44 at ff_cold, at 50% 378 MHz with 3.50. The bench does not print
 the output common mode, which lighter bleeds raise, so neither is a proposal yet.
 
 ### Input devices off their centroids
@@ -576,7 +576,7 @@ same room empty on its axis, and every input device has its two units at the sam
 
 The first copies of the slice_gain deck, run by hand outside signoff, read the kit without
 `ngbehavior=hsa` and gave 335 against 329 MHz at ss_hot and a gain of 3.49 against 3.33 at
-ff_cold for the unchanged netlist. A copy must be run with a `.spiceinit` that sets hsa, named by
+ff_cold for an unchanged netlist. A copy must be run with a `.spiceinit` that sets hsa, named by
 SPICE_USERINIT_DIR, and must reproduce signoff's figure before it is changed. The figures above
 come from such runs.
 
