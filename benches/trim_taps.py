@@ -2,8 +2,10 @@
 
 The default code is searched first in a wide bracket. The codes above it follow in order, then
 those below, each seeded from the code next to it one step away, so a seed is off by at most
-the difference of two neighbouring steps. The comparators can be split into groups that run in
-processes of their own, each group interleaved in one transient.
+the difference of two neighbouring steps. The codes can be split into chains that run in
+processes of their own, all seven comparators interleaved in each, so that every level follows
+the same comparator's level as in one chain. A chain that does not hold the neighbour of its
+first code searches that code in the wide bracket too.
 """
 
 import argparse
@@ -29,6 +31,8 @@ COMPARATOR_LIST = list(range(1, COMPARATORS + 1))
 ORDER = [DEFAULT_CODE] + list(range(DEFAULT_CODE + 1, CODES)) + list(range(DEFAULT_CODE - 1, -1, -1))
 # one comparator alone waits out the decision latency, so a group interleaves at least three
 SMALLEST_GROUP = 3
+# code chains for each count of processes, each chain walking away from the default code
+CHAINS = {1: [ORDER], 2: [[4, 5, 6, 7], [3, 2, 1, 0]], 4: [[4, 5], [6, 7], [3, 2], [1, 0]]}
 
 
 def comparator_groups(groups, order):
@@ -41,8 +45,15 @@ def comparator_groups(groups, order):
     return [part[::-1] if order == "down" else part for part in split]
 
 
-def search_group(comparators, name):
-    """Every code's trips of one group of comparators, in one transient; with its cost."""
+def code_chains(count):
+    """The codes split into chains walking away from the default code, together every code once."""
+    if count not in CHAINS:
+        raise MeasurementError(f"no split of the codes into {count} chains")
+    return [list(chain) for chain in CHAINS[count]]
+
+
+def search_group(comparators, codes, name):
+    """The trips of one group of comparators at a chain of codes, in one transient; with its cost."""
     environment = Environment()
     environment.folder = os.path.join(environment.folder, name)
     os.makedirs(environment.folder, exist_ok=True)
@@ -51,12 +62,12 @@ def search_group(comparators, name):
     trips = {}
     widest = 0.0
     clock = 1
-    for code in ORDER:
-        if code == DEFAULT_CODE:
-            seeds = np.array([THRESHOLDS_MV[k - 1] for k in comparators]) + (DEFAULT_CODE - 3.5) * STEP_MV
+    for code in codes:
+        neighbour = code - 1 if code > DEFAULT_CODE else code + 1
+        if code == DEFAULT_CODE or neighbour not in trips:
+            seeds = np.array([THRESHOLDS_MV[k - 1] for k in comparators]) + (code - 3.5) * STEP_MV
             half_width = FIRST_HALF_WIDTH_MV
         else:
-            neighbour = code - 1 if code > DEFAULT_CODE else code + 1
             seeds = trips[neighbour] + (code - neighbour) * STEP_MV
             half_width = HALF_WIDTH_MV
         session.trim([code] * COMPARATORS, clock)
@@ -67,24 +78,26 @@ def search_group(comparators, name):
         trips[code] = np.array([search.trip for search in searches])
         widest = max([widest] + [search.half_width for search in searches])
     session.close()
-    table = {k: [trips[code][index] for code in range(CODES)] for index, k in enumerate(comparators)}
+    table = {(k, code): trips[code][index] for index, k in enumerate(comparators) for code in codes}
     return table, widest, environment.clocks, environment.cpu_seconds
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--order", choices=("up", "down"), default="up")
-    parser.add_argument("--groups", type=int, default=1)
+    parser.add_argument("--groups", type=int, default=1, help="groups of comparators")
+    parser.add_argument("--chains", type=int, default=1, help="chains of codes")
     arguments = parser.parse_args(arguments)
-    groups = comparator_groups(arguments.groups, arguments.order)
-    names = [f"{arguments.order}_group{index + 1}" for index in range(len(groups))]
-    if len(groups) == 1:
-        results = [search_group(groups[0], names[0])]
+    jobs = [(group, chain, f"{arguments.order}_group{g + 1}_chain{c + 1}")
+            for g, group in enumerate(comparator_groups(arguments.groups, arguments.order))
+            for c, chain in enumerate(code_chains(arguments.chains))]
+    if len(jobs) == 1:
+        results = [search_group(*jobs[0])]
     else:
         context = multiprocessing.get_context("spawn")
-        with concurrent.futures.ProcessPoolExecutor(max_workers=len(groups), mp_context=context,
+        with concurrent.futures.ProcessPoolExecutor(max_workers=len(jobs), mp_context=context,
                                                     max_tasks_per_child=1) as pool:
-            results = list(pool.map(search_group, groups, names))
+            results = list(pool.map(search_group, *zip(*jobs)))
 
     columns, widest, clocks, cpu = {}, 0.0, 0, 0.0
     for table, group_widest, group_clocks, group_cpu in results:
@@ -92,7 +105,9 @@ def main(arguments=None):
         widest = max(widest, group_widest)
         clocks += group_clocks
         cpu += group_cpu
-    table = np.array([columns[k] for k in COMPARATOR_LIST]).T
+    if sorted(columns) != [(k, code) for k in COMPARATOR_LIST for code in range(CODES)]:
+        raise MeasurementError("the processes did not return every comparator at every code once")
+    table = np.array([[columns[(k, code)] for k in COMPARATOR_LIST] for code in range(CODES)])
     step_max, corrected = trim_tap_figures(table)
     defaults = choose_codes(table[DEFAULT_CODE], from_codes=[DEFAULT_CODE] * COMPARATORS)
     print(f"step_max_mv = {step_max:.3f}")

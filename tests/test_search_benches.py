@@ -67,12 +67,29 @@ def test_normal_search_finds_known_trips_in_either_order():
             assert abs(search.trip - session.trip(k, [4] * 7)) <= 0.05
 
 
-@pytest.mark.parametrize("order", ["up", "down"])
-def test_trim_taps_reads_the_steps_it_was_given(monkeypatch, capsys, tmp_path, order):
+class InlinePool:
+    """A process pool stand-in that runs each job in this process, so the fakes reach it."""
+
+    def __init__(self, **options):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        return False
+
+    def map(self, function, *columns):
+        return [function(*job) for job in zip(*columns)]
+
+
+@pytest.mark.parametrize("order, chains", [("up", 1), ("down", 1), ("up", 2), ("down", 4)])
+def test_trim_taps_reads_the_steps_it_was_given(monkeypatch, capsys, tmp_path, order, chains):
     monkeypatch.setattr(FakeEnvironment, "folder", str(tmp_path))
     monkeypatch.setattr(trim_taps, "Environment", FakeEnvironment)
     monkeypatch.setattr(trim_taps, "ConverterSession", FakeSession)
-    trim_taps.main(["--order", order])
+    monkeypatch.setattr(trim_taps.concurrent.futures, "ProcessPoolExecutor", InlinePool)
+    trim_taps.main(["--order", order, "--chains", str(chains)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     # every trip where the model put it, whatever the order of levels
     session = FakeSession(FakeEnvironment(), "x", [], False)
@@ -151,3 +168,16 @@ def test_trim_taps_groups_keep_at_least_three_comparators_each():
         trim_taps.comparator_groups(3, "up")
     with pytest.raises(MeasurementError):
         trim_taps.comparator_groups(1, "sideways")
+
+
+def test_trim_taps_chains_hold_every_code_once_walking_away_from_the_default():
+    for count in (1, 2, 4):
+        chains = trim_taps.code_chains(count)
+        assert sorted(code for chain in chains for code in chain) == list(range(8))
+        for chain in chains:
+            above = [code for code in chain if code >= 4]
+            below = [code for code in chain if code < 4]
+            assert above == sorted(above) and below == sorted(below, reverse=True)
+    assert trim_taps.code_chains(1) == [[4, 5, 6, 7, 3, 2, 1, 0]]
+    with pytest.raises(MeasurementError):
+        trim_taps.code_chains(3)
