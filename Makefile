@@ -19,7 +19,7 @@ LOGIC   := build/tb/logic_tb.vvp
 RESET   := build/tb/reset_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study crossings plots clean
+.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study reduction-check crossings plots clean
 
 all: rtl layout
 
@@ -47,14 +47,15 @@ $(SLICE_GDS): layout/comparator_slice.py layout/devices.py layout/rows.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/comparator_slice.py $@
 
-# The slice's extracted netlist with its fingers merged, which the converter benches simulate
+# The slice's extracted netlist with its fingers merged back into the schematic's devices, which
+# the converter benches simulate
 SLICE_EXTRACTED := build/extracted/comparator_slice.reduced.spice
 
 extracted: $(SLICE_EXTRACTED)
 
 $(SLICE_EXTRACTED): $(SLICE_GDS) layout/reduce_extracted.py signoff/comparator_slice.toml cells/comparator_slice.spice
 	signoff extract signoff/comparator_slice.toml comparator_slice
-	$(PYTHON_EXE) layout/reduce_extracted.py build/extracted/comparator_slice.spice $@
+	$(PYTHON_EXE) layout/reduce_extracted.py build/extracted/comparator_slice.spice cells/comparator_slice.spice $@
 
 $(ENCODER): tb/encoder_tb.sv $(RTL)
 	@mkdir -p $(@D)
@@ -111,6 +112,19 @@ step-convergence: rtl venv extracted
 # orders of levels, at tt (outside CI, about 15 minutes on four cores)
 tolerance-study: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml tolerance_study --corner tt
+
+# One-decision trips of the slice alone on Magic's netlist and the reduced one, at tt and ss_hot,
+# and the worse corner's difference, which must stay within 0.1 mV (outside CI, a few minutes)
+REDUCTION_CHECK := build/reduction_check
+
+reduction-check: venv extracted
+	@mkdir -p $(REDUCTION_CHECK)
+	@for corner in tt ss_hot; do \
+	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml reduction_check \
+	        --corner $$corner > $(REDUCTION_CHECK)/$$corner.log 2>&1; status=$$?; \
+	    cat $(REDUCTION_CHECK)/$$corner.log; test $$status -eq 0 || exit $$status; \
+	done
+	$(PYTHON) benches/reduction_check.py --summary $(REDUCTION_CHECK)/tt.log $(REDUCTION_CHECK)/ss_hot.log
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.
