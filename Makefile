@@ -115,7 +115,9 @@ tolerance-study: rtl venv extracted
 
 # One-decision trips of the slice alone on Magic's netlist and the reduced one, at tt and ss_hot,
 # and the worse corner's difference, which must stay within 0.1 mV (outside CI, a few minutes)
+# signoff sim shortens a long list of figures, so the bench's own log is kept for each corner.
 REDUCTION_CHECK := build/reduction_check
+REDUCTION_RUN := build/signoff/lestrel_studies.sim.reduction_check/spec/reduction_check
 
 reduction-check: venv extracted
 	@mkdir -p $(REDUCTION_CHECK)
@@ -123,8 +125,9 @@ reduction-check: venv extracted
 	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml reduction_check \
 	        --corner $$corner > $(REDUCTION_CHECK)/$$corner.log 2>&1; status=$$?; \
 	    cat $(REDUCTION_CHECK)/$$corner.log; test $$status -eq 0 || exit $$status; \
+	    cp $(REDUCTION_RUN)/$$corner/command.log $(REDUCTION_CHECK)/$$corner.figures.log || exit 1; \
 	done
-	$(PYTHON) benches/reduction_check.py --summary $(REDUCTION_CHECK)/tt.log $(REDUCTION_CHECK)/ss_hot.log
+	$(PYTHON) benches/reduction_check.py --summary $(REDUCTION_CHECK)/tt.figures.log $(REDUCTION_CHECK)/ss_hot.figures.log
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.

@@ -25,6 +25,8 @@ from shared_spice import SharedSpice
 MAGIC_NETLIST = os.path.join(ROOT, "build", "extracted", "comparator_slice.spice")
 REDUCED_NETLIST = os.path.join(ROOT, "build", "extracted", "comparator_slice.reduced.spice")
 NETLISTS = ("magic", "reduced")
+# the previous decision that the slave holds, and the nodesets that put it there
+PREVIOUS = {"low": (0.0, 0.6), "high": (0.6, 0.0)}
 LIMIT_MV = 0.1
 
 STEP_PS = 5.0
@@ -32,8 +34,9 @@ HALF_WIDTH_MV = 4.0
 RESOLUTION_MV = 0.01
 COMMON_MODE = 0.4
 # The master decides on the lclk edge near 2.55 ns and holds until about 4.95 ns. Near the trip
-# it takes up to 2 ns to regenerate, and therm then moves at the read, so we read the sign of the
-# master's differential instead: a threshold on therm would judge how fast the latch resolved.
+# it takes up to 2 ns to regenerate and therm is still moving at the read. We read the sign of
+# the master's differential instead, because a threshold on therm would judge how fast the latch
+# resolved.
 READ_TIME = 4.8e-9
 UNRESOLVED_V = 0.1
 STOP_TIME = 4.85e-9
@@ -89,6 +92,11 @@ vtrim_high trim_high 0 {{vdd}}
 xslice vip vin tap3 tap5 tap4 0 0 trim_high lclk lclkb ibias therm vdd 0 comparator_slice
 ctherm therm 0 10f
 
+* The slave holds the previous decision in the operating point. Left alone it takes whichever
+* state the last analysis ended in, and its kickback on the master at the deciding edge moves
+* the trip, so we set it.
+.nodeset v(xslice.slave_p)={slave_p} v(xslice.slave_n)={slave_n}
+
 .options klu
 .save v(therm) v(lclk) v(lclkb) v(xslice.pre_p) v(xslice.pre_n) v(xslice.master_p) v(xslice.master_n)
 .end
@@ -137,6 +145,14 @@ def decided_high(time, master, read_time=READ_TIME):
     return level > 0, abs(level) < UNRESOLVED_V
 
 
+def check_previous(therm_at_start, vdd, previous):
+    """therm at t = 0 must show the previous decision that the slave was set to."""
+    high = therm_at_start > 0.8 * vdd
+    low = therm_at_start < 0.2 * vdd
+    if previous not in PREVIOUS or not (high if previous == "high" else low):
+        raise MeasurementError(f"therm starts at {therm_at_start:.3f} V, not the {previous} decision set")
+
+
 def read_figures(text):
     """name = number pairs of a log, later ones overriding earlier ones."""
     figures = {}
@@ -168,10 +184,11 @@ def worst_difference(logs):
 class SliceRun:
     """The bench deck in the shared library: DC sweeps and one-decision transients."""
 
-    def __init__(self, environment, netlist, step_ps):
+    def __init__(self, environment, netlist, step_ps, previous):
         self.environment = environment
         self.step = step_ps * 1e-12
-        folder = os.path.join(environment.folder, f"{netlist}_{step_ps:g}ps")
+        self.previous = previous
+        folder = os.path.join(environment.folder, f"{netlist}_{step_ps:g}ps_after_{previous}")
         os.makedirs(folder, exist_ok=True)
         with open(environment.netlist) as handle:
             cells = handle.read()
@@ -188,8 +205,10 @@ class SliceRun:
             handle.write(cells)
         deck = os.path.join(folder, "check.sp")
         with open(deck, "w") as handle:
+            slave_p, slave_n = PREVIOUS[previous]
             handle.write(DECK.format(netlist=netlist, header=environment.header, cells=cells_path,
-                                     gain_ref=fixture_gain_ref(), common_mode=COMMON_MODE))
+                                     gain_ref=fixture_gain_ref(), common_mode=COMMON_MODE,
+                                     slave_p=slave_p, slave_n=slave_n))
         before = time.process_time()
         self.spice = SharedSpice(os.path.join(folder, "check.log"), lambda name, when: 0.0)
         self.spice.load(deck)
@@ -219,6 +238,7 @@ class SliceRun:
     def decide(self, level_mv):
         self._command(f"alter vdiff dc = {level_mv / 1e3:.9e}")
         self._command(f"tran {self.step:.3e} {STOP_TIME:.4e} 0 {self.step:.3e}")
+        check_previous(float(self.spice.vector("therm")[0]), self.environment.vdd, self.previous)
         master = self.spice.vector("xslice.master_p") - self.spice.vector("xslice.master_n")
         high, unresolved = decided_high(self.spice.vector("time"), master)
         self._command("destroy all")
@@ -233,9 +253,9 @@ class SliceRun:
         return search.trip, search.widened
 
 
-def run_case(netlist, step_ps):
+def run_case(netlist, step_ps, previous):
     environment = Environment()
-    run = SliceRun(environment, netlist, step_ps)
+    run = SliceRun(environment, netlist, step_ps, previous)
     static = run.static_trip()
     dynamic, widened = run.dynamic_trip(static)
     run.spice.close()
@@ -245,31 +265,43 @@ def run_case(netlist, step_ps):
 
 def measure(workers, step_ps):
     Environment()
-    cases = [(netlist, step) for step in (step_ps / 2, step_ps) for netlist in NETLISTS]
+    steps = (step_ps / 2, step_ps)
+    cases = [(netlist, step, previous) for step in steps for previous in PREVIOUS for netlist in NETLISTS]
     # one library a process, the half steps first so that the two workers finish together
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context,
                                                 max_tasks_per_child=1) as pool:
         results = dict(zip(cases, pool.map(run_case, *zip(*cases))))
 
-    full = {netlist: results[(netlist, step_ps)] for netlist in NETLISTS}
-    half = {netlist: results[(netlist, step_ps / 2)] for netlist in NETLISTS}
+    def trip(netlist, step, previous):
+        return results[(netlist, step, previous)]["dynamic"]
+
     print(f"step_ps = {step_ps:g}")
     print(f"resolution_mv = {RESOLUTION_MV:g}")
     for netlist in NETLISTS:
-        print(f"static_trip_{netlist}_mv = {full[netlist]['static']:.4f}")
-        print(f"trip_{netlist}_mv = {full[netlist]['dynamic']:.4f}")
-        print(f"trip_{netlist}_half_step_mv = {half[netlist]['dynamic']:.4f}")
-        print(f"dynamic_offset_{netlist}_mv = {full[netlist]['dynamic'] - full[netlist]['static']:.4f}")
-        print(f"step_move_{netlist}_mv = {half[netlist]['dynamic'] - full[netlist]['dynamic']:.4f}")
-    print(f"trip_difference_half_step_mv = {abs(half['magic']['dynamic'] - half['reduced']['dynamic']):.4f}")
-    print(f"static_trip_difference_mv = {abs(full['magic']['static'] - full['reduced']['static']):.4f}")
-    print(f"trip_difference_mv = {abs(full['magic']['dynamic'] - full['reduced']['dynamic']):.4f}")
-    for (netlist, step), result in sorted(results.items()):
-        name = f"{netlist}_{step:g}ps".replace(".", "p")
+        static = results[(netlist, step_ps, "low")]["static"]
+        print(f"static_trip_{netlist}_mv = {static:.4f}")
+        for previous in PREVIOUS:
+            full, half = trip(netlist, step_ps, previous), trip(netlist, step_ps / 2, previous)
+            print(f"trip_{netlist}_after_{previous}_mv = {full:.4f}")
+            print(f"trip_{netlist}_after_{previous}_half_step_mv = {half:.4f}")
+            print(f"dynamic_offset_{netlist}_after_{previous}_mv = {full - static:.4f}")
+            print(f"step_move_{netlist}_after_{previous}_mv = {half - full:.4f}")
+    differences = {}
+    for step in steps:
+        for previous in PREVIOUS:
+            differences[(step, previous)] = abs(trip("magic", step, previous) - trip("reduced", step, previous))
+    for previous in PREVIOUS:
+        print(f"trip_difference_after_{previous}_mv = {differences[(step_ps, previous)]:.4f}")
+    print(f"static_trip_difference_mv = "
+          f"{abs(results[('magic', step_ps, 'low')]['static'] - results[('reduced', step_ps, 'low')]['static']):.4f}")
+    print(f"trip_difference_half_step_mv = {max(differences[(step_ps / 2, p)] for p in PREVIOUS):.4f}")
+    print(f"trip_difference_mv = {max(differences[(step_ps, p)] for p in PREVIOUS):.4f}")
+    for (netlist, step, previous), result in sorted(results.items()):
+        name = f"{netlist}_{step:g}ps_after_{previous}".replace(".", "p")
         print(f"cpu_seconds_{name} = {result['cpu']:.1f}")
-        print(f"transients_{name} = {result['transients']}")
         print(f"widened_{name} = {result['widened']}")
+    print(f"transients = {sum(result['transients'] for result in results.values())}")
     print(f"unresolved_decisions = {sum(result['unresolved'] for result in results.values())}")
 
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
 from model.measure import MeasurementError
-from reduction_check import decided_high, slice_block, slice_replaced, worst_difference, zero_crossing
+from reduction_check import check_previous, decided_high, slice_block, slice_replaced, worst_difference, zero_crossing
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -93,3 +93,16 @@ def test_missing_or_garbled_corner_log_fails():
         worst_difference([tt, ("ss_hot.log", "trip_difference_mv = 0.0x7\n")])
     with pytest.raises(MeasurementError):
         worst_difference([])
+
+
+def test_previous_decision_must_show_on_therm():
+    check_previous(1.78, 1.8, "high")
+    check_previous(0.01, 1.8, "low")
+    with pytest.raises(MeasurementError):
+        check_previous(0.01, 1.8, "high")
+    with pytest.raises(MeasurementError):
+        check_previous(1.78, 1.8, "low")
+    with pytest.raises(MeasurementError):
+        check_previous(0.9, 1.8, "low")
+    with pytest.raises(MeasurementError):
+        check_previous(1.78, 1.8, "either")
