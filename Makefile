@@ -114,8 +114,8 @@ tolerance-study: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml tolerance_study --corner tt
 
 # One-decision trips of the slice alone on Magic's netlist and the reduced one, at tt and ss_hot,
-# and the worse corner's difference, which must stay within 0.1 mV (outside CI, a few minutes)
-# signoff sim shortens a long list of figures, so the bench's own log is kept for each corner.
+# and the worse corner's difference, which must stay within 0.1 mV (outside CI, about 12 minutes
+# on one core). signoff sim shortens a long list of figures, so the bench's own log is kept.
 REDUCTION_CHECK := build/reduction_check
 REDUCTION_RUN := build/signoff/lestrel_studies.sim.reduction_check/spec/reduction_check
 

@@ -1,4 +1,4 @@
-"""Merge an extracted netlist's fingers back into the schematic's multi-finger devices.
+"""Merge an extracted netlist's fingers back into the schematic's devices.
 
     reduce_extracted.py EXTRACTED SCHEMATIC OUTPUT
 """

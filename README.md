@@ -232,8 +232,57 @@ interdigitated, the latches mirrored about the slice's axis and the sub-ladder i
 `signoff/comparator_slice.toml` checks it alone: DRC clean in the kit's KLayout deck and Magic's
 rules, LVS match, 842 fF of extracted wiring, and the preamp gain of the extracted slice at
 every corner. Every converter bench simulates the extracted slice, with the fingers that Magic
-extracts one by one merged back into multi-finger devices (125 transistors into 72), which
-cuts the cost of a converter clock by 40%.
+extracts one by one merged back into the schematic's devices (below).
+
+### The reduced netlist
+
+Magic extracts each finger as a transistor of its own: 125, four of them layout dummies, against
+the schematic's 88 devices. `make extracted` reads the schematic too and gives each of its devices
+its own fingers (nf of the device's finger width), named after the instance, and writes each
+device as one finger with m (and mult) equal to its finger count. The dummies and the 653 wiring
+capacitors pass through, which leaves 92 transistors, and a group of fingers that does not add up
+to the schematic's devices stops the build. We write m rather than nf because in the kit's model
+every instance has one body-resistor network whatever its nf, and the corner shift of its
+threshold scales with the instance's w, so m copies of a finger are the same model as Magic's
+fingers while a device written with nf is not.
+
+`make reduction-check` compares the reduced netlist with Magic's on the slice alone, at tt and
+ss_hot. Comparator 4 sits at trim code 4 on the converter's ladder taps (ref_ladder with the
+converter's references), each input comes through 300 ohm with 200 fF, and the latch clocks come
+from the clock_buffer cell. The input is held from the operating point with the master tracking,
+and one rising edge of lclk decides it. The decision is the sign of master_p - master_n 2.25 ns
+after that edge. The slave is set by .nodeset to hold a low or a high previous decision, and each
+trip is searched after both. Each trip is a bisection to 0.01 mV (a final bracket of 0.008 mV) at
+a 5 ps largest step, and again at 2.5 ps. The static trip is the DC input at which pre_p equals
+pre_n. The last run (`make reduction-check`, commit e1e0cf3):
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| static trip, both netlists | 3.729 mV | 3.716 mV |
+| one-decision trip after a low decision, both netlists | 5.623 mV | 5.524 mV |
+| one-decision trip after a high decision, both netlists | 5.381 mV | 5.329 mV |
+| reduced against Magic's (the check's limit is 0.1 mV) | 0.000 mV | 0.000 mV |
+| move of every trip at 2.5 ps | 0.000 mV | 0.000 mV |
+| decisions within 0.1 V of balance at the read | 2 of 80 | 4 of 80 |
+
+So reduction_trip_difference_mv is 0.000 mV, which means below the 0.008 mV bracket. On Magic's
+netlist at tt the one-decision trip lies 1.65 mV (after a high decision) to 1.89 mV (after a
+low one) above the static trip. The previous decision held in the slave moves the trip by
+0.24 mV at tt and 0.20 mV at ss_hot, a memory of its own beside the preamp's (design review row
+31). Planted in a copy of the reduced netlist alone, 0.2 fF from lclk to master_n moved both of
+its trips by 0.383 mV at tt with the static trip unchanged, while twice the drain area of one
+pair device on pre_n (about 2 fF) moved neither beyond the bracket (reduction_check, tt).
+
+With the same check at tt, the netlist of the first reducer (fingers merged across schematic
+devices, 72 transistors) and a per-device netlist written with nf also gave the trips of Magic's
+netlist to the bracket (reduction_check, tt, reduced netlist swapped in). The differences of 0.02
+to 0.38 mV that the first versions of the check read came from the check itself (design notes).
+
+The per-device netlist costs a converter clock about 15% more than the first reducer's. The ramp
+at tt (176 clocks at a 100 ps step, all 8 codes and no code errors with either netlist) took 619 CPU seconds of
+ngspice with the first reducer's netlist and 723 s with the per-device one, run side by side on
+8 loaded cores, which is 3.52 against 4.11 s a clock. An earlier pair, run one after the other,
+took 694 and 783 s (3.94 against 4.45 s a clock).
 
 ## Running it
 
@@ -259,6 +308,7 @@ Longer runs stay outside CI and are recorded here and in `doc/`:
 | `make step-convergence` | normal-mode and transparent trips against the time step, tt | Trip accuracy, above |
 | `make tolerance-study` | normal-mode trips at looser tolerances and with one-clock windows, tt | Trip accuracy, above |
 | `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
+| `make reduction-check` | one-decision trips of the slice alone on Magic's and the reduced netlist, tt and ss_hot | The reduced netlist, above |
 | `make flow` | the back end through the OpenROAD flow alone (the `flow` bench runs it in CI) | `build/flow/` |
 | `make plots RUN=build/signoff/lestrel` | the datasheet's curves from a whole run | `doc/*.png` |
 

@@ -287,11 +287,51 @@ takes short steps only around the edges. Every converter run now uses 50 ps with
 Magic extracts each finger of the slice as a transistor of its own, 125 against the
 schematic's 88, and the extraction adds 653 capacitors. A converter clock took 2.3 times as
 long as on the schematic slice (decision deck, 5 clocks, tt), which put the trim bench alone
-past two hours of CPU on two cores. layout/reduce_extracted.py merges the fingers that share
+past two hours of CPU on two cores. layout/reduce_extracted.py merged the fingers that share
 every terminal, model and length back into one device with their widths, areas and nf summed,
-which leaves 72 transistors and every capacitor, and the converter benches simulate that
+which left 72 transistors and every capacitor, and the converter benches simulate the reduced
 netlist (`extracted` in signoff/lestrel.toml, which signoff checks against the schematic). A
-clock then costs 40% less than on Magic's netlist.
+clock then cost 40% less than on Magic's netlist. The notes below replace that merge.
+
+### Fingers merged across schematic devices
+
+The first reducer merged every group of parallel fingers, so the seven tails of each side became
+one device of 14 fingers and the slice had 72 transistors against the schematic's 88. The kit's
+model is not the same for one large instance as for several small ones, and the design review
+measured a one-decision trip 0.34 mV from Magic's netlist at tt, where the converter benches may
+only use a netlist within 0.1 mV. The reducer now reads the schematic as well and hands each
+group of fingers to the schematic's devices on those nets, nf fingers of the device's own finger
+width each, named after the schematic instance. Each device is written as one finger with m and
+mult equal to its finger count, because the kit gives every instance one body-resistor network
+and scales its corner terms with the instance's w. The areas of a device's fingers are averaged,
+which is exact because the junctions are linear in them. Layout dummies (every terminal on one
+net) pass through, and a group whose finger count or widths do not add up stops the build. With
+the check as it now stands (below), this netlist gives Magic's trips at tt and ss_hot to the
+search's 0.008 mV bracket, and so do the first reducer's netlist and a per-device one written
+with nf at tt (reduction_check, 5 ps step). We did not find the 0.34 mV with a check free of the
+latch's history.
+
+### The slave's state in one-decision transients
+
+Each transient of the reduction check starts from an operating point in which the slave latch
+holds a decision. Nothing set that state, so it followed the transients before it, and with them
+the search's own path. That state moves the trip by 0.24 mV at tt (5.623 mV after a low
+decision, 5.381 mV after a high one, Magic's netlist, 5 ps step), so two netlists whose searches
+took different paths were compared after different histories. The first versions of the check
+read the reduced netlists 0.02 to 0.14 mV from Magic's in this way (0.141 mV for the per-device
+netlist written with nf at tt, 0.086 mV for the first reducer's). The check now sets the slave
+with .nodeset, stops if therm at t = 0 does not show the state set, and searches every trip after
+a low and after a high decision.
+
+### Trips read on therm measured the latch's speed
+
+The first version of the reduction check read therm 2.25 ns after the deciding edge. Within a
+few hundredths of a millivolt of the trip the master takes up to 2 ns to regenerate, so therm
+was still moving at the read in 8 of 40 decisions, and the search found the level at which the
+latch resolved in time rather than the side it took. That version put the per-device nf netlist
+0.383 mV from Magic's at tt, against 0.141 mV when read as below and with the slave's state
+still free. The check now takes the sign of master_p - master_n at the same instant and counts
+the decisions still within 0.1 V of balance there.
 
 ### trim_taps past its time limit
 
