@@ -5,7 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through the plan and reported only faults they could show. A second round
 checked the fixes, and a later reading of the plan added one more case. A third round read the
 first converter and ran cases that no bench ran, and a fourth read the plan for the drawn slice,
-the model and the flow; their findings 16 to 26 are rows 17 to 27 here, in order. The table keeps every
+the model and the flow; their findings 16 to 26 are rows 17 to 27 here, in order. A fifth round
+tried the landed converter from a fresh clone, read the drawn slice and its extraction, ran the
+model on records it was not fitted on and read the plan for the next stages; its findings 27 to
+42 are rows 28 to 43. The table keeps every
 case that held, its severity, the fix or the reason for none, and the bench, test or run that
 covers it. Where a cover is not built yet, the part stands in ``signoff/pending``.
 
@@ -244,3 +247,102 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - G x H / gain_ref is held within 0.95 to 1.05 at every corner and crossing.
      - As row 17; the ``model`` bench prints ``gain_ratio`` and ``sndr_ideal_gain_db``, the SNDR
        of an ideal quantizer at that ratio, beside ``sndr_db`` at every corner (row ``sndr_model``).
+   * - 28
+     - ``make ramp`` in a fresh clone stopped at the missing reduced netlist, because the target
+       built the RTL and the environment but not the slice's GDS and extraction.
+     - serious
+     - ``make ramp`` depends on the extracted slice, which depends on the GDS.
+     - ``make ramp`` in a fresh clone with an empty HOME (ramp, tt: 8 codes, no code error).
+   * - 29
+     - The latch wiring coupled the clocks to one side: master_n 1.15 fF to lclk against 0.06 fF
+       on master_p, slave_n 1.75 fF to lclkb against 0.21 fF on slave_p.
+     - serious
+     - Drops and trunks of every differential pair on coordinates mirrored about the slice's axis,
+       vss shields between the clock buses and the latch outputs.
+     - ``layout/coupling.py`` on the extracted slice: every pair within 0.2 fF or 10% of its twin
+       (README, The drawn slice).
+   * - 30
+     - vip ran beside nbias (11.2 fF against 0.37 fF on vin).
+     - serious
+     - The through-buses stack vss, vip, vss, vin, vss with nbias beyond the last vss.
+     - ``layout/coupling.py``: 0.37 against 0.38 fF.
+   * - 31
+     - The reducer merged fingers across schematic devices, so the kit's width-dependent corner
+       terms and body resistors differed from the extractor's netlist.
+     - serious
+     - Fingers are merged within one schematic device only, written as m copies of one finger with
+       mult for the mismatch area.
+     - ``make reduction-check`` (reduction_trip_difference_mv at most 0.1 mV, tt and ss_hot); LVS of
+       the reduced netlist in ``signoff/comparator_slice.toml``. The check did not reproduce the
+       0.34 mV once the slave's starting state was set (design notes).
+   * - 32
+     - Trips carry their history: the order of levels moved comparator 4 by 0.89 mV, a full-scale
+       sample moved trips 0.4 to 1.6 mV, and trim_taps' steps spread over search variants.
+     - serious
+     - ``make memory-study`` measured the depth and named two mechanisms, the next level pulling an
+       unresolved master and the slave's held decision kicking the master (design notes, Trip
+       memory). The preamp's overload adds nothing on the slice alone with 15 fF of wiring, so no
+       clamp was added. The circuit repair of the latch timing is open.
+     - Project row ``decision_memory`` (decision bench, at most 0.5 mV at every corner), on
+       ``signoff/pending`` with its best figure; ``make trim-taps-orders`` for trim_taps' two
+       orders.
+   * - 33
+     - The model's settling came from an AC pole and cannot describe the settling bench's error.
+     - serious
+     - Waits for the model's settling table.
+     - Not built (``signoff/pending``).
+   * - 34
+     - Tails, bleeds, latch rows and the boost pair had no end dummies, and the quads sat off the
+       axis.
+     - minor
+     - A dummy at each end of every matched row; both quads and every input device centred on the
+       axis.
+     - Read in ``layout/comparator_slice.py``; LVS and DRC of ``signoff/comparator_slice.toml``.
+   * - 35
+     - A 64-sample record with a cycle count prime to 64 cannot see frequency, so the agreement
+       row moves in steps.
+     - minor
+     - Waits for the sine bench's code comparison.
+     - Not built (``signoff/pending``).
+   * - 36
+     - Drawing the buffer breaks buffer_pole.
+     - serious
+     - Waits for the drawn front end.
+     - Not built (``signoff/pending``).
+   * - 37
+     - Through-buses cannot be mirrored without a crossover shorting neighbouring slices.
+     - serious
+     - Only drops and trunks are mirrored; the buses get equal neighbours and via counts.
+     - ``layout/coupling.py``; LVS of ``signoff/comparator_slice.toml``.
+   * - 38
+     - One conditioning sample does not remove the order of levels.
+     - serious
+     - The memory study shows the order is the next level's pull on an unresolved master, not the
+       levels before, so conditioning samples do not remove it.
+     - ``make memory-study`` (design notes, Trip memory).
+   * - 39
+     - The CI budget's arithmetic: one comparator a process cannot hide the decision latency.
+     - serious
+     - trim_taps can be split into chains of codes, each process interleaving all seven
+       comparators.
+     - ``benches/trim_taps.py --chains``; CI time in README and ``signoff/pending``.
+   * - 40
+     - A listed top cell hides its children.
+     - serious
+     - Waits for the top cell; lestrel_core stays unlisted.
+     - Not built (``signoff/pending``).
+   * - 41
+     - The preamp bandwidth budget is out of reach by layout alone.
+     - minor
+     - The aim is 400 MHz at ss_hot, judged by the memory row. The redrawn slice reaches 328 MHz.
+     - slice_gain (``signoff/comparator_slice.toml``); ``signoff/pending`` (preamp_bandwidth).
+   * - 42
+     - A stale held gain in the plan (1.024 against 1.039).
+     - minor
+     - Corrected in the plan; gain_ref stays 1.052.
+     - fe_op, row ``gain_ratio``.
+   * - 43
+     - A reduction check at comparator 4 cannot see the front end's gain.
+     - minor
+     - Waits for the drawn front end.
+     - Not built (``signoff/pending``).
