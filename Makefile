@@ -19,7 +19,7 @@ LOGIC   := build/tb/logic_tb.vvp
 RESET   := build/tb/reset_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study crossings plots clean
+.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study memory-study slice-memory crossings plots clean
 
 all: rtl layout
 
@@ -111,6 +111,20 @@ step-convergence: rtl venv extracted
 # orders of levels, at tt (outside CI, about 15 minutes on four cores)
 tolerance-study: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml tolerance_study --corner tt
+
+# Trips of comparators 1, 4 and 7 after 0 to 3 conditioning samples, both orders, with the residue
+# nodes read at every decision, at tt and ss_cold (outside CI, about 45 core minutes a corner on
+# two cores)
+memory-study: rtl venv extracted
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml memory_study --corner tt
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml memory_study --corner ss_cold
+
+# Comparator 4 alone after quiet and full-scale samples, schematic slice against its clamped
+# study copy, with the preamp gain rows' decks on both (outside CI, one core)
+slice-memory: venv
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml slice_memory --corner $$corner || exit $$?; \
+	done
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.
