@@ -112,19 +112,33 @@ step-convergence: rtl venv extracted
 tolerance-study: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml tolerance_study --corner tt
 
-# Trips of comparators 1, 4 and 7 after 0 to 3 conditioning samples, both orders, with the residue
-# nodes read at every decision, at tt and ss_cold (outside CI, about 45 core minutes a corner on
-# two cores)
-memory-study: rtl venv extracted
-	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml memory_study --corner tt
-	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml memory_study --corner ss_cold
+# Study benches outside CI. signoff empties a bench's run folder on every run, so each corner's
+# results are copied to build/memory/BENCH_CORNER before the next corner starts.
+STUDY_RUN = PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml $(1) --corner $(2) \
+	&& rm -rf build/memory/$(1)_$(2) && mkdir -p build/memory \
+	&& cp -r build/signoff/lestrel_studies.sim.$(1)/spec/$(1)/$(2) build/memory/$(1)_$(2)
 
-# Comparator 4 alone after quiet and full-scale samples, schematic slice against its clamped
-# study copy, with the preamp gain rows' decks on both (outside CI, one core)
+# Trips of comparators 1, 4 and 7 after 0 to 3 conditioning samples, both orders, with the residue
+# nodes read at every decision, at tt and ss_cold; then one-clock windows with a guard clock after
+# the decided sample at both corners, and at half the time step at tt (about 170 core minutes,
+# two at a time)
+memory-study: rtl venv extracted
+	$(call STUDY_RUN,memory_study,tt)
+	$(call STUDY_RUN,memory_study,ss_cold)
+	$(call STUDY_RUN,memory_guard,tt)
+	$(call STUDY_RUN,memory_guard,ss_cold)
+	$(call STUDY_RUN,memory_half_step,tt)
+
+# Comparator 4 alone after small and full-scale samples of both signs, the schematic slice against
+# its clamped and equalised study copies, with the preamp gain rows' decks on each at every corner,
+# and at tt and ss_cold again with 43 fF on each preamp output (one core)
 slice-memory: venv
-	for corner in tt ss_cold ss_hot ff_cold; do \
-	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml slice_memory --corner $$corner || exit $$?; \
-	done
+	$(call STUDY_RUN,slice_memory,tt)
+	$(call STUDY_RUN,slice_memory,ss_cold)
+	$(call STUDY_RUN,slice_memory,ss_hot)
+	$(call STUDY_RUN,slice_memory,ff_cold)
+	$(call STUDY_RUN,slice_memory_heavy,tt)
+	$(call STUDY_RUN,slice_memory_heavy,ss_cold)
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.

@@ -55,10 +55,19 @@ class RecordingSession(ConverterSession):
         return above
 
 
-def search_order(order, step_ps, depths):
-    """Every depth of one order in one transient; returns the searches, clocks and CPU seconds."""
+def run_name(step_ps, guard):
+    return f"{step_ps}ps" + (f"_guard{guard}" if guard else "")
+
+
+def search_order(order, step_ps, depths, guard=0):
+    """Every depth of one order in one transient; returns the searches, clocks and CPU seconds.
+
+    With a guard, each window holds its level that many clocks after the decided sample, so the
+    next comparator's level reaches the T/H a clock or more after the decision instead of on its
+    regeneration edge.
+    """
     environment = Environment()
-    environment.folder = os.path.join(environment.folder, f"{order}_{step_ps}ps")
+    environment.folder = os.path.join(environment.folder, f"{order}_{run_name(step_ps, guard)}")
     os.makedirs(environment.folder, exist_ok=True)
     comparators = list(TARGETS) if order == "up" else list(reversed(TARGETS))
     vectors = [f"therm{k - 1}" for k in comparators] + SHARED_VECTORS + LATCH_CLOCKS
@@ -73,7 +82,8 @@ def search_order(order, step_ps, depths):
     for depth in depths:
         searches = [Bisection(seeds[k], half_width, RESOLUTION_MV, comparator=k) for k in comparators]
         first = len(session.records)
-        clock = normal_search(session, searches, comparators, clock, hold_clocks=depth + 1) + 1
+        clock = normal_search(session, searches, comparators, clock, hold_clocks=depth + 1 + guard,
+                              read_clocks=depth + 1) + 1
         block = session.records[first:]
         for k, search in zip(comparators, searches):
             results.append({"order": order, "depth": depth, "comparator": k, "trip_mv": search.trip,
@@ -148,11 +158,12 @@ def main():
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     parser.add_argument("--depths", default=",".join(str(depth) for depth in DEPTHS))
+    parser.add_argument("--guard", type=int, default=0, help="clocks of the same level after the decided sample")
     parser.add_argument("--records", help="report on a finished run's records instead of simulating")
     arguments = parser.parse_args()
     environment = Environment()
     step_ps = int(round(arguments.step_ps))
-    path = os.path.join(environment.folder, f"memory_records_{step_ps}ps.json")
+    path = os.path.join(environment.folder, f"memory_records_{run_name(step_ps, arguments.guard)}.json")
 
     if arguments.records:
         data = load_records(arguments.records)
@@ -161,9 +172,10 @@ def main():
         context = multiprocessing.get_context("spawn")
         with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.workers, mp_context=context,
                                                     max_tasks_per_child=1) as pool:
-            runs = list(pool.map(search_order, ORDERS, [step_ps] * len(ORDERS), [depths] * len(ORDERS)))
-        data = {"corner": environment.corner, "step_ps": step_ps, "searches": [], "cpu_seconds": {},
-                "clocks": {}}
+            runs = list(pool.map(search_order, ORDERS, [step_ps] * len(ORDERS), [depths] * len(ORDERS),
+                                 [arguments.guard] * len(ORDERS)))
+        data = {"corner": environment.corner, "step_ps": step_ps, "guard": arguments.guard, "searches": [],
+                "cpu_seconds": {}, "clocks": {}}
         for order, (results, clocks, cpu) in zip(ORDERS, runs):
             data["searches"] += results
             data["cpu_seconds"][order] = cpu
@@ -172,6 +184,7 @@ def main():
             json.dump(data, handle)
 
     print(f"step_ps = {data['step_ps']}")
+    print(f"guard_clocks = {data.get('guard', 0)}")
     report(data, data["corner"])
     for order in ORDERS:
         print(f"cpu_seconds_{order} = {data['cpu_seconds'][order]:.0f}")

@@ -43,7 +43,7 @@ RUN_SECONDS = 900
 TRIP_CORNERS = ("tt", "ss_cold")
 
 
-def decision_deck(environment, slice_path, level_mv, before_mv, waves=None):
+def decision_deck(environment, slice_path, level_mv, before_mv, waves=None, wire_ff=PREAMP_WIRE_FF):
     """One decision: the level before until the rising edge at 1.5 periods, then the level.
 
     The level is sampled at 2 periods and decided on the rising edge at 2.5 periods; therm is read
@@ -88,8 +88,8 @@ def decision_deck(environment, slice_path, level_mv, before_mv, waves=None):
         ]
     lines += [
         "xslice vip vin tap3 tap5 tap4 trim0 trim1 trim2 lclk lclkb nbias therm vdd 0 comparator_slice",
-        f"cpre_p_wire xslice.pre_p 0 {PREAMP_WIRE_FF}f",
-        f"cpre_n_wire xslice.pre_n 0 {PREAMP_WIRE_FF}f",
+        f"cpre_p_wire xslice.pre_p 0 {wire_ff}f",
+        f"cpre_n_wire xslice.pre_n 0 {wire_ff}f",
         "ctherm therm 0 10f",
         ".options klu",
         ".control",
@@ -100,6 +100,14 @@ def decision_deck(environment, slice_path, level_mv, before_mv, waves=None):
         "meas tran preamp_low min preamp",
         "meas tran preamp_high max preamp",
         "let supply = v(vdd)[0]",
+        f"meas tran lclk_high max v(lclk) from={PERIOD_NS}n to={3 * PERIOD_NS}n",
+        f"meas tran lclk_low min v(lclk) from={PERIOD_NS}n to={3 * PERIOD_NS}n",
+        f"meas tran lclkb_high max v(lclkb) from={PERIOD_NS}n to={3 * PERIOD_NS}n",
+        f"meas tran lclkb_low min v(lclkb) from={PERIOD_NS}n to={3 * PERIOD_NS}n",
+        "echo \"lclk_high = $&lclk_high\"",
+        "echo \"lclk_low = $&lclk_low\"",
+        "echo \"lclkb_high = $&lclkb_high\"",
+        "echo \"lclkb_low = $&lclkb_low\"",
         "echo \"therm_read = $&therm_read\"",
         "echo \"preamp_at_decision = $&preamp_at_decision\"",
         "echo \"preamp_low = $&preamp_low\"",
@@ -138,14 +146,15 @@ def run_deck(environment, name, text, names):
     return figures(result.stdout, names)
 
 
-def trip(environment, variant, condition, before_mv):
+def trip(environment, variant, condition, before_mv, wire_ff):
     search = Bisection(SEED_MV, HALF_WIDTH_MV, RESOLUTION_MV, comparator=4)
     swings = []
     runs = 0
     while not search.done:
         name = f"{variant}_{condition}_{runs}"
         result = run_deck(environment, name, decision_deck(environment, VARIANTS[variant], search.level, before_mv,
-                                                          waves=f"waves_{variant}_{condition}" if runs == 0 else None),
+                                                          waves=f"waves_{variant}_{condition}" if runs == 0 else None,
+                                                          wire_ff=wire_ff),
                           ["therm_read", "preamp_at_decision", "preamp_low", "preamp_high", "supply"])
         swings.append((result["preamp_low"], result["preamp_high"]))
         search.record(bool(result["therm_read"] > result["supply"] / 2))
@@ -166,15 +175,21 @@ def main():
     parser.add_argument("--variants", default=",".join(VARIANTS))
     parser.add_argument("--no-trips", action="store_true")
     parser.add_argument("--gains", action="store_true")
+    parser.add_argument("--wire-ff", type=float, default=PREAMP_WIRE_FF)
     arguments = parser.parse_args()
     environment = Environment()
+    clocks = run_deck(environment, "clock_levels", decision_deck(environment, VARIANTS["schematic"], SEED_MV, None),
+                      ["lclk_high", "lclk_low", "lclkb_high", "lclkb_low"])
+    for name, value in clocks.items():
+        print(f"{name}_v = {value:.3f}")
+    print(f"preamp_wire_ff = {arguments.wire_ff:g}")
     for variant in arguments.variants.split(","):
         if variant not in VARIANTS:
             raise MeasurementError(f"no slice variant {variant}")
         if not arguments.no_trips and environment.corner in TRIP_CORNERS:
             trips = {}
             for condition, before_mv in CONDITIONS_MV.items():
-                trips[condition], swing, runs = trip(environment, variant, condition, before_mv)
+                trips[condition], swing, runs = trip(environment, variant, condition, before_mv, arguments.wire_ff)
                 print(f"trip_{variant}_{condition}_mv = {trips[condition]:.3f}")
                 print(f"preamp_swing_{variant}_{condition}_mv = {1e3 * swing[0]:.1f} {1e3 * swing[1]:.1f}")
                 print(f"runs_{variant}_{condition} = {runs}")
