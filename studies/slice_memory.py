@@ -22,6 +22,18 @@ VARIANTS = {
     "equalised": os.path.join(ROOT, "studies", "comparator_slice_equalised.spice"),
     "diodes": os.path.join(ROOT, "studies", "comparator_slice_diodes.spice"),
 }
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "comparator_slice.reduced.spice")
+# devices that the study copies add, put into the extracted netlist for its own variants
+ADDED_DEVICES = {
+    "extracted": [],
+    "extracted_diodes": [
+        "xclamp_p pre_p pre_p pre_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xclamp_n pre_n pre_n pre_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ],
+    "extracted_equalised": [
+        "xequalise pre_p lclk pre_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ],
+}
 GAIN_REF = 1.052
 PERIOD_NS = 5.0
 # estimate of the drawn wiring on each preamp output, the figure the redrawn slice aims at
@@ -88,8 +100,10 @@ def decision_deck(environment, slice_path, level_mv, before_mv, waves=None, wire
         ]
     lines += [
         "xslice vip vin tap3 tap5 tap4 trim0 trim1 trim2 lclk lclkb nbias therm vdd 0 comparator_slice",
-        f"cpre_p_wire xslice.pre_p 0 {wire_ff}f",
-        f"cpre_n_wire xslice.pre_n 0 {wire_ff}f",
+    ]
+    if wire_ff:
+        lines += [f"cpre_p_wire xslice.pre_p 0 {wire_ff}f", f"cpre_n_wire xslice.pre_n 0 {wire_ff}f"]
+    lines += [
         "ctherm therm 0 10f",
         ".options klu",
         ".control",
@@ -146,6 +160,23 @@ def run_deck(environment, name, text, names):
     return figures(result.stdout, names)
 
 
+def extracted_variant(environment, variant):
+    """The reduced extracted slice with a study copy's devices added before its .ends."""
+    try:
+        with open(EXTRACTED) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {EXTRACTED}: run make extracted") from error
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise MeasurementError(f"{EXTRACTED} holds {len(ends)} .ends lines, not one")
+    lines[ends[0]:ends[0]] = ADDED_DEVICES[variant]
+    path = os.path.join(environment.folder, f"{variant}.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
 def trip(environment, variant, condition, before_mv, wire_ff):
     search = Bisection(SEED_MV, HALF_WIDTH_MV, RESOLUTION_MV, comparator=4)
     swings = []
@@ -184,6 +215,8 @@ def main():
         print(f"{name}_v = {value:.3f}")
     print(f"preamp_wire_ff = {arguments.wire_ff:g}")
     for variant in arguments.variants.split(","):
+        if variant in ADDED_DEVICES:
+            VARIANTS[variant] = extracted_variant(environment, variant)
         if variant not in VARIANTS:
             raise MeasurementError(f"no slice variant {variant}")
         if not arguments.no_trips and environment.corner in TRIP_CORNERS:

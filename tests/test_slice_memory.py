@@ -49,3 +49,31 @@ def test_quiet_deck_holds_the_level_throughout():
     vip = next(line for line in deck.splitlines() if line.startswith("vip "))
     values = [word for word in vip.replace("(", " ").replace(")", " ").split()[4:]]
     assert values[1] == values[3] == values[5]
+
+
+def test_extracted_deck_adds_no_wire_estimate():
+    deck = slice_memory.decision_deck(Corner(), "/slice.spice", 4.0, None, wire_ff=0)
+    assert "cpre_p_wire" not in deck
+
+
+def test_extracted_variant_inserts_devices_before_ends(tmp_path, monkeypatch):
+    netlist = tmp_path / "reduced.spice"
+    netlist.write_text(".subckt comparator_slice a b\nX0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    monkeypatch.setattr(slice_memory, "EXTRACTED", str(netlist))
+
+    class Folder:
+        folder = str(tmp_path)
+
+    lines = open(slice_memory.extracted_variant(Folder(), "extracted_equalised")).read().splitlines()
+    assert lines[-1] == ".ends"
+    assert lines[-2].startswith("xequalise pre_p lclk pre_n")
+
+
+def test_extracted_variant_fails_without_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(slice_memory, "EXTRACTED", str(tmp_path / "missing.spice"))
+
+    class Folder:
+        folder = str(tmp_path)
+
+    with pytest.raises(MeasurementError):
+        slice_memory.extracted_variant(Folder(), "extracted")
