@@ -222,6 +222,18 @@ beyond the resolution, while the released version gave 7.05 to 7.75 mV in two wh
 cause of the spread is open. The decision bench's quiet and after-full-scale trips
 show the memory of a full-scale sample.
 
+`make memory-study` found that the order of the levels acts through the level after a decision,
+not the levels before it. The T/H starts to track the next level 0.54 ns after the latch edge,
+while a master with a trip-level input is still near balance, and the next level's swing decides
+it. At tt comparator 4's order difference stays 0.80 to 0.89 mV with none to three conditioning
+samples, and falls to 0.09 mV when one more clock of the same level follows the decided sample
+(design notes, Trip memory). A trip therefore carries the level after it as well as the levels
+before it, and trim_taps' steps, whose neighbouring levels differ between codes, carry both.
+At half the step (25 ps with trtol = 1) that study's trips of comparator 4 did not move, but
+those of comparators 1 and 7 moved by up to 0.84 and 0.19 mV, so the 50 ps step is not the
+0.05 mV setting for the outer comparators on the drawn slice that the first front end's study
+found it to be.
+
 ## The drawn slice
 
 ![comparator slice](doc/comparator_slice.png)
@@ -258,6 +270,8 @@ Longer runs stay outside CI and are recorded here and in `doc/`:
 | `make crossings` | each block's shortest bench and the ramp at ten crossed corners | `doc/crossings.md` (generated) |
 | `make step-convergence` | normal-mode and transparent trips against the time step, tt | Trip accuracy, above |
 | `make tolerance-study` | normal-mode trips at looser tolerances and with one-clock windows, tt | Trip accuracy, above |
+| `make memory-study` | trips of comparators 1, 4 and 7 after 0 to 3 conditioning samples in both orders, with the residue nodes read at each decision, tt and ss_cold; a guard clock after each decision; half the time step | doc/design-notes.md, Trip memory |
+| `make slice-memory` | comparator 4 alone after small and full-scale samples, the schematic slice against its clamped and equalised study copies, with the preamp gain decks at every corner | doc/design-notes.md, Trip memory |
 | `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
 | `make flow` | the back end through the OpenROAD flow alone (the `flow` bench runs it in CI) | `build/flow/` |
 | `make plots RUN=build/signoff/lestrel` | the datasheet's curves from a whole run | `doc/*.png` |

@@ -488,6 +488,209 @@ settling error rose from 0.08 to 0.92 mV at tt and to 1.35 mV at ss_cold, still 
 12.5 mV row. This is open: the next cut of the slice's input wiring or of the buffer's load
 resistors has to win the margin back.
 
+## Trip memory
+
+### The order of the levels is the level that follows
+
+Searched trips depend on the order of the levels in a pass (0.89 mV at comparator 4, tt), and
+we took that for a memory of the levels before each decision. `make memory-study` measures it.
+Comparators 1, 4 and 7 (code 4, mismatch-free, extracted slice) are searched to 0.05 mV at 50 ps
+with trtol = 1, each level held for 0, 1, 2 or 3 conditioning clocks before the sample that is
+decided, with the levels of a pass going up (1, 4, 7) or down (7, 4, 1). Every depth of one order
+runs in one transient, deepest first. At each decision the bench reads the hold nodes, the
+buffer outputs, the seven main taps, refp and the code-4 path of the tap tree, the preamp
+outputs and tail nodes and the master latch, 50 ps before lclk crosses lclkb, and splits the
+difference of two trips into the stages whose readings at the trip do not follow the level.
+Trips in mV (memory_study, extracted slice, 50 ps step with trtol = 1, 0.05 mV, no search
+widened):
+
+| Corner | Comparator | Order | 0 | 1 | 2 | 3 conditioning samples |
+|---|---|---|---|---|---|---|
+| tt | 1 | up | -290.77 | -290.79 | -290.91 | -290.51 |
+| tt | 1 | down | -291.28 | -291.35 | -291.14 | -291.02 |
+| tt | 4 | up | 4.22 | 4.15 | 4.13 | 4.15 |
+| tt | 4 | down | 5.02 | 4.99 | 5.02 | 4.99 |
+| tt | 7 | up | 300.42 | 300.49 | 300.28 | 300.31 |
+| tt | 7 | down | 300.14 | 299.93 | 299.95 | 299.88 |
+| ss_cold | 1 | up | -284.02 | -284.65 | -284.67 | -284.41 |
+| ss_cold | 1 | down | -284.11 | -284.88 | -284.58 | -284.74 |
+| ss_cold | 4 | up | 4.36 | 4.20 | 4.31 | 4.10 |
+| ss_cold | 4 | down | 4.27 | 4.43 | 4.45 | 4.43 |
+| ss_cold | 7 | up | 293.86 | 293.65 | 293.63 | 293.23 |
+| ss_cold | 7 | down | 293.77 | 293.56 | 293.48 | 293.46 |
+
+At tt comparator 4 lies 0.80 to 0.89 mV lower in the up order at every depth, and with one to
+three conditioning samples its trips agree within 0.03 mV in each order. A memory of earlier
+levels would shrink as conditioning samples are added, and this one does not move. At the trip the
+hold nodes, buffer outputs and references of the two orders differ only by the difference of
+the levels (their shares of the trip difference are within 0.04 mV), while the preamp output 50
+ps before the latch edge differs by 3.8 mV (1.6 against 5.5 mV with three conditioning samples),
+so the master trips on different inputs. The waveforms show why. A trip-level input leaves the
+master short of 100 mV for 1.35 ns (up) and 2.2 ns (down) after lclk crosses lclkb, and the T/H
+starts to track the next level 0.54 ns after that crossing (clk_th is taken from the latch
+clocks). The buffer output and the preamp then swing towards the next comparator's level, and
+the unresolved master follows them. In the up order comparator 4 is followed by comparator 7's
+level (300 mV above), in the down order by comparator 1's (300 mV below), so the next level
+pulls its trip down in one order and up in the other. Comparators 1 and 7 are followed by
+levels on the same side in both orders (300 and 600 mV away), and their order differences are
+smaller (0.23 to 0.56 mV at tt). At ss_cold the T/H moves 0.63 ns after the latch edge and the
+master reaches 100 mV 0.9 to 1.5 ns after it, and comparator 4's order difference with
+conditioning samples is smaller, -0.14 to -0.33 mV.
+
+A guard clock proves it. With one-clock windows followed by one more clock of the same level, so
+that the next level arrives a clock after the decision, the order difference at tt falls to
+0.09 mV at comparators 1 and 4 and 0.19 mV at comparator 7 (memory_guard, same step and
+resolution), and comparator 4's trip lies at 4.57 to 4.66 mV, between the two orders' 4.15 and
+4.99 mV.
+
+So the decision of one sample is moved by the level of the next, by about +-0.4 mV at comparator
+4 for a 300 mV step at tt. That is an error of the converter in operation, not only of the
+searches. The fix lies in the timing. Either the T/H starts to track only once the master has
+resolved a trip-level input, well over 1 ns after the latch edge instead of 0.54 ns, or the
+master's input pair is isolated from the preamp once the master holds.
+
+### The levels before a decision reach one sample back
+
+With the guard the decided sample still follows the previous comparator's level directly, and
+the order difference is then that level's memory alone (memory_guard, 50 ps with trtol = 1,
+0.05 mV, one-clock windows):
+
+| Corner | Comparator 1 | Comparator 4 | Comparator 7 | Shares at comparator 4 |
+|---|---|---|---|---|
+| tt | 0.09 mV | 0.09 mV | 0.19 mV | none above 0.08 mV |
+| ss_cold | 0.38 mV | 0.42 mV | 0.28 mV | preamp 0.28, T/H 0.10, reference 0.08, buffer -0.06 mV |
+
+At ss_cold the preamp output at comparator 4's trip is the same in both orders (3.15 and
+3.23 mV) while its input differs by 0.32 mV, so the preamp still carries the previous level, 300
+mV away on the other side, one sample later. One conditioning sample removes it: from one to
+three conditioning samples comparator 4's trips move by at most 0.03 mV in either order at
+tt, and the order difference at ss_cold stays within -0.14 and
+-0.33 mV, the next level's share. The memory of earlier levels therefore reaches one sample
+back, 0.1 mV at tt and 0.4 mV at ss_cold. The outer comparators scatter by 0.2 to 0.6 mV
+between depths without a trend (comparator 7 at ss_cold moves from 293.86 to 293.23 mV in the up
+order), which we take to be the next level's pull on a slowly resolving master rather than
+memory, since the guard run gives them 0.1 to 0.4 mV.
+
+Each corner's run simulated 492 clocks in two transients, 2,317 CPU seconds at tt and 2,346 at
+ss_cold (39 CPU minutes a corner), and the guard runs 118 clocks and 582 CPU seconds at tt, 147
+clocks and 686 CPU seconds at ss_cold.
+
+At half the step (25 ps with trtol = 1, one-clock windows only, tt) comparator 4's trips do not
+move against a 50 ps run of the same shape (memory_study with --depths 0, 4.195 and 4.945 mV at
+both steps), comparator 7's move by 0.14 and 0.19 mV and comparator 1's by 0.61 and 0.84 mV (memory_half_step, 66 clocks, 354 CPU seconds). The outer comparators'
+trips at 50 ps are therefore good to about 0.2 (comparator 7) and 0.8 mV (comparator 1) at tt,
+which is the same size as their scatter between depths, and only comparator 4's figures above
+hold to the search's resolution. A slowly resolving master pulled by the next level is sensitive
+to the time points around the latch edge, which is a further reason to move the T/H's edge.
+
+### The previous decision: hysteresis in the schematic latches
+
+On the slice alone (`make slice-memory`, comparator 4 at code 4, its inputs behind 300 ohm and
+200 fF, the real clock buffer with 60 fF for the other six slices, one decision per transient at
+5 ps, trips to 0.05 mV, input-referred with gain_ref) the schematic slice with 15 fF on each
+preamp output repeats its last decision within a band. Its trip after a sample 20 mV below it
+and after one 20 mV above it differ by 1.59 mV at tt and 0.88 mV at ss_cold. With the input
+inside that band, the preamp output and the master are the same within 0.1 mV in both cases
+until lclk rises, and the master then regenerates towards the old decision. The only state that
+differs at that edge is the slave's, which has held the last decision through the whole tracking
+phase and turns transparent on the same edge, so we take its input pair, whose drains still sit
+on the old decision, to kick the master while it regenerates. The reduced extracted
+slice in the same bench has no such band (-0.03 mV at ss_cold), so the layout's capacitances
+happen to balance the kick, and the converter study, which runs the extracted slice, does not
+see it. The slave should still wait for the master, with its clock device driven later than the
+master's, before the schematic is trusted for this.
+
+### Limiting the preamp's overload
+
+The slice has two clocks, lclk and lclkb, the clock buffer's CML pair with loads to vss. Their
+levels (slice_memory, the real clock buffer, 60 fF for the other six slices):
+
+| Corner | lclk high | lclk low | lclkb high | lclkb low |
+|---|---|---|---|---|
+| tt | 0.88 V | -0.03 V | 0.89 V | -0.03 V |
+| ss_cold | 0.90 V | -0.02 V | 0.93 V | -0.02 V |
+| ss_hot | 1.03 V | -0.02 V | 1.04 V | -0.02 V |
+| ff_cold | 0.75 V | -0.03 V | 0.75 V | -0.03 V |
+
+The preamp outputs sit at 0.34 V (tt) to 0.37 V (ss_cold), so an NMOS switch on lclk sees only
+about 0.55 V of gate drive near balance, about its threshold with the source 0.35 V above its
+body, and a PMOS switch on lclkb sees 0.35 V. Neither can equalise a small residue. In a
+full-scale overload the outputs lie about 1 V apart (the swings below), the lower one far below
+0.35 V, and there both switches conduct hard. A clocked switch also needs care with the gain rows, because fe_op reads
+the preamp gain with the clocks at their starting levels (lclk high, T/H tracking), the phase in
+which an equaliser on lclk conducts.
+
+Three study copies of the schematic slice were tried, each with devices added between pre_p and
+pre_n (bodies to vss, in studies/), and the diodes and the equaliser were also added to the
+reduced extracted netlist:
+
+| Copy | Device | Gate | Idea |
+|---|---|---|---|
+| comparator_slice_clamped | nfet_01v8 W = 4, L = 0.15 | nbias | on only once an output falls below about nbias - Vth |
+| comparator_slice_diodes | two nfet_01v8 W = 4, L = 0.15, diode-connected back to back | own drain | off within a threshold of balance |
+| comparator_slice_equalised | nfet_01v8 W = 4, L = 0.15 | lclk | on while the T/H tracks and the master holds |
+
+Results on the slice alone (slice_memory, 5 ps, trips to 0.05 mV). The overload figure is the
+trip after +-400 mV less the trip after 20 mV of the same sign, the swing is the largest preamp
+output after -400 mV, and the gains come from the project's slice_gain and fe_op decks run on
+each copy:
+
+| Corner, preamp wiring | Copy | After 20 mV below | After 20 mV above | After -400 mV | After +400 mV | Hysteresis | Overload (-400, +400) | Swing after -400 mV |
+|---|---|---|---|---|---|---|---|---|
+| tt, 15 fF | schematic | 4.52 | 2.92 | 4.52 | 2.92 | 1.59 | 0.00, 0.00 | -981 |
+| tt, 15 fF | clamped | 4.52 | 2.92 | 4.52 | 2.92 | 1.59 | 0.00, 0.00 | -929 |
+| tt, 15 fF | diodes | 4.52 | 2.92 | 4.52 | 2.92 | 1.59 | 0.00, 0.00 | -783 |
+| tt, 15 fF | equalised | 4.55 | 2.95 | 4.58 | 2.95 | 1.59 | 0.03, 0.00 | -969 |
+| ss_cold, 15 fF | schematic | 4.17 | 3.30 | 4.17 | 3.33 | 0.88 | 0.00, 0.03 | -1106 |
+| ss_cold, 15 fF | clamped | 4.17 | 3.30 | 4.17 | 3.33 | 0.88 | 0.00, 0.03 | -1065 |
+| ss_cold, 15 fF | diodes | 4.17 | 3.30 | 4.20 | 3.33 | 0.88 | 0.03, 0.03 | -849 |
+| ss_cold, 15 fF | equalised | 4.20 | 3.33 | 4.23 | 3.36 | 0.88 | 0.03, 0.03 | -1099 |
+| ss_cold, 43 fF | schematic | 4.17 | 3.30 | 4.17 | 3.30 | 0.88 | 0.00, 0.00 | -1104 |
+| ss_cold, 43 fF | diodes | 4.17 | 3.30 | 4.20 | 3.30 | 0.88 | 0.03, 0.00 | -848 |
+| ss_cold, 43 fF | equalised | 4.20 | 3.33 | 4.23 | 3.33 | 0.88 | 0.03, 0.00 | -1098 |
+| ss_cold, extracted | reduced netlist | 4.64 | 4.67 | 4.70 | 4.67 | -0.03 | 0.06, 0.00 | -1119 |
+| ss_cold, extracted | with diodes | 4.67 | 4.64 | 4.77 | 4.67 | 0.03 | 0.09, 0.03 | -845 |
+| ss_cold, extracted | with equaliser | 4.64 | 4.67 | 4.77 | 4.73 | -0.03 | 0.13, 0.06 | -1092 |
+
+Trips and their differences are in mV, swings in mV of pre_p - pre_n. The preamp gains (V/V, the
+rows need 3 at every corner) and the bandwidth of slice_gain's own set-up:
+
+| Corner | Copy | slice_gain preamp_gain_min | Preamp bandwidth | fe_op preamp_gain_c1, c4, c7 |
+|---|---|---|---|---|
+| tt | schematic | 4.17 | 657 MHz | 4.30, 4.31, 4.30 |
+| tt | clamped | 4.17 | 624 MHz | 4.30, 4.31, 4.30 |
+| tt | diodes | 4.17 | 574 MHz | 4.30, 4.31, 4.30 |
+| tt | equalised | 4.17 | 627 MHz | 4.26, 4.27, 4.25 |
+| ss_cold | schematic | 5.62 | 487 MHz | 4.89, 4.83, 4.89 |
+| ss_cold | clamped | 5.62 | 464 MHz | 4.89, 4.83, 4.89 |
+| ss_cold | diodes | 5.62 | 426 MHz | 4.89, 4.83, 4.89 |
+| ss_cold | equalised | 5.62 | 465 MHz | 4.88, 4.83, 4.89 |
+| ss_hot | schematic | 4.73 | 478 MHz | 4.84, 4.87, 4.84 |
+| ss_hot | clamped | 4.73 | 453 MHz | 4.84, 4.87, 4.84 |
+| ss_hot | diodes | 4.73 | 417 MHz | 4.84, 4.87, 4.84 |
+| ss_hot | equalised | 4.73 | 455 MHz | 3.85, 3.91, 3.85 |
+| ff_cold | schematic | 3.33 | 1006 MHz | 3.43, 3.45, 3.43 |
+| ff_cold | clamped | 3.33 | 958 MHz | 3.43, 3.45, 3.43 |
+| ff_cold | diodes | 3.33 | 878 MHz | 3.43, 3.45, 3.43 |
+| ff_cold | equalised | 3.33 | 962 MHz | 3.43, 3.45, 3.43 |
+
+None of them changes the trips, because on the slice alone there is no overload memory left to
+remove: at most 0.06 mV on the unmodified slices, the schematic with 15 fF (tt and ss_cold) or
+43 fF (ss_cold) on each preamp output and the reduced extracted slice (ss_cold), and 0.03 to
+0.13 mV on the copies. The clamps take 4% (nbias gate) and 23% (diodes) off
+the full-scale swing at ss_cold, the equaliser almost nothing, and the diodes cost 13% of the
+preamp bandwidth (478 to 417 MHz at ss_hot, the corner the bandwidth target is set at). Every
+copy keeps slice_preamp_gain and preamp_gain_c1, c4 and c7 at 3.33 or more at every corner (ff_cold
+is the lowest for all four, as for the schematic). The equaliser is the only one that moves a
+gain row: at ss_hot lclk's high level of 1.03 V turns it on in fe_op's clock state and the gain
+falls from 4.87 to 3.91. The overload
+memory recorded earlier for the slice alone on Magic's own netlist (trips of 6.28 and 3.90 mV
+after -400 and +400 mV against 4.90 mV at tt) does not appear with the reduced netlist and the
+real clock buffer in this bench, and Magic's netlist was not run here. The memory that is left
+in the converter (0.28 mV in the preamp at ss_cold, one sample back) comes from a full
+300 mV step seen through the T/H and buffer. None of the copies was run in the converter, so
+none is proposed for the cell yet.
+
 ## Crossed corners
 
 ### Outer trips beyond the fe_op sweep at sf_hot
