@@ -120,7 +120,7 @@ STUDY_RUN = PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_stu
 
 # Trips of comparators 1, 4 and 7 after 0 to 3 conditioning samples, both orders, with the residue
 # nodes read at every decision, at tt and ss_cold; then one-clock windows with a guard clock after
-# the decided sample at both corners, and at half the time step at tt (about 170 core minutes,
+# the decided sample at both corners, and at half the time step at tt (about 105 core minutes,
 # two at a time)
 memory-study: rtl venv extracted
 	$(call STUDY_RUN,memory_study,tt)
@@ -131,14 +131,14 @@ memory-study: rtl venv extracted
 
 # Comparator 4 alone after small and full-scale samples of both signs, the schematic slice against
 # its clamped and equalised study copies, with the preamp gain rows' decks on each at every corner,
-# and at tt and ss_cold again with 43 fF on each preamp output (one core)
-slice-memory: venv
+# then at ss_cold with 43 fF on each preamp output and on the reduced extracted slice (one core)
+slice-memory: venv extracted
 	$(call STUDY_RUN,slice_memory,tt)
 	$(call STUDY_RUN,slice_memory,ss_cold)
 	$(call STUDY_RUN,slice_memory,ss_hot)
 	$(call STUDY_RUN,slice_memory,ff_cold)
-	$(call STUDY_RUN,slice_memory_heavy,tt)
 	$(call STUDY_RUN,slice_memory_heavy,ss_cold)
+	$(call STUDY_RUN,slice_memory_extracted,ss_cold)
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.

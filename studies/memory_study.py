@@ -148,8 +148,9 @@ def report(data, corner):
             print(f"move_{order}_d{depth}_against_d{deepest}_mv = {move:.3f}")
 
     reach, beyond = memory_reach(differences, REACH_THRESHOLD_MV)
-    print(f"memory_reach_samples = {reach}")
-    print(f"memory_beyond_study = {int(beyond)}")
+    # the order difference holds the next level's pull as well as the earlier levels' memory
+    print(f"order_reach_samples = {reach}")
+    print(f"order_beyond_study = {int(beyond)}")
     print(f"corner = {corner}")
 
 

@@ -519,6 +519,9 @@ widened):
 | ss_cold | 7 | up | 293.86 | 293.65 | 293.63 | 293.23 |
 | ss_cold | 7 | down | 293.77 | 293.56 | 293.48 | 293.46 |
 
+`studies/memory_plots.py` draws these trips against depth and the residue nodes in time from
+a run's folder (build/memory/ after `make memory-study`).
+
 At tt comparator 4 lies 0.80 to 0.89 mV lower in the up order at every depth, and with one to
 three conditioning samples its trips agree within 0.03 mV in each order. A memory of earlier
 levels would shrink as conditioning samples are added, and this one does not move. At the trip the
