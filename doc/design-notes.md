@@ -678,21 +678,22 @@ rows need 3 at every corner) and the bandwidth of slice_gain's own set-up:
 | ff_cold | equalised | 3.33 | 962 MHz | 3.43, 3.45, 3.43 |
 
 None of them changes the trips, because on the slice alone there is no overload memory left to
-remove: at most 0.06 mV on the unmodified slices, the schematic with 15 fF (tt and ss_cold) or
-43 fF (ss_cold) on each preamp output and the reduced extracted slice (ss_cold), and 0.03 to
-0.13 mV on the copies. The clamps take 4% (nbias gate) and 23% (diodes) off
-the full-scale swing at ss_cold, the equaliser almost nothing, and the diodes cost 13% of the
-preamp bandwidth (478 to 417 MHz at ss_hot, the corner the bandwidth target is set at). Every
-copy keeps slice_preamp_gain and preamp_gain_c1, c4 and c7 at 3.33 or more at every corner (ff_cold
-is the lowest for all four, as for the schematic). The equaliser is the only one that moves a
-gain row: at ss_hot lclk's high level of 1.03 V turns it on in fe_op's clock state and the gain
-falls from 4.87 to 3.91. The overload
-memory recorded earlier for the slice alone on Magic's own netlist (trips of 6.28 and 3.90 mV
-after -400 and +400 mV against 4.90 mV at tt) does not appear with the reduced netlist and the
-real clock buffer in this bench, and Magic's netlist was not run here. The memory that is left
-in the converter (0.28 mV in the preamp at ss_cold, one sample back) comes from a full
-300 mV step seen through the T/H and buffer. None of the copies was run in the converter, so
-none is proposed for the cell yet.
+remove: at most 0.06 mV on the unmodified slices (the schematic with 15 fF at tt and ss_cold or
+43 fF at ss_cold on each preamp output, and the reduced extracted slice at ss_cold), and up to
+0.13 mV on the copies. The clamps take 4% (nbias gate) and 23% (diodes) off the full-scale
+swing at ss_cold, the equaliser almost nothing, and the diodes cost 13% of the preamp bandwidth
+(478 to 417 MHz at ss_hot, the corner the bandwidth target is set at). Every copy keeps
+slice_preamp_gain and preamp_gain_c1, c4 and c7 at 3.33 or more at every corner (ff_cold is the
+lowest for all four, as for the schematic). The equaliser is the only one that moves a gain
+row: at ss_hot lclk's high level of 1.03 V turns it on in fe_op's clock state, and the gain falls
+from 4.87 to 3.91.
+
+The overload memory recorded earlier for the slice alone on Magic's own netlist (trips of 6.28
+and 3.90 mV after -400 and +400 mV against 4.90 mV at tt) does not appear with the reduced
+netlist and the real clock buffer in this bench, and Magic's netlist was not run here. The
+memory that is left in the converter (0.28 mV in the preamp at ss_cold, one sample back) comes
+from a full 300 mV step seen through the T/H and buffer. None of the copies was run in the
+converter, so none is proposed for the cell yet.
 
 ## Crossed corners
 
