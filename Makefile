@@ -19,7 +19,7 @@ LOGIC   := build/tb/logic_tb.vvp
 RESET   := build/tb/reset_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study trim-taps-orders reduction-check crossings plots clean
+.PHONY: all venv rtl layout extracted encoder-bench logic-bench flow test check ramp step-convergence tolerance-study trim-taps-orders reduction-check memory-study slice-memory crossings plots clean
 
 all: rtl layout
 
@@ -135,6 +135,34 @@ reduction-check: venv extracted
 	    cp $(REDUCTION_RUN)/$$corner/command.log $(REDUCTION_CHECK)/$$corner.figures.log || exit 1; \
 	done
 	$(PYTHON) benches/reduction_check.py --summary $(REDUCTION_CHECK)/tt.figures.log $(REDUCTION_CHECK)/ss_hot.figures.log
+
+# Study benches outside CI. signoff empties a bench's run folder on every run, so each corner's
+# results are copied to build/memory/BENCH_CORNER before the next corner starts.
+STUDY_RUN = PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml $(1) --corner $(2) \
+	&& rm -rf build/memory/$(1)_$(2) && mkdir -p build/memory \
+	&& cp -r build/signoff/lestrel_studies.sim.$(1)/spec/$(1)/$(2) build/memory/$(1)_$(2)
+
+# Trips of comparators 1, 4 and 7 after 0 to 3 conditioning samples, both orders, with the residue
+# nodes read at every decision, at tt and ss_cold; then one-clock windows with a guard clock after
+# the decided sample at both corners, and at half the time step at tt (about 105 core minutes,
+# two at a time)
+memory-study: rtl venv extracted
+	$(call STUDY_RUN,memory_study,tt)
+	$(call STUDY_RUN,memory_study,ss_cold)
+	$(call STUDY_RUN,memory_guard,tt)
+	$(call STUDY_RUN,memory_guard,ss_cold)
+	$(call STUDY_RUN,memory_half_step,tt)
+
+# Comparator 4 alone after small and full-scale samples of both signs, the schematic slice against
+# its clamped and equalised study copies, with the preamp gain rows' decks on each at every corner,
+# then at ss_cold with 43 fF on each preamp output and on the reduced extracted slice (one core)
+slice-memory: venv extracted
+	$(call STUDY_RUN,slice_memory,tt)
+	$(call STUDY_RUN,slice_memory,ss_cold)
+	$(call STUDY_RUN,slice_memory,ss_hot)
+	$(call STUDY_RUN,slice_memory,ff_cold)
+	$(call STUDY_RUN,slice_memory_heavy,ss_cold)
+	$(call STUDY_RUN,slice_memory_extracted,ss_cold)
 
 # Block benches at the ten crossed corners, outside CI, written to doc/crossings.md.
 # A missed row is recorded there; only a tool error stops the target.
