@@ -222,8 +222,8 @@ beyond the resolution, while the released version gave 7.05 to 7.75 mV in two wh
 cause of the spread is open. The decision bench's quiet and after-full-scale trips
 show the memory of a full-scale sample.
 
-`make memory-study` found that the order of the levels acts through the level after a decision,
-not the levels before it. The T/H starts to track the next level 0.54 ns after the latch edge,
+`make memory-study` (run on the slice as first drawn, commit 310995a) found that the order of the
+levels acts through the level after a decision, not the levels before it. The T/H starts to track the next level 0.54 ns after the latch edge,
 while a master with a trip-level input is still near balance, and the next level's swing decides
 it. At tt comparator 4's order difference stays 0.80 to 0.89 mV with none to three conditioning
 samples, and falls to 0.09 mV when one more clock of the same level follows the decided sample

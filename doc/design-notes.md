@@ -625,7 +625,8 @@ come from such runs.
 ### The order of the levels is the level that follows
 
 Searched trips depend on the order of the levels in a pass (0.89 mV at comparator 4, tt), and
-we took that for a memory of the levels before each decision. `make memory-study` measures it.
+we took that for a memory of the levels before each decision. Every run in this section was made
+on the slice as first drawn, before the layout repairs below it in these notes. `make memory-study` measures it.
 Comparators 1, 4 and 7 (code 4, mismatch-free, extracted slice) are searched to 0.05 mV at 50 ps
 with trtol = 1, each level held for 0, 1, 2 or 3 conditioning clocks before the sample that is
 decided, with the levels of a pass going up (1, 4, 7) or down (7, 4, 1). Every depth of one order
@@ -633,8 +634,8 @@ runs in one transient, deepest first. At each decision the bench reads the hold 
 buffer outputs, the seven main taps, refp and the code-4 path of the tap tree, the preamp
 outputs and tail nodes and the master latch, 50 ps before lclk crosses lclkb, and splits the
 difference of two trips into the stages whose readings at the trip do not follow the level.
-Trips in mV (memory_study, extracted slice, 50 ps step with trtol = 1, 0.05 mV, no search
-widened):
+Trips in mV (memory_study, the slice as first drawn, commit 310995a, extracted and merged across
+devices, 50 ps step with trtol = 1, 0.05 mV, no search widened):
 
 | Corner | Comparator | Order | 0 | 1 | 2 | 3 conditioning samples |
 |---|---|---|---|---|---|---|
