@@ -22,7 +22,9 @@ SENSITIVE = ["pre_p", "pre_n", "refp", "half0", "half1", "quad0", "quad1", "quad
 
 AXIS = 24000
 # trunk offsets from the axis in nm: the first net of each pair left, its twin right
-MIRRORED = [("master_p", "master_n", 990), ("slave_p", "slave_n", 1980), ("pre_n", "pre_p", 2970),
+# The slave's trunks run far out, slave_n on the left, so that its held decision reaches the master
+# only where it is meant to: next to the master's trunks it set 4.4 mV of hysteresis on a decision.
+MIRRORED = [("master_p", "master_n", 990), ("slave_n", "slave_p", 10560), ("pre_n", "pre_p", 2970),
             ("source_a", "source_b", 4950), ("vip", "vin", 6270), ("lclk", "lclkb", 6270)]
 TRUNKS = {net: AXIS + sign * offset
           for left, right, offset in MIRRORED for net, sign in ((left, -1), (right, 1))}
@@ -44,7 +46,11 @@ PLANS = {
     "loads_top": ["pre_p", None, "pre_n", None],
     "master_bottom": ["pre_n", "pre_p", None, "master_track", "master_p", "master_n",
                       "vss", "lclk", "vss", "lclkb", "vss"],
-    "slave_bottom": ["slave_track", "master_n", "master_p", "slave_p", "slave_n",
+    # vss between the slave's and the master's tracks, for the same reason
+    "loads_bottom": ["load_p", "load_n", "slave_p", "slave_n", "vss", "master_p", "master_n"],
+    # Each master track beside its own slave output: about 0.4 fF a side cancels the kick of the
+    # slave's input pair (gate to drain, crossed), which left 0.6 mV of hysteresis without it.
+    "slave_bottom": ["slave_track", "slave_n", "master_n", "vss", "master_p", "slave_p",
                      "vss", "lclk", "vss", "lclkb", "vss"],
 }
 
@@ -170,6 +176,8 @@ def load_row():
     def half(net):
         group = [Resistor(f"slave_load_{net}2", 0.35, 9.065, "vss", f"slave_load_{net}"),
                  Resistor(f"slave_load_{net}1", 0.35, 9.065, f"slave_{net}", f"slave_load_{net}"),
+                 # a grounded resistor keeps the slave's head from the master's beside it
+                 Resistor(f"dummy_latch_{net}", 0.35, 9.065, "vss", "vss"),
                  Resistor(f"master_load_{net}", 0.35, 10.8, f"master_{net}", "vss"),
                  Resistor(f"dummy_load_{net}", 1.41, 8.925, "vss", "vss"),
                  Resistor(f"load_{net}2", 1.41, 8.925, f"load_{net}", "vss"),
