@@ -137,7 +137,7 @@ typical, under the 18 mW limit.
 
 ![comparator slice](comparator_slice.png)
 
-The comparator slice is drawn and extracted: 48.00 x 178.16 um (8,551 um2), DRC and LVS clean in
+The comparator slice is drawn and extracted: 48.00 x 178.61 um (8,574 um2), DRC and LVS clean in
 the kit's rules. The preamp inputs sit in common-centroid quads centred on the slice's axis, every
 differential pair is wired on mirrored coordinates, every matched row has end dummies and the trim
 sub-ladder is one row with dummies at its ends. The

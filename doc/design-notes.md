@@ -580,6 +580,25 @@ The quad fault drops refn from the second quad row, and the track plan refused a
 with no pin in its channel, so the faulty layout was never written and the fault counted as not
 caught. A planned net without a pin now leaves its track empty, and LVS catches the fault.
 
+### The slave's held decision fed back into the master
+
+The first mirrored drawing put the slave's trunks 0.99 um outside the master's, and its track
+plans ran master_p beside slave_p, so each master output carried 3.6 and 2.8 fF to the slave
+output of its own side (0.40 and 0.57 fF before). When the slave turns transparent on the edge
+that starts the master's regeneration, its outputs leave the old decision first and pull the
+master away from it. A single decision of the slice alone then tripped at 2.78 mV after a low
+decision and 7.16 mV after a high one at tt (reduction_check, Magic's netlist, 5 ps step, trips
+to 0.01 mV), 4.4 mV of hysteresis, and trim_taps with its codes in four chains read a largest
+step of 8.61 mV. The slave's trunks now run 10.56 um from the axis with slave_n on the left, vss
+lies between the two latches' tracks in the channels they share, and a grounded resistor stands
+between the slave and master loads. That left 0.61 mV of hysteresis the other way (4.65 mV after
+a low decision, 4.05 mV after a high one), which is what the slave input pair's own gate-to-drain
+capacitance gives, because it couples each master output to the slave output of the other side.
+With each master track beside its own slave output in the channel under the slave (0.64 and
+0.58 fF, against 0.15 and 0.18 fF crossed), that kick is cancelled: 4.686 against 4.694 mV at tt
+and 4.571 mV after either decision at ss_hot (reduction_check, final drawing). Every pair still
+matches its twin to the clocks, nbias and vdd (layout/coupling.py).
+
 ### Preamp outputs below 400 MHz
 
 The preamp outputs carry 26.8 and 27.6 fF of wiring, down from 42.8 and 42.1 fF, and the
