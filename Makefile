@@ -55,7 +55,7 @@ extracted: $(SLICE_EXTRACTED)
 
 $(SLICE_EXTRACTED): $(SLICE_GDS) layout/reduce_extracted.py signoff/comparator_slice.toml cells/comparator_slice.spice
 	signoff extract signoff/comparator_slice.toml comparator_slice
-	$(PYTHON_EXE) layout/reduce_extracted.py build/extracted/comparator_slice.spice cells/comparator_slice.spice $@
+	$(PYTHON_EXE) layout/reduce_extracted.py build/extracted/comparator_slice.spice $@
 
 $(ENCODER): tb/encoder_tb.sv $(RTL)
 	@mkdir -p $(@D)

@@ -1,9 +1,10 @@
 """Decision bench: comparators 1, 4 and 7 past their own trip, after an opposite full-scale decision.
 
-Each trip is searched three times in one run: between quiet levels near the trips (each level
-held two clocks), and twice with every level one clock long right after a full-scale sample,
-once of each sign. Their differences from the quiet trip are the trip's memory of the last
-sample. The overdrives are set from the quiet trip, as a tester would find it.
+Each trip is searched four times in one run: between quiet levels near the trips (each level
+held two clocks), then with every level one clock long right after a full-scale sample on the
+other side of the quiet trip, and last with every level right after a full-scale sample of one
+sign, for each sign. The last two searches' differences from the quiet trip are the trip's memory
+of a full-scale sample. The overdrives are set from the quiet trip, as a tester would find it.
 """
 
 import os
@@ -30,10 +31,11 @@ RESOLUTION_MV = 0.25
 SETTLE_CLOCKS = 3
 
 
-def full_scale_search(session, searches, comparators, start_clock, full_scale_mv):
-    """Bisections whose every level follows one full-scale sample of the given sign.
+def full_scale_search(session, searches, comparators, start_clock, full_scale_mv=None):
+    """Bisections whose every level follows one full-scale sample.
 
-    Each window is two clocks: full scale, then the level, decided on its own sample.
+    Each window is two clocks: full scale, then the level, decided on its own sample. The sample is
+    of the given sign, or without one on the other side of the seed (the quiet trip) from the level.
     """
     clock = start_clock
     last = {}
@@ -47,7 +49,11 @@ def full_scale_search(session, searches, comparators, start_clock, full_scale_mv
                 search.record(session.decision(comparator, previous, hold_clocks=2))
                 if search.done:
                     continue
-            session.level(clock, full_scale_mv / 1e3)
+            if full_scale_mv is None:
+                side = 1.0 if search.level >= search.seed else -1.0
+                session.level(clock, -side * FULL_SCALE_MV / 1e3)
+            else:
+                session.level(clock, full_scale_mv / 1e3)
             session.level(clock + 1, search.level / 1e3)
             last[index] = clock
             clock += 2
@@ -90,13 +96,11 @@ def main():
     clock = normal_search(session, quiet, comparators, 1 + SETTLE_CLOCKS)
     quiet_trips = np.array([search.trip for search in quiet])
 
-    # trips right after full scale of each sign
-    after = {}
-    for sign in (1, -1):
-        loud = [Bisection(seed, LOUD_HALF_WIDTH_MV, RESOLUTION_MV, comparator=k)
+    # trips right after full scale of the other side
+    opposite = [Bisection(seed, LOUD_HALF_WIDTH_MV, RESOLUTION_MV, comparator=k)
                 for k, seed in zip(comparators, quiet_trips)]
-        clock = full_scale_search(session, loud, comparators, clock + 1, sign * FULL_SCALE_MV)
-        after[sign] = np.array([search.trip for search in loud])
+    clock = full_scale_search(session, opposite, comparators, clock + 1)
+    opposite_trips = np.array([search.trip for search in opposite])
 
     # each decision right after an opposite full-scale one, one clock a sample
     checks = []
@@ -108,7 +112,16 @@ def main():
                 session.level(clock + 1, (trip + sign * overdrive) / 1e3)
                 checks.append((overdrive, comparator, sign, clock))
                 clock += 2
+    # Trips right after full scale of each sign, searched after the checks so that the rows above
+    # see the same levels around them as they always have
     session.level(clock, 0.0)
+    after = {}
+    for sign in (1, -1):
+        loud = [Bisection(seed, LOUD_HALF_WIDTH_MV, RESOLUTION_MV, comparator=k)
+                for k, seed in zip(comparators, quiet_trips)]
+        clock = full_scale_search(session, loud, comparators, clock + 1, sign * FULL_SCALE_MV)
+        after[sign] = np.array([search.trip for search in loud])
+    session.level(clock + 1, 0.0)
     right = [session.decision(comparator, start, hold_clocks=2) == (sign > 0)
              for overdrive, comparator, sign, start in checks]
     session.close()
@@ -125,6 +138,7 @@ def main():
         print(f"trip_after_minus_full_scale_c{comparator}_mv = {minus:.3f}")
         print(f"memory_c{comparator}_mv = {move:.3f}")
     print(f"memory_mv = {memory:.3f}")
+    print(f"trip_memory_mv = {np.max(np.abs(opposite_trips - quiet_trips)):.3f}")
     for ok, (overdrive, comparator, sign, _) in zip(right, checks):
         side = "above" if sign > 0 else "below"
         amount = f"{overdrive:g}".replace(".", "p")

@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import numpy as np
 
-from converter import ConverterSession, Environment, normal_search, print_cost, run_bench
+from converter import HOLD_CLOCKS, STEP, ConverterSession, Environment, normal_search, print_cost, run_bench
 from model.measure import COMPARATORS, THRESHOLDS_MV, MeasurementError, trim_tap_figures
 from model.search import Bisection
 from model.trim import CODES, DEFAULT_CODE, STEP_MV, choose_codes
@@ -52,13 +52,13 @@ def code_chains(count):
     return [list(chain) for chain in CHAINS[count]]
 
 
-def search_group(comparators, codes, name):
+def search_group(comparators, codes, name, step=STEP, hold_clocks=HOLD_CLOCKS, read_clocks=HOLD_CLOCKS):
     """The trips of one group of comparators at a chain of codes, in one transient; with its cost."""
     environment = Environment()
     environment.folder = os.path.join(environment.folder, name)
     os.makedirs(environment.folder, exist_ok=True)
     session = ConverterSession(environment, "taps", [f"therm{k - 1}" for k in comparators], backend=False,
-                               codes=[DEFAULT_CODE] * COMPARATORS)
+                               codes=[DEFAULT_CODE] * COMPARATORS, step=step)
     trips = {}
     widest = 0.0
     clock = 1
@@ -74,7 +74,7 @@ def search_group(comparators, codes, name):
         session.level(clock, seeds[0] / 1e3)
         searches = [Bisection(seed, half_width, RESOLUTION_MV, comparator=k)
                     for k, seed in zip(comparators, seeds)]
-        clock = normal_search(session, searches, comparators, clock + SETTLE_CLOCKS)
+        clock = normal_search(session, searches, comparators, clock + SETTLE_CLOCKS, hold_clocks, read_clocks)
         trips[code] = np.array([search.trip for search in searches])
         widest = max([widest] + [search.half_width for search in searches])
     session.close()
@@ -87,8 +87,12 @@ def main(arguments=None):
     parser.add_argument("--order", choices=("up", "down"), default="up")
     parser.add_argument("--groups", type=int, default=1, help="groups of comparators")
     parser.add_argument("--chains", type=int, default=1, help="chains of codes")
+    parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
+    parser.add_argument("--hold-clocks", type=int, default=HOLD_CLOCKS, help="clocks a level is held")
+    parser.add_argument("--read-clocks", type=int, default=HOLD_CLOCKS, help="the clock of a level decided")
     arguments = parser.parse_args(arguments)
-    jobs = [(group, chain, f"{arguments.order}_group{g + 1}_chain{c + 1}")
+    jobs = [(group, chain, f"{arguments.order}_group{g + 1}_chain{c + 1}", arguments.step_ps * 1e-12,
+             arguments.hold_clocks, arguments.read_clocks)
             for g, group in enumerate(comparator_groups(arguments.groups, arguments.order))
             for c, chain in enumerate(code_chains(arguments.chains))]
     if len(jobs) == 1:

@@ -6,7 +6,6 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
     "polyres": (66, 13),
     "met1_text": (68, 5), "met2_text": (69, 5), "met3_text": (70, 5),
@@ -74,15 +73,13 @@ class Pin:
 class Mos:
     """A MOS of nf fingers: gates joined by a poly bar below the diffusion, contact strips on top.
 
-    Strip k (0..nf) is the source for even k and the drain for odd k, the other way round in a
-    mirrored device with odd nf. The body tap, when drawn, is a column left of the diffusion, or
-    right of it in a mirrored device. Pins on top are the strips and the tap; the gate pin is
+    Strip k (0..nf) is the source for even k and the drain for odd k. The body tap, when drawn,
+    is a column left of the diffusion. Pins on top are the strips and the tap; the gate pin is
     the metal bar below.
     """
 
-    def __init__(self, name, kind, w, l, nf, d, g, s, b, tap=False, mirror=False, short_drain=False):
+    def __init__(self, name, kind, w, l, nf, d, g, s, b, tap=False):
         self.name, self.kind = name, kind
-        self.mirror, self.short_drain = mirror, short_drain
         self.w, self.l, self.nf = snap(w * 1000), snap(l * 1000), nf
         self.finger = snap(self.w / nf)
         if self.finger * nf != self.w:
@@ -91,9 +88,8 @@ class Mos:
         self.tap = tap
         self.pitch = self.l + SOURCE_DRAIN
         self.diff_right = 2 * END_DIFF + nf * self.l + (nf - 1) * SOURCE_DRAIN
-        tap_room = TAP_WIDTH + TAP_GAP if tap else 0
-        self.left = -(tap_room + IMPLANT) if tap and not mirror else -IMPLANT
-        self.right = self.diff_right + IMPLANT + (tap_room if mirror else 0)
+        self.left = -(TAP_WIDTH + TAP_GAP + IMPLANT) if tap else -IMPLANT
+        self.right = self.diff_right + IMPLANT
         self.width = self.right - self.left
         self.height = self.finger
 
@@ -111,10 +107,10 @@ class Mos:
         pins = []
 
         c.box("diff", x0, y0, x0 + self.diff_right, y0 + w)
-        c.box(diff_implant, x0 - IMPLANT, y0 - 125, x0 + self.diff_right + IMPLANT, y0 + w + 125)
+        c.box(diff_implant, x0 - IMPLANT, y0 - 125, x0 + self.right, y0 + w + 125)
         if self.kind == "p":
-            c.box("nwell", x0 + self.left + IMPLANT - WELL, y0 - WELL,
-                  x0 + self.right - IMPLANT + WELL, y0 + w + WELL)
+            well_left = x0 - TAP_GAP - TAP_WIDTH - WELL if self.tap else x0 - WELL
+            c.box("nwell", well_left, y0 - WELL, x0 + self.diff_right + WELL, y0 + w + WELL)
 
         # gates and the bar that joins them
         for k in range(nf):
@@ -136,42 +132,33 @@ class Mos:
         c.box("met1", metal_left, y0 - 450, metal_right, y0 - 220)
         pins.append(Pin(self.nets["g"], snap((metal_left + metal_right) / 2), y0 - 450, "bottom"))
 
-        # source and drain strips; a mirrored device with odd nf has its drain on the left
+        # source and drain strips
         for k in range(nf + 1):
             xc = x0 + self.strip_x(k)
-            drain = (k % 2 == 1) != (self.mirror and nf % 2 == 1)
-            self._strip(c, xc, y0, w, top, short=drain and self.short_drain)
-            pins.append(Pin(self.nets["d"] if drain else self.nets["s"], xc, top, "top"))
+            self._strip(c, xc, y0, w, top)
+            pins.append(Pin(self.nets["s"] if k % 2 == 0 else self.nets["d"], xc, top, "top"))
 
         # body tap
         if self.tap:
-            tap_left = x0 + self.diff_right + TAP_GAP if self.mirror else x0 - TAP_GAP - TAP_WIDTH
-            c.box("tap", tap_left, y0, tap_left + TAP_WIDTH, y0 + w)
-            c.box(tap_implant, tap_left - IMPLANT, y0 - 125, tap_left + TAP_WIDTH + IMPLANT, y0 + w + 125)
+            tap_left = x0 - TAP_GAP - TAP_WIDTH
+            c.box("tap", tap_left, y0, x0 - TAP_GAP, y0 + w)
+            c.box(tap_implant, tap_left - IMPLANT, y0 - 125, x0 - IMPLANT, y0 + w + 125)
             xc = tap_left + TAP_WIDTH // 2
             self._strip(c, xc, y0, w, top)
             pins.append(Pin(self.nets["b"], xc, top, "top"))
         return pins
 
     @staticmethod
-    def _strip(c, xc, y0, w, top, short=False):
+    def _strip(c, xc, y0, w, top):
         licons = column(w, CONTACT, LICON_PITCH, 100)
         for yc in licons:
             c.box("licon", xc - 85, y0 + yc - 85, xc + 85, y0 + yc + 85)
         li_bottom = licons[0] - 85 - 80
         li_top = licons[-1] + 85 + 80
         c.box("li", xc - 85, y0 + li_bottom, xc + 85, y0 + li_top)
-        mcons = column(li_top - li_bottom, CONTACT, MCON_PITCH, 0)
-
-        # A short strip leaves the finger on li and takes met1 only over its top contacts, which
-        # keeps the drain's metal off the source strips beside it. The li adds a few hundred ohms
-        # in series with a high-impedance drain.
-        if short:
-            mcons = mcons[-2:]
-        for yc in mcons:
+        for yc in column(li_top - li_bottom, CONTACT, MCON_PITCH, 0):
             c.box("mcon", xc - 85, y0 + li_bottom + yc - 85, xc + 85, y0 + li_bottom + yc + 85)
-        metal_bottom = li_bottom + mcons[0] - 85 - 60 if short else li_bottom - 60
-        c.box("met1", xc - STRIP_METAL // 2, y0 + metal_bottom, xc + STRIP_METAL // 2, top)
+        c.box("met1", xc - STRIP_METAL // 2, y0 + li_bottom - 60, xc + STRIP_METAL // 2, top)
 
 
 class Tap:

@@ -7,7 +7,6 @@ TRACK_PITCH = 460
 CHANNEL_MARGIN = 300
 TRUNK_WIDTH = 330
 TRUNK_PITCH = 660
-PAD = 500               # met3 under a met4 trunk's via, the layer's minimum area
 WELL_GAP = 1400         # footprint to footprint between n-wells on different nets
 KIND_GAP = 700          # n-well against n diffusion, or MOS against a resistor
 
@@ -62,7 +61,6 @@ class Slice:
         self.margin = margin
         self.channels = []          # [(name, pins, side, edge_y)]
         self.placed = {}            # device name -> (item, x0, y0)
-        self.plans = {}             # channel name -> nets from the row outward, shields included
 
     def place(self, row, top):
         """Place one row below top (nm); returns the row's bottom edge."""
@@ -129,7 +127,7 @@ class Slice:
                     nets_top.add(item.net)
                 else:
                     nets_top.add(item.nets["top"])
-            y -= channel_height(self.tracks_in(row.name + "_top", nets_top))
+            y -= channel_height(len(nets_top))
             y = self.place(row, y)
             nets_bottom = set()
             for item in row.items:
@@ -137,35 +135,25 @@ class Slice:
                     nets_bottom.add(item.nets["g"])
                 elif isinstance(item, Resistor):
                     nets_bottom.add(item.nets["bottom"])
-            y -= channel_height(self.tracks_in(row.name + "_bottom", nets_bottom))
+            y -= channel_height(len(nets_bottom))
         return y
-
-    def tracks_in(self, channel, nets):
-        plan = self.plans.get(channel, [])
-        return len(plan) + len(set(nets) - set(plan))
 
 
 def channel_height(tracks):
     return 2 * CHANNEL_MARGIN + max(tracks, 1) * TRACK_PITCH
 
 
-def wire(slice_, buses=(), first=(), trunks=None, high=()):
+def wire(slice_, buses=(), first=()):
     """Draw every channel's tracks, the stubs to them and the trunks between channels.
 
     Every pin is a met1 strip that runs straight up (sources, drains, upper heads) or down
     (gate bars, lower heads) to its net's met2 track in the neighbouring channel, and a net in
-    more than one channel gets one met3 trunk through all of its tracks. A channel with a plan
-    takes its tracks in the plan's order from the row outward, a net named twice getting two
-    tracks (shields) and None, or a net with no pin there, leaving a track empty; its other nets
-    follow. Elsewhere the nets in first take the tracks nearest
-    the row, in that order, and the buses the farthest. Nets in trunks get their trunk at the
-    given x, the others at the free column nearest their middle pin. The nets in high run their
-    trunks on met4, a layer farther from the tracks they cross and from the substrate.
+    more than one channel gets one met3 trunk through all of its tracks. In each channel the
+    nets in first take the tracks nearest the row, in that order, and the buses the farthest,
+    so the sensitive nets get the shortest stubs.
     """
     c = slice_.canvas
     tracks = {}                     # net -> [(y, xs)]
-    trunks = trunks or {}
-    high_nets = set(high)
 
     def rank(net):
         if net in first:
@@ -177,17 +165,13 @@ def wire(slice_, buses=(), first=(), trunks=None, high=()):
         for pin in sorted(pins, key=lambda p: p.x):
             if pin.net not in nets:
                 nets.append(pin.net)
-        plan = [net if net in nets or net in buses else None for net in slice_.plans.get(name, [])]
-        nets = plan + sorted((net for net in nets if net not in plan), key=rank)
-        placed = set()
+        nets.sort(key=rank)
         for index, net in enumerate(nets):
-            if net is None:
-                continue
             offset = CHANNEL_MARGIN + TRACK_PITCH // 2 + index * TRACK_PITCH
             y = edge + offset if side == "top" else edge - offset
             xs = []
             for pin in pins:
-                if pin.net != net or net in placed:
+                if pin.net != net:
                     continue
                 half = STRIP_METAL // 2
                 if side == "top":
@@ -196,49 +180,29 @@ def wire(slice_, buses=(), first=(), trunks=None, high=()):
                     c.box("met1", pin.x - half, y - 160, pin.x + half, pin.y + 10)
                 c.box("via", pin.x - 75, y - 75, pin.x + 75, y + 75)
                 xs.append(pin.x)
-            placed.add(net)
             tracks.setdefault(net, []).append((y, xs))
 
     # trunks
     trunk_x = {}
     used = []                       # (x, low, high)
     columns = list(range(slice_.margin + 500, slice_.width - slice_.margin - 500, TRUNK_PITCH))
-    for net in sorted(tracks, key=lambda n: (n not in trunks, -len(tracks[n]))):
+    for net in sorted(tracks, key=lambda n: -len(tracks[n])):
         levels = tracks[net]
         if len(levels) < 2:
             continue
         low = min(y for y, _ in levels) - 1000
         high = max(y for y, _ in levels) + 1000
-
-        # a free column either side of every trunk halves the coupling between neighbours, and
-        # two beside a placed trunk keep the other nets off the differential pairs
-        def free(x):
-            return all(not (abs(u - x) <= (TRUNK_PITCH if chosen or net in trunks else 2 * TRUNK_PITCH)
-                            and lo < high and low < hi) for u, lo, hi, chosen in used)
-
-        if net in trunks:
-            x = trunks[net]
-            if not free(x):
-                raise ValueError(f"the trunk of {net} at {x} nm runs beside another")
+        pins = sorted(x for _, xs in levels for x in xs)
+        wanted = pins[len(pins) // 2]
+        # a free column either side of every trunk halves the coupling between neighbours
+        for x in sorted(columns, key=lambda x: abs(x - wanted)):
+            if all(not (abs(u - x) <= TRUNK_PITCH and lo < high and low < hi) for u, lo, hi in used):
+                break
         else:
-            pins = sorted(x for _, xs in levels for x in xs)
-            wanted = pins[len(pins) // 2] if pins else slice_.width // 2
-            for x in sorted(columns, key=lambda x: abs(x - wanted)):
-                if free(x):
-                    break
-            else:
-                raise ValueError(f"no trunk column left for {net}")
-        used.append((x, low, high, net not in trunks))
+            raise ValueError(f"no trunk column left for {net}")
+        used.append((x, low, high))
         trunk_x[net] = x
-        top, bottom = high - 1000 + 165, low + 1000 - 165
-        if net in high_nets:
-            c.box("met4", x - TRUNK_WIDTH // 2, bottom, x + TRUNK_WIDTH // 2, top)
-            for y, _ in levels:
-                c.box("met3", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
-                c.box("via2", x - 100, y - 100, x + 100, y + 100)
-                c.box("via3", x - 100, y - 100, x + 100, y + 100)
-            continue
-        c.box("met3", x - TRUNK_WIDTH // 2, bottom, x + TRUNK_WIDTH // 2, top)
+        c.box("met3", x - TRUNK_WIDTH // 2, low + 1000 - 165, x + TRUNK_WIDTH // 2, high - 1000 + 165)
         for y, _ in levels:
             c.box("via2", x - 100, y - 100, x + 100, y + 100)
 
@@ -256,8 +220,8 @@ def wire(slice_, buses=(), first=(), trunks=None, high=()):
 def label(slice_, tracks, nets, port=True):
     c = slice_.canvas
     for net in nets:
-        y, xs = max(tracks[net], key=lambda level: len(level[1]))
-        x = min(xs) if xs else slice_.width // 2
+        y, xs = tracks[net][0]
+        x = min(xs) if xs else 0
         c.text("met2_text", net, x, y)
         if port:
             c.text("met2_pin", net, x, y)
