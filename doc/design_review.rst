@@ -258,83 +258,90 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
        on master_p, slave_n 1.75 fF to lclkb against 0.21 fF on slave_p.
      - serious
      - Drops and trunks of every differential pair on coordinates mirrored about the slice's axis,
-       vss shields between the clock buses and the latch outputs.
-     - ``layout/coupling.py`` on the extracted slice: every pair within 0.2 fF or 10% of its twin
-       (README, The drawn slice).
+       vss shields between the clock buses and the latch outputs, in a repaired drawing (commit
+       880b120), not yet in the converter benches because trim_taps on it misses trim_step in
+       every search variant tried (README, A repaired drawing).
+     - ``layout/coupling.py`` on the repaired drawing: every pair within 0.2 fF or 10% of its
+       twin; ``signoff/pending`` (slice_layout_repair).
    * - 30
      - vip ran beside nbias (11.2 fF against 0.37 fF on vin).
      - serious
-     - The through-buses stack vss, vip, vss, vin, vss with nbias beyond the last vss.
-     - ``layout/coupling.py``: 0.37 against 0.38 fF.
+     - The through-buses stack vss, vip, vss, vin, vss with nbias beyond the last vss, in the
+       repaired drawing.
+     - ``layout/coupling.py``: 0.37 against 0.38 fF on the repaired drawing; ``signoff/pending``
+       (slice_layout_repair).
    * - 31
      - The reducer merged fingers across schematic devices, so the kit's width-dependent corner
        terms and body resistors differed from the extractor's netlist.
      - serious
-     - Fingers are merged within one schematic device only, written as m copies of one finger with
-       mult for the mismatch area.
-     - ``make reduction-check`` (reduction_trip_difference_mv at most 0.1 mV, tt and ss_hot); LVS of
-       the reduced netlist in ``signoff/comparator_slice.toml``. The check did not reproduce the
-       0.34 mV once the slave's starting state was set (design notes).
+     - A reducer that merges within one schematic device (commit 7d08346) was built. With the
+       slave's starting state set, the check found the merged netlist in use within its 0.008 mV
+       bracket of Magic's, so the merged netlist stays; the 0.34 mV came from the first check's
+       set-up.
+     - ``make reduction-check`` (reduction_trip_difference_mv at most 0.1 mV, tt and ss_hot).
    * - 32
      - Trips carry their history: the order of levels moved comparator 4 by 0.89 mV, a full-scale
        sample moved trips 0.4 to 1.6 mV, and trim_taps' steps spread over search variants.
      - serious
-     - ``make memory-study`` measured the depth and named two mechanisms, the next level pulling an
-       unresolved master and the slave's held decision kicking the master (design notes, Trip
-       memory). The preamp's overload adds nothing on the slice alone with 15 fF of wiring, so no
-       clamp was added. The circuit repair of the latch timing is open.
+     - ``make memory-study`` measured the depth and named the mechanisms: the next level pulls an
+       unresolved master, and the slave's held decision kicks the master. The preamp's overload
+       adds nothing on the slice alone with 15 fF of wiring, so no clamp was added. The circuit
+       repair (the T/H's tracking edge later than the master's resolution) is open.
      - Project row ``decision_memory`` (decision bench, at most 0.5 mV at every corner), on
        ``signoff/pending`` with its best figure; ``make trim-taps-orders`` for trim_taps' two
-       orders.
+       orders; ``signoff/pending`` (trim_step_spread).
    * - 33
      - The model's settling came from an AC pole and cannot describe the settling bench's error.
      - serious
      - Waits for the model's settling table.
-     - Not built (``signoff/pending``).
+     - Not built (``signoff/pending``, model_settling).
    * - 34
      - Tails, bleeds, latch rows and the boost pair had no end dummies, and the quads sat off the
        axis.
      - minor
      - A dummy at each end of every matched row; both quads and every input device centred on the
-       axis.
-     - Read in ``layout/comparator_slice.py``; LVS and DRC of ``signoff/comparator_slice.toml``.
+       axis, in the repaired drawing.
+     - ``signoff/pending`` (slice_layout_repair).
    * - 35
      - A 64-sample record with a cycle count prime to 64 cannot see frequency, so the agreement
        row moves in steps.
      - minor
      - Waits for the sine bench's code comparison.
-     - Not built (``signoff/pending``).
+     - Not built (``signoff/pending``, sine64_code_comparison).
    * - 36
      - Drawing the buffer breaks buffer_pole.
      - serious
      - Waits for the drawn front end.
-     - Not built (``signoff/pending``).
+     - Not built (``signoff/pending``, front_end_layout).
    * - 37
      - Through-buses cannot be mirrored without a crossover shorting neighbouring slices.
      - serious
-     - Only drops and trunks are mirrored; the buses get equal neighbours and via counts.
-     - ``layout/coupling.py``; LVS of ``signoff/comparator_slice.toml``.
+     - Only drops and trunks are mirrored; the buses get equal neighbours and via counts (repaired
+       drawing).
+     - ``layout/coupling.py`` on the repaired drawing; ``signoff/pending`` (slice_layout_repair).
    * - 38
      - One conditioning sample does not remove the order of levels.
      - serious
-     - The memory study shows the order is the next level's pull on an unresolved master, not the
-       levels before, so conditioning samples do not remove it.
+     - The memory study shows the order acts through the next level's pull on an unresolved
+       master, not the levels before, so conditioning samples do not remove it.
      - ``make memory-study`` (design notes, Trip memory).
    * - 39
      - The CI budget's arithmetic: one comparator a process cannot hide the decision latency.
      - serious
-     - trim_taps can be split into chains of codes, each process interleaving all seven
-       comparators.
-     - ``benches/trim_taps.py --chains``; CI time in README and ``signoff/pending``.
+     - trim_taps can run in chains of codes, each process interleaving all seven comparators. The
+       chains move trips by up to 0.9 mV against one transient where their levels differ, so CI
+       keeps one transient.
+     - ``benches/trim_taps.py --chains``; ``signoff/pending`` (ci_time).
    * - 40
      - A listed top cell hides its children.
      - serious
      - Waits for the top cell; lestrel_core stays unlisted.
-     - Not built (``signoff/pending``).
+     - Not built (``signoff/pending``, lestrel_core_layout).
    * - 41
      - The preamp bandwidth budget is out of reach by layout alone.
      - minor
-     - The aim is 400 MHz at ss_hot, judged by the memory row. The redrawn slice reaches 328 MHz.
+     - The aim is 400 MHz at ss_hot, judged by the memory row. The repaired drawing reaches 328
+       MHz.
      - slice_gain (``signoff/comparator_slice.toml``); ``signoff/pending`` (preamp_bandwidth).
    * - 42
      - A stale held gain in the plan (1.024 against 1.039).
@@ -345,4 +352,4 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - A reduction check at comparator 4 cannot see the front end's gain.
      - minor
      - Waits for the drawn front end.
-     - Not built (``signoff/pending``).
+     - Not built (``signoff/pending``, front_end_layout).

@@ -238,53 +238,28 @@ found it to be.
 
 ![comparator slice](doc/comparator_slice.png)
 
-The comparator slice is drawn by `layout/comparator_slice.py` with klayout.db: 48.00 x 178.61 um
-(8,574 um2), so seven slices still stack at a 48 um pitch. From the top, the rows are the PMOS
-current sources, the trim sub-ladder, the tap tree, the two quad rows, the loads, the master and
-slave latches and the output stage. Every differential pair of nets (vip and vin, pre_p and pre_n,
-master_p and master_n, slave_p and slave_n, source_a and source_b) has its drops and its trunk on
-coordinates mirrored about the slice's axis at x = 24 um:
+The comparator slice is drawn by `layout/comparator_slice.py` with klayout.db: 48.00 x 149.57 um
+(7,180 um2), the four preamp input devices in common-centroid quads with end dummies, the tails
+interdigitated, the latches mirrored about the slice's axis and the sub-ladder in one row.
+`signoff/comparator_slice.toml` checks it alone: DRC clean in the kit's KLayout deck and Magic's
+rules, LVS match, 842 fF of extracted wiring, and the preamp gain of the extracted slice at
+every corner. Every converter bench simulates the extracted slice, with the fingers that Magic
+extracts one by one merged back into multi-finger devices (125 transistors into 72), which
+cuts the cost of a converter clock by 40%. `make reduction-check` compares that merged netlist
+with Magic's own on a single decision of the slice alone (The reduced netlist, below).
 
-- The quad rows alternate pairs A and B and are swapped between them (a_sig1 b_ref1 a_ref1 b_sig1
-  over b_sig2 a_ref2 b_ref2 a_sig2, units at the same four places in both rows), so each input
-  device and each quad has its centroid on the axis, and each row is its own mirror image with
-  pairs A and B exchanged.
-- The tails run a b b a about the axis, the loads p2 p1 n1 n2, and the boost pair sits on the
-  axis between the halves of the second quad row (the first leaves the same room empty).
-- The latches and the CMOS stage's pair are mirrored devices (drain and tap on the other side).
+### A repaired drawing, not yet in the converter
 
-Every matched row has a dummy at each end (tails, quads, bleeds, loads, latches, boost pair).
-The buses that run the full width (vip, vin, lclk, lclkb, nbias, vdd, vss) cannot be mirrored, so
-each channel that holds them stacks vss, vip, vss, vin, vss (and the same for lclk and lclkb),
-nbias lies beyond the last vss, and the twins of each pair of buses have one via a row each. The preamp outputs
-leave their drains on local interconnect and run their trunks on met4. Every inner net carries a
-text label, so the extracted netlist keeps the schematic's net names.
+A second drawing of the slice (commit 880b120) mirrors the drops and trunks of every
+differential pair about the slice's axis at x = 24 um, stacks vss, vip, vss, vin, vss (and the
+same for the clocks) in every channel that holds a through-bus with nbias beyond the last vss,
+centres both quads and every input device on the axis, puts a dummy at each end of every matched
+row, runs the preamp trunks on met4 and labels every inner net. It is 48.00 x 178.61 um
+(8,574 um2), and `signoff run signoff/comparator_slice.toml` ended SIGNOFF PASS on it with the
+quad fault caught. Its extracted couplings (`python3 layout/coupling.py`, Magic's netlist, fF,
+first net / second net, twins matched within 0.2 fF or 10%):
 
-`signoff/comparator_slice.toml` checks the slice alone: DRC clean in the kit's KLayout deck and
-Magic's rules, LVS match, 1,008 fF of extracted wiring, the preamp gain of the extracted slice at
-every corner, and the planted quad fault caught by LVS. Every converter bench simulates the
-extracted slice, with the fingers that Magic extracts one by one merged back into the
-schematic's devices (The reduced netlist, below).
-
-Preamp bandwidth (slice_gain, extracted slice from Magic, each corner, `signoff run
-signoff/comparator_slice.toml`), for the earlier drawing of commit 310995a and this one:
-
-| Corner | Schematic | Commit 310995a | This drawing |
-|---|---|---|---|
-| tt | 657 MHz | 371 MHz | 442 MHz |
-| ss_cold | | 278 MHz | 332 MHz |
-| ss_hot | 478 MHz | 276 MHz | 328 MHz |
-| ff_cold | | 551 MHz | 659 MHz |
-
-The wiring on each preamp output fell from 42.8 and 42.1 fF to 26.8 and 27.6 fF. The 400 MHz
-aimed at for ss_hot is not reached (Preamp outputs below 400 MHz in doc/design-notes.md). The
-preamp gain did not move (3.33 at ff_cold to 5.63 at ss_cold).
-
-Coupling of each pair to the clocks, nbias and vdd, from `python3 layout/coupling.py
-build/extracted/comparator_slice.spice` on Magic's netlist (fF, first net / second net, twins
-matched within 0.2 fF or 10%):
-
-| Pair | To | Commit 310995a | This drawing |
+| Pair | To | First drawing (in use) | Repaired drawing |
 |---|---|---|---|
 | vip / vin | nbias | 11.20 / 0.37 | 0.37 / 0.38 |
 | vip / vin | vdd | 0.10 / 0.21 | 0.09 / 0.09 |
@@ -306,64 +281,71 @@ matched within 0.2 fF or 10%):
 Rows where every figure is below 0.02 fF in both drawings (vip and vin to the clocks, source_a
 and source_b to the clocks, the latches to nbias) are left out.
 
-The slave's trunks were first drawn beside the master's (0.99 um apart), which put 3.6 and 2.8 fF
-between each master output and the slave output of the same side and a 4.4 mV hysteresis on a
-single decision at tt (reduction_check, tt, 5 ps step: 2.78 mV after a low decision, 7.16 mV
-after a high one). They now run 10.56 um from the axis, crossed, with vss between the two latches'
-tracks and a grounded resistor between their loads. The gate-to-drain capacitance of the slave's
-input pair couples each master output to the slave output of the other side, and we cancel it by
-running each master track beside its own slave output in the channel under the slave (0.6 fF a
-side); without that the hysteresis was 0.61 mV, with it 0.008 mV (reduction_check, tt, below).
+Preamp bandwidth (slice_gain, Magic's netlist):
+
+| Corner | Schematic | First drawing (in use) | Repaired drawing |
+|---|---|---|---|
+| tt | 657 MHz | 371 MHz | 442 MHz |
+| ss_cold | | 278 MHz | 332 MHz |
+| ss_hot | 478 MHz | 276 MHz | 328 MHz |
+| ff_cold | | 551 MHz | 659 MHz |
+
+The wiring on each preamp output fell from 42.8 and 42.1 fF to 26.8 and 27.6 fF, short of the
+15 fF that 400 MHz at ss_hot would need (about 10 fF, design notes).
+
+Its slave's trunks were first drawn beside the master's, which put 3.6 and 2.8 fF between each
+master output and the slave output of the same side and 4.4 mV of hysteresis on a single
+decision at tt (reduction_check, 5 ps step: 2.78 mV after a low decision, 7.16 mV after a high
+one). They now run 10.56 um from the axis, crossed, with vss between the two latches' tracks and
+a grounded resistor between their loads, and each master track runs beside its own slave output
+under the slave, which cancels the kick of the slave's input pair (0.61 mV of hysteresis without
+it). The single decision of the slice alone then trips at 4.686 and 4.694 mV after a low and a
+high decision at tt (static trip 3.729 mV), 4.571 mV after either at ss_hot and 4.307 and
+4.408 mV at ss_cold, against 5.623 and 5.381 mV on the first drawing at tt (reduction_check,
+Magic's netlist, 5 ps step, trips to 0.01 mV, no move at 2.5 ps; at ff_cold the check could not
+set the slave's starting state and did not run).
+
+The repaired drawing does not yet replace the first one in the converter benches, because
+trim_taps on it reads a largest step of 8.25 to 8.64 mV against the row's 8.0 mV in every search
+variant tried, with the steps of one comparator spread over about 2 mV (trim_taps at tt, extracted
+repaired slice with its fingers merged into the schematic's devices):
+
+| Variant | step_max_mv | range_mv | step_min_mv | Clocks, CPU s |
+|---|---|---|---|---|
+| one transient, levels up (the CI bench), 50 ps | 8.350 | 28.350 | 6.450 | 649, 1,462 |
+| one transient, levels down, 50 ps | 8.350 | 28.750 | 6.350 | 649, 1,467 |
+| four chains of codes, up, 50 ps | 8.637 | 28.419 | 6.550 | 820, 1,865 |
+| four chains, up, 25 ps | 8.250 | 28.350 | 6.650 | 820, 3,469 |
+| four chains, down, 50 ps, decided on the first clock of two | 8.250 | 28.919 | 6.675 | 820 |
+
+The chains reproduce the one-transient trips of codes 4 and 5 exactly, where their levels are the
+same, and move the others by up to 0.9 mV, and 25 ps moves the outer comparators' trips by up to
+1.1 mV against 50 ps. So the trips on this drawing carry their history and the time step by more
+than the row's margin, and the first drawing's 7.75 mV (below) is one deterministic run of one
+variant, not a figure that the search reproduces. That is open (signoff/pending, trim_step_spread).
 
 ### The reduced netlist
 
-Magic extracts each finger as a transistor of its own: 125, four of them layout dummies, against
-the schematic's 88 devices. `make extracted` reads the schematic too and gives each of its devices
-its own fingers (nf of the device's finger width), named after the instance, and writes each
-device as one finger with m (and mult) equal to its finger count. The dummies and the 653 wiring
-capacitors pass through, which leaves 92 transistors, and a group of fingers that does not add up
-to the schematic's devices stops the build. We write m rather than nf because in the kit's model
-every instance has one body-resistor network whatever its nf, and the corner shift of its
-threshold scales with the instance's w, so m copies of a finger are the same model as Magic's
-fingers while a device written with nf is not.
+`make reduction-check` runs a single decision of the slice alone on Magic's netlist and on the
+merged one, at tt and ss_hot. Comparator 4 sits at trim code 4 on the converter's ladder taps
+(ref_ladder with the converter's references), each input comes through 300 ohm with 200 fF, and
+the latch clocks come from the clock_buffer cell. The input is held from the operating point with
+the master tracking, and one rising edge of lclk decides it, read as the sign of master_p -
+master_n 2.25 ns after that edge. The slave is set by .nodeset to hold a low or a high previous
+decision, and each trip is searched after both, by bisection to 0.01 mV at a 5 ps largest step
+and again at 2.5 ps. The static trip is the DC input at which pre_p equals pre_n. It prints
+reduction_trip_difference_mv, the worse corner's difference between the two netlists, which must
+stay within 0.1 mV. REDUCTION_RESULT
 
-`make reduction-check` compares the reduced netlist with Magic's on the slice alone, at tt and
-ss_hot. Comparator 4 sits at trim code 4 on the converter's ladder taps (ref_ladder with the
-converter's references), each input comes through 300 ohm with 200 fF, and the latch clocks come
-from the clock_buffer cell. The input is held from the operating point with the master tracking,
-and one rising edge of lclk decides it. The decision is the sign of master_p - master_n 2.25 ns
-after that edge. The slave is set by .nodeset to hold a low or a high previous decision, and each
-trip is searched after both. Each trip is a bisection to 0.01 mV (a final bracket of 0.008 mV) at
-a 5 ps largest step, and again at 2.5 ps. The static trip is the DC input at which pre_p equals
-pre_n. The last run (`make reduction-check`, commit e1e0cf3):
-
-| Figure | tt | ss_hot |
-|---|---|---|
-| static trip, both netlists | 3.729 mV | 3.716 mV |
-| one-decision trip after a low decision, both netlists | 5.623 mV | 5.524 mV |
-| one-decision trip after a high decision, both netlists | 5.381 mV | 5.329 mV |
-| reduced against Magic's (the check's limit is 0.1 mV) | 0.000 mV | 0.000 mV |
-| move of every trip at 2.5 ps | 0.000 mV | 0.000 mV |
-| decisions within 0.1 V of balance at the read | 2 of 80 | 4 of 80 |
-
-So reduction_trip_difference_mv is 0.000 mV, which means below the 0.008 mV bracket. On Magic's
-netlist at tt the one-decision trip lies 1.65 mV (after a high decision) to 1.89 mV (after a
-low one) above the static trip. The previous decision held in the slave moves the trip by
-0.24 mV at tt and 0.20 mV at ss_hot, a memory of its own beside the preamp's (design review row
-31). Planted in a copy of the reduced netlist alone, 0.2 fF from lclk to master_n moved both of
-its trips by 0.383 mV at tt with the static trip unchanged, while twice the drain area of one
-pair device on pre_n (about 2 fF) moved neither beyond the bracket (reduction_check, tt).
-
-With the same check at tt, the netlist of the first reducer (fingers merged across schematic
-devices, 72 transistors) and a per-device netlist written with nf also gave the trips of Magic's
-netlist to the bracket (reduction_check, tt, reduced netlist swapped in). The differences of 0.02
-to 0.38 mV that the first versions of the check read came from the check itself (design notes).
-
-The per-device netlist costs a converter clock about 15% more than the first reducer's. The ramp
-at tt (176 clocks at a 100 ps step, all 8 codes and no code errors with either netlist) took 619 CPU seconds of
-ngspice with the first reducer's netlist and 723 s with the per-device one, run side by side on
-8 loaded cores, which is 3.52 against 4.11 s a clock. An earlier pair, run one after the other,
-took 694 and 783 s (3.94 against 4.45 s a clock).
+A reducer that merges fingers only within one schematic device (commit 7d08346, written as m
+copies of one finger with mult for the mismatch area, because the kit's corner term scales with
+an instance's w and every instance carries one body-resistor network) gave Magic's trips to the
+0.008 mV bracket on the first drawing at tt and ss_hot, and so did the merged netlist in use.
+It costs a converter clock about 15% more (ramp at tt, 3.52 against 4.11 s a clock side by side
+on loaded cores). It went with the repaired drawing and is not in use either. The 0.34 mV that
+the design review found between the merged netlist and Magic's came from the check's own set-up
+(the slave's starting state, and a read on therm before the latch had resolved), not from the
+netlists (design notes).
 
 ## Running it
 

@@ -936,3 +936,37 @@ by 0.6%, which would have moved gain_ratio by as much. The bench now runs at 50 
 time points every 10 ps from 0.4 to 1.0 ns after each falling clock edge, where the switch gate
 falls at every corner, and it stops if the measured gate edge comes within 0.1 ns of either end of
 that window. The wall times were taken one or two runs at a time on a loaded machine.
+
+### trim_taps on the repaired drawing
+
+With the repaired drawing and the per-device netlist in the converter, trim_taps read a largest
+step of 8.35 mV (trim_taps at tt, 50 ps with trtol = 1, one transient, levels up), over the row's
+8.0 mV. Every other variant also missed: 8.35 mV with the levels going down, 8.64 mV with the
+codes in four chains, 8.25 mV with the chains at 25 ps, and 8.25 mV with the chains deciding each
+level on the first of its two clocks, levels down. The steps of one comparator spread over about
+2 mV (6.35 to 8.64 mV) while their mean stays near 7.4 mV, and comparator 1 alternates between
+long and short steps, which is the signature of trips that each carry an error of their own. The
+chains give exactly the one-transient trips of codes 4 and 5, whose levels are the same in both,
+and move the others by up to 0.9 mV, and halving the step moves comparators 1 and 7 by up to 1.1
+mV. So the trips still carry their history and the time step by more than the row's 0.25 mV
+margin on the first drawing, and neither the drawing nor the reducer is what moves them. Because
+a locked row that was met may not be missed, the converter benches keep the first drawing and its
+merged netlist, whose deterministic run gives 7.75 mV, and the repaired drawing stays in the
+history (commit 880b120) until the trips are reproducible. The guard-clock variant in the same
+order as CI (levels up) was stopped before it finished and gave no figure.
+
+### The decision bench's memory figure
+
+The decision bench had one search after full scale, with each level preceded by a full-scale
+sample on the far side of the quiet trip. In that search a move towards the last sample and a
+move away from it pull the trip the same way for levels on both sides, so what it reports is a
+width, not the memory of one sign. It now searches once after +400 mV and once after -400 mV and
+prints memory_mv, the larger move of the two from the quiet trip. The new searches run after the
+overdrive checks, so the levels before and after every check are those of the earlier runs and
+the slice_decision and decision_overdrive figures are unchanged. On the first drawing at ss_cold
+the new figure was 1.125 mV (comparator 7 moved +0.63 and +1.13 mV after +400 and -400 mV), and
+comparator 1 moved +0.88 mV after either sign, so part of the move is the quiet search's own
+history: its levels are interleaved with the other comparators', 300 mV away, and each decided
+sample is followed at once by another comparator's level, which the memory study shows pulls an
+unresolved master.
+
