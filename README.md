@@ -335,7 +335,18 @@ master_n 2.25 ns after that edge. The slave is set by .nodeset to hold a low or 
 decision, and each trip is searched after both, by bisection to 0.01 mV at a 5 ps largest step
 and again at 2.5 ps. The static trip is the DC input at which pre_p equals pre_n. It prints
 reduction_trip_difference_mv, the worse corner's difference between the two netlists, which must
-stay within 0.1 mV. REDUCTION_RESULT
+stay within 0.1 mV. On the slice in use (`make reduction-check`, commit 449d7e9):
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| static trip | 3.729 mV | 3.716 mV |
+| after a low decision, Magic's / merged | 5.623 / 5.623 mV | 5.524 / 5.532 mV |
+| after a high decision, Magic's / merged | 5.381 / 5.381 mV | 5.329 / 5.337 mV |
+| reduction_trip_difference_mv (at most 0.1) | 0.000 mV | 0.008 mV |
+
+Every trip is the same at 2.5 ps. The single decision trips 1.65 (after a high decision) to
+1.89 mV (after a low one) above the static trip at tt, and the slave's held decision moves it by
+0.24 mV, the hysteresis that the repaired drawing cancels.
 
 A reducer that merges fingers only within one schematic device (commit 7d08346, written as m
 copies of one finger with mult for the mismatch area, because the kit's corner term scales with
