@@ -385,6 +385,7 @@ Longer runs stay outside CI and are recorded here and in `doc/`:
 | `make slice-memory` | comparator 4 alone after small and full-scale samples, the schematic slice against its clamped and equalised study copies, with the preamp gain decks at every corner | doc/design-notes.md, Trip memory |
 | `make layout`, `make extracted` | the slice's GDS, and its extracted netlist with fingers merged | `build/` only |
 | `python3 layout/coupling.py build/extracted/comparator_slice.spice` | each differential pair's coupling to lclk, lclkb, nbias and vdd, twins side by side (exit status 1 when a pair differs) | The drawn slice, above |
+| `make trim-taps-orders` | trim_taps with the levels of each pass going up (as in CI) and going down, on two cores, tt | The drawn slice, above, and doc/design-notes.md |
 | `make reduction-check` | one-decision trips of the slice alone on Magic's and the reduced netlist, tt and ss_hot | The reduced netlist, above |
 | `make flow` | the back end through the OpenROAD flow alone (the `flow` bench runs it in CI) | `build/flow/` |
 | `make plots RUN=build/signoff/lestrel` | the datasheet's curves from a whole run | `doc/*.png` |
