@@ -42,6 +42,11 @@ samples at tt. "Every corner" means tt, ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
 ff_cold (1.89 V, -20 C), with the resistors and capacitors at their matching corner. A trip
 figure carries its search's resolution (see Trip accuracy).
 
+The whole run of commit 449d7e9 (`.ci/run` in a fresh clone, empty HOME, all eight cores, 54.8
+minutes) gave every row below the same figure, on the same slice and netlist, except
+dnl_trimmed (0.0295 to 0.0529 LSB over the 8 samples, worst 0.053) and decision_overdrive at tt
+and ss_hot (0.5 mV). It also ran the project row decision_memory, which misses (below).
+
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step, trtol = 1) |
@@ -132,6 +137,21 @@ hot, fs cold and ff hot with 1.71 V, and the preamp gain had fallen to 2.4 where
 common mode moved; the front-end repairs (design review rows 17 and 18) mended both.
 
 ### Simulation cost
+
+The run of commit 449d7e9 took 54.8 minutes of CI's own time on this 8-core machine. The jobs
+started in the order of the rows, trim_taps first, and its one transient was the longest job:
+
+| Bench | Jobs | Wall time a job | Core minutes (command benches) |
+|---|---|---|---|
+| trim_taps | 1 | 52 min | 47 (649 clocks) |
+| decision | 4 corners | 14 to 20 min | 65 (193 clocks a corner) |
+| trim | 8 samples | 13 to 16 min | 108 |
+| ramp | 4 corners | 13 to 16 min | |
+| sine64 | 1 | 8 min | |
+| fe_op, model, near_threshold, near_trip | | 1 to 3 min | 11 (model, near_threshold, near_trip) |
+
+Held to two cores the run would need about 145 minutes (its core minutes over two); that was not
+run here (signoff/pending, ci_time).
 
 Every search bench runs each of its searches in one continuous transient and prints the clocks
 it simulates and the CPU seconds of its ngspice runs. The whole `.ci/run` held to two cores
