@@ -342,7 +342,9 @@ The chains reproduce the one-transient trips of codes 4 and 5 exactly, where the
 same, and move the others by up to 0.9 mV, and 25 ps moves the outer comparators' trips by up to
 1.1 mV against 50 ps. So the trips on this drawing carry their history and the time step by more
 than the row's margin, and the first drawing's 7.75 mV (below) is one deterministic run of one
-variant, not a figure that the search reproduces. That is open (signoff/pending, trim_step_spread).
+variant, not a figure that the search reproduces: on the first drawing itself the levels going
+down read 8.35 and 29.05 mV against the CI bench's 7.75 and 28.80 mV (trim_taps_down and trim_taps,
+tt, commit 449d7e9). That is open (signoff/pending, trim_step_spread).
 
 ### The reduced netlist
 
