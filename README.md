@@ -54,7 +54,7 @@ and ss_hot (0.5 mV). It also ran the project row decision_memory, which misses (
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
 | dnl_trimmed | 0.2 LSB | 0.054 LSB worst of 8 samples (0.024 to 0.054), 0.146 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
-| trim_step | 8.0 mV | 7.75 mV, 0.25 mV margin, steps from 7.05 to 7.75 mV; trips to 0.1 mV at 50 ps with trtol = 1 | trim_taps, tt (extracted slice) |
+| trim_step | 8.0 mV | 7.75 mV, 0.25 mV margin, steps from 7.05 to 7.75 mV; trips to 0.1 mV at 50 ps with trtol = 1, levels going up; going down the same bench reads 8.35 mV (signoff/pending, trim_step_spread) | trim_taps, tt (extracted slice) |
 | trim_range | 28 mV | 28.80 mV, 0.80 mV margin, same run and trips | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz, 295 MHz margin | track_ac, every corner (schematic front end, extracted slices as load) |
 | buffer_settling | 12.5 mV | 0.60 (ff_cold) to 1.34 mV (ss_cold), 25 ps step (0.602 against 0.606 mV at 10 ps, ff_cold) | settling, every corner (schematic front end, extracted slices as load) |
