@@ -113,11 +113,11 @@ step-convergence: rtl venv extracted
 tolerance-study: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml tolerance_study --corner tt
 
-# trim_taps with the levels of each pass going up and going down through the comparators, both
-# at once on two cores, at tt (outside CI, about an hour)
+# trim_taps with the levels of each pass going up (CI's) and going down through the comparators,
+# both at once, eight processes each, at tt (outside CI, about 20 minutes on eight cores)
 trim-taps-orders: rtl venv extracted
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/lestrel.toml trim_taps --corner tt & \
-	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml trim_taps_down --corner tt; \
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim studies/lestrel_studies.toml trim_taps_split_down --corner tt; \
 	down=$$?; wait $$!; up=$$?; test $$up -eq 0 -a $$down -eq 0
 
 # One-decision trips of the slice alone on Magic's netlist and the reduced one, at tt and ss_hot,

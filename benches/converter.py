@@ -35,6 +35,14 @@ STEP_OPTIONS = "trtol=1"
 TEST_MODE_STEP = 200e-12
 TEST_MODE_OPTIONS = "xtrtol=7 bypass=1"
 
+# Time points forced every 10 ps from 0.4 to 1.0 ns after each falling clock edge, where the
+# switch gate falls at every corner (0.57 to 0.84 ns, settling bench). Left to the 50 ps step with
+# trtol = 1, the held level of a periodic +-300 mV input wanders by up to 1.2 mV from one
+# sample to the next, which a trip of an outer comparator carries; on this grid it moves by
+# 0.02 mV or less (studies/startup_drift.sp against startup_drift_grid.sp, tt).
+GRID_WINDOW = (0.4e-9, 1.0e-9)
+GRID_POINT = 10e-12
+
 # A level in normal mode is held two clocks. Its first sample settles the T/H and the preamp
 # after the previous comparator's level, and the second is decided on the next rising edge and
 # read from the slave 1.2 clocks after the window ends.
@@ -132,6 +140,15 @@ class Waveform:
         return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
 
 
+def grid_source():
+    """A repeating source whose corners force time points around every sampling edge."""
+    count = round((GRID_WINDOW[1] - GRID_WINDOW[0]) / GRID_POINT) + 1
+    points = ["0 0"] + [f"{GRID_WINDOW[0] + i * GRID_POINT:.4e} {i % 2}m" for i in range(count)]
+    points.append(f"{PERIOD:.4e} 0")
+    rows = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return ["vgrid grid 0 pwl(" + "\n+ ".join(rows) + ") r=0", "rgrid grid 0 1k"]
+
+
 def rising_edge(clock):
     """Clock c rises (the T/H starts to track) at (c + 0.5) periods."""
     return (clock + 0.5) * PERIOD
@@ -151,7 +168,7 @@ class ConverterSession:
     """
 
     def __init__(self, environment, name, vectors, backend, step=STEP, codes=None, transparent=False,
-                 options=STEP_OPTIONS):
+                 options=STEP_OPTIONS, grid=False):
         self.environment = environment
         self.vdd = environment.vdd
         self.backend = backend
@@ -168,7 +185,7 @@ class ConverterSession:
             for pin, level in enumerate(self._trim_levels(codes)):
                 self.sources[f"vtrim{pin}"] = Waveform(level)
         deck = os.path.join(environment.folder, f"{name}.sp")
-        self._write_deck(deck, name, step, options)
+        self._write_deck(deck, name, step, options, grid)
         before = time.process_time()
         self.spice = SharedSpice(os.path.join(environment.folder, f"{name}.log"), self._source_value)
         self.spice.load(deck)
@@ -176,7 +193,7 @@ class ConverterSession:
         environment.runs += 1
 
     # deck
-    def _write_deck(self, path, name, step, options):
+    def _write_deck(self, path, name, step, options, grid=False):
         lines = [
             f"Lestrel converter, {name}",
             f".include {self.environment.header}",
@@ -199,6 +216,8 @@ class ConverterSession:
             lines += ["vtransparent transparent_s 0 dc 0 external", "rtransparent transparent_s transparent 50"]
             for pin in range(TRIM_PINS):
                 lines += [f"vtrim{pin} trim{pin}_s 0 dc 0 external", f"rtrim{pin} trim{pin}_s trim{pin} 50"]
+        if grid:
+            lines += grid_source()
         # the stop time is never reached: the bench stops the run where it needs to read
         lines += [
             f".options klu {options}".rstrip(),

@@ -7,6 +7,7 @@ sign, for each sign. The last two searches' differences from the quiet trip are 
 of a full-scale sample. The overdrives are set from the quiet trip, as a tester would find it.
 """
 
+import argparse
 import os
 import sys
 
@@ -80,14 +81,18 @@ def memory_figures(quiet_trips, after_trips):
     return worst, float(worst.max())
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--grid", action="store_true",
+                        help="force time points around every sampling edge (converter.GRID_WINDOW)")
+    arguments = parser.parse_args(arguments)
     environment = Environment()
     comparators = [comparator for comparator, _ in TARGETS]
     codes = [DEFAULT_CODE] * COMPARATORS
     for comparator, code in TARGETS:
         codes[comparator - 1] = code
     session = ConverterSession(environment, "decision", [f"therm{k - 1}" for k in comparators], backend=False,
-                               codes=codes)
+                               codes=codes, grid=arguments.grid)
     nominal = np.array([THRESHOLDS_MV[k - 1] + (code - 3.5) * STEP_MV for k, code in TARGETS])
 
     # quiet trips

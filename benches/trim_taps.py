@@ -5,7 +5,9 @@ those below, each seeded from the code next to it one step away, so a seed is of
 the difference of two neighbouring steps. The codes can be split into chains that run in
 processes of their own, all seven comparators interleaved in each, so that every level follows
 the same comparator's level as in one chain. A chain that does not hold the neighbour of its
-first code searches that code in the wide bracket too.
+first code searches that code in the wide bracket too. Time points are forced around every
+sampling edge (converter.GRID_WINDOW), without which the outer comparators' trips carry up to
+about 1 mV of the time step.
 """
 
 import argparse
@@ -52,13 +54,13 @@ def code_chains(count):
     return [list(chain) for chain in CHAINS[count]]
 
 
-def search_group(comparators, codes, name, step=STEP, hold_clocks=HOLD_CLOCKS, read_clocks=HOLD_CLOCKS):
+def search_group(comparators, codes, name, step=STEP, hold_clocks=HOLD_CLOCKS, read_clocks=HOLD_CLOCKS, grid=True):
     """The trips of one group of comparators at a chain of codes, in one transient; with its cost."""
     environment = Environment()
     environment.folder = os.path.join(environment.folder, name)
     os.makedirs(environment.folder, exist_ok=True)
     session = ConverterSession(environment, "taps", [f"therm{k - 1}" for k in comparators], backend=False,
-                               codes=[DEFAULT_CODE] * COMPARATORS, step=step)
+                               codes=[DEFAULT_CODE] * COMPARATORS, step=step, grid=grid)
     trips = {}
     widest = 0.0
     clock = 1
@@ -90,9 +92,11 @@ def main(arguments=None):
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
     parser.add_argument("--hold-clocks", type=int, default=HOLD_CLOCKS, help="clocks a level is held")
     parser.add_argument("--read-clocks", type=int, default=HOLD_CLOCKS, help="the clock of a level decided")
+    parser.add_argument("--no-grid", action="store_true",
+                        help="leave the sampling edges to the largest step (the search before the grid)")
     arguments = parser.parse_args(arguments)
     jobs = [(group, chain, f"{arguments.order}_group{g + 1}_chain{c + 1}", arguments.step_ps * 1e-12,
-             arguments.hold_clocks, arguments.read_clocks)
+             arguments.hold_clocks, arguments.read_clocks, not arguments.no_grid)
             for g, group in enumerate(comparator_groups(arguments.groups, arguments.order))
             for c, chain in enumerate(code_chains(arguments.chains))]
     if len(jobs) == 1:

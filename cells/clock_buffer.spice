@@ -20,7 +20,7 @@ xcml_load_n lclkb vss vss sky130_fd_pr__res_high_po w=2 l=5.6
 clclk_wire lclk vss 50f
 clclkb_wire lclkb vss 50f
 
-* T/H clock, 60 uA pair into an NMOS mirror, then two inverters
+* T/H clock, 60 uA pair into an NMOS mirror, an inverter, then a NOR with a late copy
 * Taken from lclk and lclkb rather than from clkp, so that its rising edge always follows the
 * latch clocks' crossing (the T/H must close after the master has started to regenerate).
 xth_tail th_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -28,10 +28,32 @@ xth_in_p th_out lclkb th_tail th_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 xth_in_n th_mirror lclk th_tail th_tail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xth_diode th_mirror th_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xth_sink th_out th_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xth_inv1_n th_b th_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xth_inv1_p th_b th_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xth_inv2_n clk_th th_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xth_inv2_p clk_th th_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xth_inv1_n th_b th_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xth_inv1_p th_b th_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Late copy of th_b for the tracking edge. A master given a level within a millivolt of its trip
+* is still resolving well after the latch edge, and once the T/H tracks, the next level reaches
+* it through the buffer and the preamp and moves its trip. th_late follows th_b, but its falling
+* edge waits for th_late_a, charged by a 25 uA source from bias_p (8/16 of the 50 uA diode) into
+* its own node and a 2 x 2 um MIM capacitor: the switch gate rises 0.9 (ff_cold) to 1.5 ns
+* (ss_cold) after the latch edge and stays high for 1.6 to 2.0 ns, in which the front end still
+* settles from full scale (memory and settling rows). A current from the bench's bias and a MIM
+* capacitor hold the delay over the corners better than a long-channel inverter would.
+xth_late_src th_late_src bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xth_late1_p th_late_a th_b th_late_src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xth_late1_n th_late_a th_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xth_late_cap th_late_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xth_late2_n th_late th_late_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xth_late2_p th_late th_late_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clk_th = NOR(th_b, th_late): it falls (the sampling instant) on th_b alone, through one
+* parallel NMOS, and rises only once th_late has fallen too.
+* The series PMOS are 6 um each so that the tracking edge stays sharp, and the 1/2 um first
+* inverter drives the NOR and the late copy.
+xth_nor_n1 clk_th th_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xth_nor_n2 clk_th th_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xth_nor_p1 th_nor_mid th_late vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xth_nor_p2 clk_th th_b th_nor_mid vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * wire estimate
 cth_wire clk_th vss 30f
 

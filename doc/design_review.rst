@@ -285,11 +285,16 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - serious
      - ``make memory-study`` measured the depth and named the mechanisms: the next level pulls an
        unresolved master, and the slave's held decision kicks the master. The preamp's overload
-       adds nothing on the slice alone with 15 fF of wiring, so no clamp was added. The circuit
-       repair (the T/H's tracking edge later than the master's resolution) is open.
+       adds nothing on the slice alone with 15 fF of wiring, so no clamp was added. The clock
+       buffer now starts the T/H's tracking 0.65 ns later at tt (a late copy of th_b, 0.9 to
+       1.5 ns after the latch edge over the corners), which takes the next level's pull out of
+       the trips at tt and leaves the preamp's recovery from the previous level, largest at
+       ss_hot. The rest of the spread was the time step at the sampling edge, which moved held
+       samples of +-300 mV by up to 1.2 mV; trim_taps forces time points there.
      - Project row ``decision_memory`` (decision bench, at most 0.5 mV at every corner), on
        ``signoff/pending`` with its best figure; ``make trim-taps-orders`` for trim_taps' two
-       orders; ``signoff/pending`` (trim_step_spread).
+       orders (every trip within 0.125 mV); studies/startup_drift.sp and
+       startup_drift_grid.sp for the time step.
    * - 33
      - The model's settling came from an AC pole and cannot describe the settling bench's error.
      - serious
@@ -323,15 +328,17 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - One conditioning sample does not remove the order of levels.
      - serious
      - The memory study shows the order acts through the next level's pull on an unresolved
-       master, not the levels before, so conditioning samples do not remove it.
-     - ``make memory-study`` (design notes, Trip memory).
+       master, not the levels before, so conditioning samples do not remove it. The later
+       tracking edge removes that pull at tt (comparator 4's order difference 0.19 mV).
+     - ``make memory-study``; memory_order (design notes, Trip memory).
    * - 39
      - The CI budget's arithmetic: one comparator a process cannot hide the decision latency.
      - serious
-     - trim_taps can run in chains of codes, each process interleaving all seven comparators. The
-       chains move trips by up to 0.9 mV against one transient where their levels differ, so CI
-       keeps one transient.
-     - ``benches/trim_taps.py --chains``; ``signoff/pending`` (ci_time).
+     - trim_taps runs in eight processes, two groups of neighbouring comparators (four and three,
+       so that each process hides the decision latency) times four chains of codes. Without the
+       grid at the sampling edge the chains moved trips by up to 0.9 mV; with it the two orders
+       of the split agree within 0.125 mV.
+     - ``benches/trim_taps.py --groups 2 --chains 4`` in CI; ``signoff/pending`` (ci_time).
    * - 40
      - A listed top cell hides its children.
      - serious

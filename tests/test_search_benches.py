@@ -127,7 +127,7 @@ def test_decision_bench_reads_the_memory_it_was_given(monkeypatch, capsys):
     import decision
     monkeypatch.setattr(decision, "Environment", FakeEnvironment)
     monkeypatch.setattr(decision, "ConverterSession", MemorySession)
-    decision.main()
+    decision.main([])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     tolerance = decision.RESOLUTION_MV + 1e-9
     assert float(printed["memory_c1_mv"]) == pytest.approx(1.2, abs=tolerance)
@@ -181,3 +181,47 @@ def test_trim_taps_chains_hold_every_code_once_walking_away_from_the_default():
     assert trim_taps.code_chains(1) == [[4, 5, 6, 7, 3, 2, 1, 0]]
     with pytest.raises(MeasurementError):
         trim_taps.code_chains(3)
+
+
+def test_grid_forces_points_every_10_ps_around_every_sampling_edge():
+    line = " ".join(converter.grid_source()[0].split("\n+ "))
+    assert line.startswith("vgrid grid 0 pwl(") and line.endswith(") r=0")
+    values = line[line.index("(") + 1:line.rindex(")")].split()
+    times = [float(value) for value in values[0::2]]
+    assert times == sorted(times) and times[0] == 0.0 and times[-1] == pytest.approx(converter.PERIOD)
+    window = [t for t in times if 0 < t < converter.PERIOD]
+    # 0.4 to 1.0 ns at 10 ps: 61 points, so a 20 ps grid or a window off by a factor fails
+    assert len(window) == 61
+    assert window[0] == pytest.approx(0.4e-9) and window[-1] == pytest.approx(1.0e-9)
+    assert np.diff(window) == pytest.approx(10e-12)
+
+
+class GridSession(FakeSession):
+    """Records the grid option that a bench asked for."""
+
+    asked = []
+
+    def __init__(self, environment, name, vectors, backend, codes=None, **options):
+        super().__init__(environment, name, vectors, backend, codes=codes)
+        GridSession.asked.append(options.get("grid"))
+
+
+@pytest.mark.parametrize("arguments, expected", [([], True), (["--no-grid"], False)])
+def test_trim_taps_asks_for_the_grid_unless_told_not_to(monkeypatch, capsys, tmp_path, arguments, expected):
+    monkeypatch.setattr(FakeEnvironment, "folder", str(tmp_path))
+    monkeypatch.setattr(trim_taps, "Environment", FakeEnvironment)
+    monkeypatch.setattr(trim_taps, "ConverterSession", GridSession)
+    monkeypatch.setattr(trim_taps.concurrent.futures, "ProcessPoolExecutor", InlinePool)
+    GridSession.asked = []
+    trim_taps.main(arguments + ["--chains", "2"])
+    assert GridSession.asked == [expected, expected]
+
+
+@pytest.mark.parametrize("arguments, expected", [([], False), (["--grid"], True)])
+def test_decision_asks_for_the_grid_only_when_told(monkeypatch, capsys, arguments, expected):
+    import decision
+    monkeypatch.setattr(decision, "Environment", FakeEnvironment)
+    monkeypatch.setattr(decision, "ConverterSession", GridSession)
+    GridSession.asked = []
+    decision.main(arguments)
+    assert GridSession.asked == [expected]

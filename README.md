@@ -233,26 +233,28 @@ mismatch samples at tt its untrimmed trips lie within 0.05 mV of those found at 
 trtol = 1 at 50 ps.
 
 A trip figure carries half its search's resolution either way (scan 2.5 mV, trimmed trips and the
-decision bench 0.25 mV, trim_taps 0.1 mV), and the levels before it move it by up to 0.9 mV at
-comparator 4 on the final front end (1.7 mV on the first): the order of the levels in a pass,
-and one-clock against two-clock windows, each move it that much. DNL and trim steps are
-differences of trips found in the same order, but that memory does not cancel in them as
-hoped: trim_taps' steps spread from 6.3 to 8.4 mV over the variants tried (design notes),
-beyond the resolution, while the released version gave 7.05 to 7.75 mV in two whole runs; the
-cause of the spread is open. The decision bench's quiet and after-full-scale trips
-show the memory of a full-scale sample.
+decision bench 0.25 mV, trim_taps 0.1 mV). Two more things moved trips, and both are now dealt
+with in trim_taps (design notes, Trip memory):
 
-`make memory-study` (run on the slice as first drawn, commit 310995a) found that the order of the
-levels acts through the level after a decision, not the levels before it. The T/H starts to track the next level 0.54 ns after the latch edge,
-while a master with a trip-level input is still near balance, and the next level's swing decides
-it. At tt comparator 4's order difference stays 0.80 to 0.89 mV with none to three conditioning
-samples, and falls to 0.09 mV when one more clock of the same level follows the decided sample
-(design notes, Trip memory). A trip therefore carries the level after it as well as the levels
-before it, and trim_taps' steps, whose neighbouring levels differ between codes, carry both.
-At half the step (25 ps with trtol = 1) that study's trips of comparator 4 did not move, but
-those of comparators 1 and 7 moved by up to 0.84 and 0.19 mV, so the 50 ps step is not the
-0.05 mV setting for the outer comparators on the drawn slice that the first front end's study
-found it to be.
+- The level after a decision. `make memory-study` (run on the slice as first drawn, commit
+  310995a) found that the order of the levels acts through the level after a decision: the T/H
+  started to track the next level 0.54 ns after the latch edge, while a master with a
+  trip-level input was still near balance, and the next level's swing decided it (comparator 4's
+  order difference 0.80 to 0.89 mV at tt). The clock buffer now starts the tracking phase 0.9
+  (ff_cold) to 1.5 ns (ss_cold) after the latch edge, which leaves comparator 4's order
+  difference at 0.19 mV at tt (memory_order), the memory of the previous level. That memory
+  grows at the slow corners, where the preamp has less time to recover (decision_memory, on
+  signoff/pending).
+- The time step at the sampling edge. With a 50 ps largest step and trtol = 1 the held level of a
+  periodic +-300 mV input wanders by up to 1.2 mV from sample to sample (studies/startup_drift.sp,
+  tt), and a smaller step does not cure it (25 ps no better, 12.5 ps still 0.4 mV off). Time
+  points forced every 10 ps from 0.4 to 1.0 ns after each falling clock edge, as the model bench
+  already did, hold it within 0.03 mV (startup_drift_grid.sp). trim_taps forces them; the
+  decision, trim and near_threshold benches do not yet (the decision bench with them,
+  decision_grid, gives the same decision_overdrive and memory figures within 0.25 mV).
+
+With both, trim_taps' two orders of levels give every trip within 0.125 mV of each other, and
+trim_taps runs in eight processes (trim_taps, `--groups 2 --chains 4`).
 
 ## The drawn slice
 

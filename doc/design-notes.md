@@ -755,6 +755,119 @@ happen to balance the kick, and the converter study, which runs the extracted sl
 see it. The slave should still wait for the master, with its clock device driven later than the
 master's, before the schematic is trusted for this.
 
+### A later tracking edge for the T/H
+
+The first repair tried was the timing one: the T/H starts to track later, so that the next level
+reaches the preamp only once a trip-level master has had longer to resolve. A late copy of th_b
+in the clock buffer (an inverter whose pull-up is a current source from bias_p, into its own node
+and a 2 x 2 um MIM capacitor, then an inverter) and a NOR of th_b and that copy in place of the
+last inverter delay clk_th's rising edge only; its falling edge, the sampling instant, still
+follows th_b through one NMOS. `studies/clock_timing.sp` measures the edges (schematic front end
+and clock buffer, extracted slices, 5 ps step), the switch gate's rise after the latch clocks'
+rising crossing and the switch gate's high time, with the original driver and two sizes of the
+current source (2/16 and 1/4 of the 50 uA diode):
+
+| Corner | Gate rise after the latch edge: original, 8 um, 4 um source | Gate high (track window): original, 8 um, 4 um |
+|---|---|---|
+| tt | 0.49, 1.14, 1.60 ns | 2.46, 1.83, 1.37 ns |
+| ff_cold | 0.40, 0.91, 1.28 ns | 2.46, 1.97, 1.60 ns |
+| ss_hot | 0.60, 1.41, 1.98 ns | 2.44, 1.65, 1.08 ns |
+| ss_cold | 0.56, 1.50, 2.08 ns | 2.50, 1.58, 1.01 ns |
+
+With the 4 um source the front end no longer settles in the shorter window: front_end_memory read
+1.48 mV at ss_cold (0.4 allowed, 0.25 before). With the 8 um source it read 0.11 (tt), 0.14
+(ss_hot), 0.015 (ff_cold) and 0.27 mV (ss_cold), and settling 0.61 to 1.45 mV (memory and
+settling benches, schematic front end). The trips (memory_order, which is memory_study with no
+conditioning samples: 50 ps with trtol = 1, trips to 0.05 mV, first drawing extracted), in mV,
+levels up and levels down:
+
+| Corner, driver | Comparator 1 | Comparator 4 | Comparator 7 |
+|---|---|---|---|
+| tt, original | -290.77, -291.28 | 4.22, 5.02 | 300.42, 300.14 |
+| tt, 8 um | -290.23, -290.18 | 4.76, 4.57 | 299.88, 300.31 |
+| tt, 4 um | -290.60, -290.51 | 5.04, 4.34 | 300.12, 300.44 |
+| ss_cold, original | -284.02, -284.11 | 4.36, 4.27 | 293.86, 293.77 |
+| ss_cold, 8 um | -284.60, -284.37 | 5.18, 3.59 | 293.84, 294.35 |
+
+At tt comparator 4's order difference falls from -0.80 to +0.19 mV with the 8 um source and
+turns to +0.70 mV with the 4 um one; at ss_cold it grows from +0.09 to +1.59 mV. The sign tells
+the two mechanisms apart. In the up order comparator 4 follows comparator 1's level (300 mV
+below) and is followed by comparator 7's (300 mV above): the next level's pull lowers its up trip
+(a negative difference), while a memory of the previous level raises it (a positive one). The
+later edge removes the pull and leaves the preamp less time after the T/H moves to recover from
+the previous level, so the memory grows. The decision bench (first drawing extracted, 50 ps with
+trtol = 1, trips to 0.125 mV), original driver against the 8 um source:
+
+| Corner | memory_mv | Comparator 4 after +400, quiet, after -400 mV | min_overdrive_mv |
+|---|---|---|---|
+| tt | 1.125, 0.625 | 4.000, 4.125, 5.250 and 4.500, 4.625, 5.000 | 0.5, 1.0 |
+| ss_cold | 1.125, 1.625 | 4.000, 4.125, 4.750 and 3.500, 4.375, 5.250 | 2.0, 2.0 |
+| ss_hot | 0.875, 2.125 | 4.250, 4.375, 5.250 and 3.750, 4.875, 6.000 | 0.5, 2.0 |
+| ff_cold | 2.625, 0.375 | 3.000, 3.375, 5.750 and 4.500, 4.375, 4.750 | 1.0, 0.5 |
+
+The worst memory falls from 2.625 to 2.125 mV and moves from ff_cold, where the next level's pull
+dominated, to ss_hot, where the slow preamp's recovery does; decision_overdrive stays within its
+2 mV at every corner, at 2.0 mV at ss_cold and ss_hot.
+
+On the slice the idle clock device of the master carries 10 to 19 nA during regeneration against
+the 62 uA of the hold device (latch_isolation, a study deck, tt, ss_hot and ff_cold), so the
+next level does not reach a regenerating master through a DC current in its input pair; it
+arrives through capacitance, the input pair's gate-drain overlap and its floating source node,
+less what the first drawing's wiring from pre_p to master_p (1.63 fF) happens to cancel. A later
+edge cannot serve both mechanisms inside one 5 ns period: the preamp needs the time after the
+T/H moves and the master needs the time before it. What would serve both lies in the slice: the
+master's input pair neutralised (a copy of its gate-drain capacitance cross-coupled) or cut off
+from the preamp while it regenerates, and a preamp that recovers faster (the 400 MHz aimed at
+for ss_hot, or its outputs equalised by a strong switch while the T/H tracks), each a change to
+the drawn slice. The 8 um driver is kept because the trim is found at tt, where it takes the
+pull out of the trips (next section), and because it lowers the worst memory figure.
+
+### The time step at the sampling edge
+
+With the later tracking edge the order of the levels no longer moved comparator 4 at tt, but
+comparators 1 and 7 still moved with the time step: their trips (memory_order, tt, 8 um source)
+read -290.23 and 299.88 mV at 50 ps, -290.13 and 300.73 mV at 25 ps and -290.51 and 300.35 mV at
+12.5 ps in the up order, while comparator 4 read 4.758 mV at all three. trim_taps on the same
+design read a largest step of 7.95 mV (up) and 8.05 mV (down) at 50 ps, with single trips
+0.5 mV apart between the orders and the steps of one comparator scattered by 0.22 mV (standard
+deviation), and 8.75 mV when split into eight processes at 25 ps.
+
+`studies/startup_drift.sp` shows why. The converter at tt, 50 ps with trtol = 1, takes a
+periodic input alternating between -300 and +300 mV, and the buffer output is read 0.1 ns before
+every decision. In steady state every sample of one sign should hold the same level, and from
+clock 60 on they wander by 0.74 mV (positive) and 0.83 mV (negative), 1.19 mV over all ten
+positive samples read. `studies/startup_drift_grid.sp` forces a time point every 10 ps from 0.25
+to 0.80 ns after each falling clock edge, where the switch gate falls; there the same samples
+settle smoothly, by 0.32 mV over the first 60 clocks while the buffer's tail bias (pbias, behind
+its 5 pF filter) moves by 0.3 mV from the operating point to its switching average, and then agree within 0.02 and 0.03 mV. So the integration error at the
+switch's opening edge, which the model bench already avoids with such a grid (Held gain and
+memory against the time step, below), moves every held sample of a large level by up to about
+1 mV, and a smaller step does not remove it (25 ps is no better than 50 ps, 12.5 ps still moves
+the outer trips by 0.4 mV). Comparator 4, whose held level is near zero, does not see it.
+
+The converter session now has the model bench's grid, 10 ps from 0.4 to 1.0 ns after each
+falling clock edge, as an option, and trim_taps uses it. The bias filter's settling is over
+before the first code's bisection narrows: a wide search takes about 126 clocks, and from clock
+60 on the held level moves by 0.03 mV or less.
+
+### trim_taps reproducible and split
+
+With the 8 um driver and the grid, trim_taps' trips no longer depend on the order of its levels
+or on the process they run in. Split into eight processes (comparators 1 to 4 and 5 to 7, each
+group walking the codes in four chains, `--groups 2 --chains 4`, 50 ps with trtol = 1, trips to
+0.1 mV, tt, first drawing extracted):
+
+| Run | step_max_mv | range_mv | Clocks | CPU s | Wall |
+|---|---|---|---|---|---|
+| levels up (trim_taps_split) | 7.70 | 29.188 | 856 | 3,475 | 9.8 min with about ten runs on eight cores |
+| levels down (trim_taps_split_down) | 7.75 | 29.188 | | | |
+
+Every trip of the two orders lies within 0.125 mV of the other's (56 trips), and each
+comparator's steps lie within 0.1 to 0.2 mV of its own mean (7.62 mV at comparator 1, 7.30 mV
+at comparator 4), against 6.65 to 8.75 mV without the grid. The larger mean steps of comparators
+1 and 2 (7.62 and 7.47 mV against 7.30 to 7.40 mV for the others) repeat in both orders, so they
+belong to the circuit; their cause was not studied.
+
 ### Limiting the preamp's overload
 
 The slice has two clocks, lclk and lclkb, the clock buffer's CML pair with loads to vss. Their
