@@ -42,10 +42,16 @@ samples at tt. "Every corner" means tt, ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
 ff_cold (1.89 V, -20 C), with the resistors and capacitors at their matching corner. A trip
 figure carries its search's resolution (see Trip accuracy).
 
-The whole run of commit 449d7e9 (`.ci/run` in a fresh clone, empty HOME, all eight cores, 54.8
-minutes) gave every row below the same figure, on the same slice and netlist, except
-dnl_trimmed (0.0295 to 0.0529 LSB over the 8 samples, worst 0.053) and decision_overdrive at tt
-and ss_hot (0.5 mV). It also ran the project row decision_memory, which misses (below).
+The whole run of commit 4b9fb56 (`.ci/run` in a fresh clone, empty HOME, all eight cores, 44.0
+minutes), which has the later tracking edge of the T/H and trim_taps split with the sampling-edge
+grid, gave every row below the same figure as the runs above, except: trim_step 7.70 and
+trim_range 29.19 mV (trim_taps, the split; one transient reads 7.65 and 29.10 mV in either order),
+dnl_trimmed 0.019 to 0.030 LSB (worst 0.030), dnl_untrimmed 0.073 to 0.195 LSB (worst 0.195),
+buffer_settling 0.61 (ff_cold) to 1.45 mV (ss_cold), power 14.16 mW, sndr_model 18.72 (ff_cold)
+to 19.61 dB, model_agreement 0.00 dB, gain_ratio 0.981 to 1.038, front_end_memory 0.015 to 0.258
+mV and decision_overdrive 0.5 (ff_cold) to 2.0 mV (ss_cold and ss_hot), and the project row
+decision_memory, which still misses (0.375 to 2.125 mV, below). The rows in the tables keep the
+figures of the earlier runs where those differ.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
@@ -54,8 +60,8 @@ and ss_hot (0.5 mV). It also ran the project row decision_memory, which misses (
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
 | dnl_trimmed | 0.2 LSB | 0.054 LSB worst of 8 samples (0.024 to 0.054), 0.146 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
-| trim_step | 8.0 mV | 7.75 mV, 0.25 mV margin, steps from 7.05 to 7.75 mV; trips to 0.1 mV at 50 ps with trtol = 1, levels going up; going down the same bench reads 8.35 mV (signoff/pending, trim_step_spread) | trim_taps, tt (extracted slice) |
-| trim_range | 28 mV | 28.80 mV, 0.80 mV margin, same run and trips | trim_taps, tt (extracted slice) |
+| trim_step | 8.0 mV | 7.70 mV, 0.30 mV margin, steps from 7.19 to 7.70 mV; trips to 0.1 mV at 50 ps with trtol = 1 and time points forced at the sampling edges, eight processes; the levels going down read 7.75 mV, one transient 7.65 mV in either order (run of commit 4b9fb56) | trim_taps, tt (extracted slice) |
+| trim_range | 28 mV | 29.19 mV, 1.19 mV margin, same run and trips; 29.19 mV going down, 29.10 mV in one transient | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz, 295 MHz margin | track_ac, every corner (schematic front end, extracted slices as load) |
 | buffer_settling | 12.5 mV | 0.60 (ff_cold) to 1.34 mV (ss_cold), 25 ps step (0.602 against 0.606 mV at 10 ps, ff_cold) | settling, every corner (schematic front end, extracted slices as load) |
 | slice_decision | 0 wrong | 0 at every corner at 3 mV past the quiet trip (trips to 0.25 mV at 50 ps with trtol = 1, two-clock windows) | decision (extracted slice) |
@@ -88,17 +94,16 @@ unless a corner is named.
 | near_threshold_codes: code bits neither 0 nor 1 | 0 | 0, on a ramp of 5 mV steps with one level 5 uV above comparator 7's trip searched to 1 uV (at 50 ps with trtol = 1, which agrees with 5 ps to 0.05 mV; codes 6666767777: the near level decided 7 and then 6) | near_threshold, ss_hot (extracted slice, 50 ps step, trtol = 1) |
 | slice_preamp_gain (comparator_slice.toml) | 3 | 3.33 (ff_cold) to 5.63 | slice_gain (extracted) |
 
-Other figures of the same run: the decision bench's trips searched right after an opposite
-full-scale sample lie 0.4 (ff_cold) to 1.6 mV (ss_cold) from the quiet ones at comparators 1, 4 and 7
-(decision, extracted slice, both searches to 0.25 mV at 50 ps with trtol = 1). The trim
+Other figures: the decision bench's trips searched right after a full-scale sample of either
+sign lie at most 0.375 (ff_cold), 0.625 (tt), 1.625 (ss_cold) and 2.125 mV (ss_hot) from the
+quiet ones at comparators 1, 4 and 7 (decision_memory, the run of commit 4b9fb56, extracted
+slice, searches to 0.25 mV at 50 ps with trtol = 1). The trim
 bench seeds its scan within 6.3 to 16.3 mV of the untrimmed trips (bracket +-20 mV) and its
 trimmed search within 1.1 to 2.1 mV of the trimmed trips (bracket +-4 mV); no search widened
 (trim, tt, 8 samples, extracted slice).
 The design review (row 20) asked the final front end for a largest trim step of at most 7.8 mV
-and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps read 7.75 and
-28.80 mV, so the step meets that target and the range misses it by 0.2 mV (trim_taps, tt,
-extracted slice, the version with nominal-step seeds and a +-16 mV first bracket, which gave the
-same figures in the runs of commits a358ec1 and eaa0fc1). A comparator's therm output settles 0.64 (ss_hot), 0.71 (ss_cold), 0.84 (tt) and 1.03 ns
+and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps reads 7.70 and
+29.19 mV (the run of commit 4b9fb56, split, grid forced), so both targets are met. A comparator's therm output settles 0.64 (ss_hot), 0.71 (ss_cold), 0.84 (tt) and 1.03 ns
 (ff_cold) before the falling edge of clk_digital that captures it, with the input alternating
 between -350 and +350 mV so that comparators 1 and 7 see 50 mV of overdrive (capture_margin, a
 study bench outside CI, extracted slice, 20 ps step, trtol = 1; 0.645 ns at ss_hot with a 10 ps
@@ -138,20 +143,25 @@ common mode moved; the front-end repairs (design review rows 17 and 18) mended b
 
 ### Simulation cost
 
-The run of commit 449d7e9 took 54.8 minutes of CI's own time on this 8-core machine. The jobs
-started in the order of the rows, trim_taps first, and its one transient was the longest job:
+The run of commit 4b9fb56 took 44.0 minutes of CI's own time on this 8-core machine (2,639 s
+by `.ci/run`'s own stamps, 288 core minutes of user time in all). The jobs started in the order
+of the rows: the four ramps, the first three trim samples and trim_taps, whose eight processes
+shared the eight cores with seven other jobs, so that it was still the longest job:
 
-| Bench | Jobs | Wall time a job | Core minutes (command benches) |
+| Bench | Jobs | Wall time a job | Core minutes (command benches, ngspice's own CPU) |
 |---|---|---|---|
-| trim_taps | 1 | 52 min | 47 (649 clocks) |
-| decision | 4 corners | 14 to 20 min | 65 (193 clocks a corner) |
-| trim | 8 samples | 13 to 16 min | 108 |
-| ramp | 4 corners | 13 to 16 min | |
-| sine64 | 1 | 8 min | |
-| fe_op, model, near_threshold, near_trip | | 1 to 3 min | 11 (model, near_threshold, near_trip) |
+| trim_taps | 1, eight processes | 25.1 min | 100 (856 clocks); 58 on a machine less loaded |
+| trim | 8 samples | 18 to 19 min (the first three), 10 to 11 (the rest) | 72 (330 clocks a sample) |
+| ramp | 4 corners | 18 to 20 min | |
+| decision | 4 corners | 10 to 13 min | 44 (193 to 225 clocks a corner) |
+| sine64 | 1 | 5 min | |
+| fe_op, model, near_threshold, near_trip, flow, settling | | 1 to 3 min | 9 (model, near_threshold, near_trip) |
 
-Held to two cores the run would need about 145 minutes (its core minutes over two); that was not
-run here (signoff/pending, ci_time).
+One job runs over 20 minutes and two kinds come close: trim_taps (25.1), and the ramps and the
+first trim samples, which share the machine with trim_taps' eight processes. Held to two cores
+the run would need about 145 to 150 minutes (its core minutes over two); that was not run here
+(signoff/pending, ci_time). The run of commit 449d7e9, with trim_taps in one transient, took 54.8
+minutes, trim_taps 52 of them.
 
 Every search bench runs each of its searches in one continuous transient and prints the clocks
 it simulates and the CPU seconds of its ngspice runs. The whole `.ci/run` held to two cores
@@ -340,13 +350,11 @@ repaired slice with its fingers merged into the schematic's devices):
 | four chains, up, 25 ps | 8.250 | 28.350 | 6.650 | 820, 3,469 |
 | four chains, down, 50 ps, decided on the first clock of two | 8.250 | 28.919 | 6.675 | 820 |
 
-The chains reproduce the one-transient trips of codes 4 and 5 exactly, where their levels are the
-same, and move the others by up to 0.9 mV, and 25 ps moves the outer comparators' trips by up to
-1.1 mV against 50 ps. So the trips on this drawing carry their history and the time step by more
-than the row's margin, and the first drawing's 7.75 mV (below) is one deterministic run of one
-variant, not a figure that the search reproduces: on the first drawing itself the levels going
-down read 8.35 and 29.05 mV against the CI bench's 7.75 and 28.80 mV (trim_taps_down and trim_taps,
-tt, commit 449d7e9). That is open (signoff/pending, trim_step_spread).
+Those variants ran before the T/H's later tracking edge and without time points forced at the
+sampling edges. With both (commit 4b9fb56 and this drawing's layout and reducer files, in a
+separate work tree), trim_taps split into eight processes reads 7.825 and 29.081 mV on it (levels
+up, tt), inside both rows. Its other order and the other converter benches have not been run on
+it, so it stays out of the converter for now (signoff/pending, slice_layout_repair).
 
 ### The reduced netlist
 

@@ -860,9 +860,16 @@ group walking the codes in four chains, `--groups 2 --chains 4`, 50 ps with trto
 | Run | step_max_mv | range_mv | Clocks | CPU s | Wall |
 |---|---|---|---|---|---|
 | levels up (trim_taps_split) | 7.70 | 29.188 | 856 | 3,475 | 9.8 min with about ten runs on eight cores |
-| levels down (trim_taps_split_down) | 7.75 | 29.188 | | | |
+| levels down (trim_taps_split_down) | 7.75 | 29.188 | 856 | 4,199 | 16.4 min with about fourteen runs |
 
-Every trip of the two orders lies within 0.125 mV of the other's (56 trips), and each
+In one transient (trim_taps_one and trim_taps_down, the grid forced, 649 clocks, 2,892 and
+2,935 CPU s) both orders read 7.65 and 29.10 mV, with every trip within 0.16 mV of the other
+order's. The split moves single trips by up to 0.19 mV against the one transient in the same
+order (comparators 3 and 7), a little under two resolutions, while trim_step moves by +0.05 mV
+and trim_range by +0.09 mV, both within the search's 0.1 mV, so CI runs the split. A second
+whole run of the split gave every trip again to the last digit.
+
+Every trip of the split's two orders lies within 0.125 mV of the other's (56 trips), and each
 comparator's steps lie within 0.1 to 0.2 mV of its own mean (7.62 mV at comparator 1, 7.30 mV
 at comparator 4), against 6.65 to 8.75 mV without the grid. The larger mean steps of comparators
 1 and 2 (7.62 and 7.47 mV against 7.30 to 7.40 mV for the others) repeat in both orders, so they
@@ -1067,6 +1074,12 @@ a locked row that was met may not be missed, the converter benches keep the firs
 merged netlist, whose deterministic run gives 7.75 mV, and the repaired drawing stays in the
 history (commit 880b120) until the trips are reproducible. The guard-clock variant in the same
 order as CI (levels up) was stopped before it finished and gave no figure.
+
+With the later tracking edge and the sampling-edge grid, the repaired drawing and its
+per-device netlist (the layout and reducer files of commit 449d7e9's parent, on commit 4b9fb56,
+in a separate work tree) read 7.825 mV and 29.081 mV (trim_taps split, levels up, tt), inside
+both rows; its trips lie 0.06 to 0.62 mV above the first drawing's. Its other order and the other
+converter benches were not run on it, so it is still not in the converter.
 
 ### The decision bench's memory figure
 
