@@ -352,9 +352,11 @@ repaired slice with its fingers merged into the schematic's devices):
 
 Those variants ran before the T/H's later tracking edge and without time points forced at the
 sampling edges. With both (commit 4b9fb56 and this drawing's layout and reducer files, in a
-separate work tree), trim_taps split into eight processes reads 7.825 and 29.081 mV on it (levels
-up, tt), inside both rows. Its other order and the other converter benches have not been run on
-it, so it stays out of the converter for now (signoff/pending, slice_layout_repair).
+separate work tree), trim_taps split into eight processes reads 7.825 and 29.081 mV on it with
+the levels up and 7.75 and 28.931 mV with them down (tt), inside both rows, and the decision
+bench reads 0.875 mV of memory at ss_cold and ss_hot (1.625 and 2.125 mV on the first drawing).
+Its ramps, trim samples, sine64, fe_op and the decision bench at tt and ff_cold have not been run
+on it, so it stays out of the converter for now (signoff/pending, slice_layout_repair).
 
 ### The reduced netlist
 

@@ -1078,8 +1078,15 @@ order as CI (levels up) was stopped before it finished and gave no figure.
 With the later tracking edge and the sampling-edge grid, the repaired drawing and its
 per-device netlist (the layout and reducer files of commit 449d7e9's parent, on commit 4b9fb56,
 in a separate work tree) read 7.825 mV and 29.081 mV (trim_taps split, levels up, tt), inside
-both rows; its trips lie 0.06 to 0.62 mV above the first drawing's. Its other order and the other
-converter benches were not run on it, so it is still not in the converter.
+both rows; its trips lie 0.06 to 0.62 mV above the first drawing's. Levels down it reads 7.75
+and 28.931 mV, within 0.2 mV of the up order in both figures, but single trips of comparators 2,
+3 and 6 lie about 0.31 mV higher in the up order at every code (0.375 mV at most), an order
+effect three times the first drawing's that cancels in the steps. The decision bench on it (no
+grid) reads memory_mv 0.875 mV at ss_cold and at ss_hot (1.625 and 2.125 mV on the first
+drawing) and decision_overdrive 1.0 and 2.0 mV, so its faster preamp (328 against 276 MHz at
+ss_hot) shortens the recovery that the later tracking edge exposed. Its ramps, trim samples,
+sine64, fe_op and the decision bench at tt and ff_cold were not run on it, so it is still not in
+the converter.
 
 ### The decision bench's memory figure
 
