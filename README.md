@@ -354,9 +354,10 @@ Those variants ran before the T/H's later tracking edge and without time points 
 sampling edges. With both (commit 4b9fb56 and this drawing's layout and reducer files, in a
 separate work tree), trim_taps split into eight processes reads 7.825 and 29.081 mV on it with
 the levels up and 7.75 and 28.931 mV with them down (tt), inside both rows, and the decision
-bench reads 0.875 mV of memory at ss_cold and ss_hot (1.625 and 2.125 mV on the first drawing).
-Its ramps, trim samples, sine64, fe_op and the decision bench at tt and ff_cold have not been run
-on it, so it stays out of the converter for now (signoff/pending, slice_layout_repair).
+bench reads 1.125 (tt) and 0.875 mV (ss_cold, ss_hot and ff_cold) of memory, against 0.375 to
+2.125 mV on the first drawing. Its ramps, fe_op and sine64 meet their rows; its trim samples,
+near_threshold, near_trip and faults have not been run on it, nor a whole sign-off, so it stays
+out of the converter for now (signoff/pending, slice_layout_repair).
 
 ### The reduced netlist
 

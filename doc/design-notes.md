@@ -1084,9 +1084,13 @@ and 28.931 mV, within 0.2 mV of the up order in both figures, but single trips o
 effect three times the first drawing's that cancels in the steps. The decision bench on it (no
 grid) reads memory_mv 0.875 mV at ss_cold and at ss_hot (1.625 and 2.125 mV on the first
 drawing) and decision_overdrive 1.0 and 2.0 mV, so its faster preamp (328 against 276 MHz at
-ss_hot) shortens the recovery that the later tracking edge exposed. Its ramps, trim samples,
-sine64, fe_op and the decision bench at tt and ff_cold were not run on it, so it is still not in
-the converter.
+ss_hot) shortens the recovery that the later tracking edge exposed. At tt and ff_cold it reads
+1.125 and 0.875 mV (0.625 and 0.375 mV on the first drawing), so its worst memory is 1.125 mV
+against the first drawing's 2.125 mV, with decision_overdrive 1.0 and 0.5 mV. Its ramps meet
+every ramp row at every corner, fe_op its gain rows (preamp gain 3.43 at ff_cold, gain_ratio
+0.981 to 1.040) and sine64 14.18 mW and a model agreement of 0.027 dB (signoff sim of ramp, fe_op,
+decision and sine64 in the same work tree). Its trim samples, near_threshold, near_trip and the
+faults were not run on it, nor a whole `signoff run`, so it is still not in the converter.
 
 ### The decision bench's memory figure
 
