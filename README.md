@@ -31,45 +31,35 @@ resistor corner so that G x H stays within 5% of gain_ref at every corner and cr
 ## Results
 
 Every figure below comes from ngspice, the model, Icarus or OpenROAD through the bench named, in
-one whole `signoff run` of `signoff/lestrel.toml` (commit eaa0fc1, in a fresh clone on six cores
-of this machine, with an empty HOME), except the ramp rows, which come from the run of commit
-5d9a846 after the ramp went back to trtol = 1 (the run of eaa0fc1 missed ramp_inner_codes at
-ff_cold, see Trip accuracy). The analog circuits are the same in both. The
-comparator slice is the extracted one in every converter bench (ramp, trim, trim_taps, decision,
-near_trip, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder and
-clock buffer are schematics with estimated wire loads. The mismatch rows take 8 fixed-seed
+the whole run of commit 4b9fb56 (`.ci/run` in a fresh clone, empty HOME, all eight cores, 44.0
+minutes), which has the T/H's later tracking edge and trim_taps split with time points forced at
+the sampling edges. Rows whose figures did not change since the runs of commits eaa0fc1 and
+5d9a846 read the same there. The comparator slice is the extracted one (the first drawing, its
+fingers merged) in every converter bench (ramp, trim, trim_taps, decision, near_trip,
+near_threshold, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder
+and clock buffer are schematics with estimated wire loads. The mismatch rows take 8 fixed-seed
 samples at tt. "Every corner" means tt, ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C) and
 ff_cold (1.89 V, -20 C), with the resistors and capacitors at their matching corner. A trip
-figure carries its search's resolution (see Trip accuracy).
-
-The whole run of commit 4b9fb56 (`.ci/run` in a fresh clone, empty HOME, all eight cores, 44.0
-minutes), which has the later tracking edge of the T/H and trim_taps split with the sampling-edge
-grid, gave every row below the same figure as the runs above, except: trim_step 7.70 and
-trim_range 29.19 mV (trim_taps, the split; one transient reads 7.65 and 29.10 mV in either order),
-dnl_trimmed 0.019 to 0.030 LSB (worst 0.030), dnl_untrimmed 0.073 to 0.195 LSB (worst 0.195),
-buffer_settling 0.61 (ff_cold) to 1.45 mV (ss_cold), power 14.16 mW, sndr_model 18.72 (ff_cold)
-to 19.61 dB, model_agreement 0.00 dB, gain_ratio 0.981 to 1.038, front_end_memory 0.015 to 0.258
-mV and decision_overdrive 0.5 (ff_cold) to 2.0 mV (ss_cold and ss_hot), and the project row
-decision_memory, which still misses (0.375 to 2.125 mV, below). The rows in the tables keep the
-figures of the earlier runs where those differ.
+figure carries its search's resolution (see Trip accuracy). The project row decision_memory
+still misses (0.375 to 2.125 mV, below).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step, trtol = 1) |
 | function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice, 100 ps step, trtol = 1) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
-| dnl_trimmed | 0.2 LSB | 0.054 LSB worst of 8 samples (0.024 to 0.054), 0.146 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows (up to 0.47 mV against two-clock ones) | trim, tt (extracted slice) |
-| dnl_untrimmed (stretch) | 0.35 LSB | 0.239 LSB worst of 8 samples (0.060 to 0.239), 0.111 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
+| dnl_trimmed | 0.2 LSB | 0.030 LSB worst of 8 samples (0.019 to 0.030), 0.170 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows, no sampling-edge grid, levels interleaved up the comparators (the order of levels and the grid move a trip by up to about 1 mV, 0.01 LSB, far inside the margin) | trim, tt (extracted slice) |
+| dnl_untrimmed (stretch) | 0.35 LSB | 0.195 LSB worst of 8 samples (0.073 to 0.195), 0.155 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
 | trim_step | 8.0 mV | 7.70 mV, 0.30 mV margin, steps from 7.19 to 7.70 mV; trips to 0.1 mV at 50 ps with trtol = 1 and time points forced at the sampling edges, eight processes; the levels going down read 7.75 mV, one transient 7.65 mV in either order (run of commit 4b9fb56) | trim_taps, tt (extracted slice) |
 | trim_range | 28 mV | 29.19 mV, 1.19 mV margin, same run and trips; 29.19 mV going down, 29.10 mV in one transient | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz, 295 MHz margin | track_ac, every corner (schematic front end, extracted slices as load) |
-| buffer_settling | 12.5 mV | 0.60 (ff_cold) to 1.34 mV (ss_cold), 25 ps step (0.602 against 0.606 mV at 10 ps, ff_cold) | settling, every corner (schematic front end, extracted slices as load) |
+| buffer_settling | 12.5 mV | 0.61 (ff_cold) to 1.45 mV (ss_cold), 25 ps step (0.602 against 0.606 mV at 10 ps, ff_cold, before the later tracking edge) | settling, every corner (schematic front end, extracted slices as load) |
 | slice_decision | 0 wrong | 0 at every corner at 3 mV past the quiet trip (trips to 0.25 mV at 50 ps with trtol = 1, two-clock windows) | decision (extracted slice) |
-| power | 18 mW | 14.1 mW, 3.9 mW margin | sine64, tt (extracted slice, 50 ps step) |
+| power | 18 mW | 14.16 mW, 3.84 mW margin | sine64, tt (extracted slice, 50 ps step) |
 | hold_noise (stretch, .noise estimate) | 0.5 mV | 0.27 (ss_cold) to 0.32 mV (ss_hot) | noise, every corner (schematic front end, extracted slices as load) |
 | bubble_tolerance | 1 LSB | 1 LSB | encoder (Icarus) |
-| sndr_model | 17.5 dB | 18.71 (ff_cold) to 19.59 dB (ss_hot), 1.21 dB margin; 1,024 samples of 509 cycles, trim codes from typical (code 4 for all seven) | model, every corner (Python model; parameters from block simulations of the schematic front end with extracted slices) |
-| model_agreement | 1 dB | 0.197 dB (model 19.388 dB against the transistors' 19.585 dB), 0.80 dB margin | sine64, tt (extracted slice, 50 ps step; model from block simulations at tt, untrimmed) |
+| sndr_model | 17.5 dB | 18.72 (ff_cold) to 19.61 dB (ss_hot), 1.22 dB margin; 1,024 samples of 509 cycles, trim codes from typical (code 4 for all seven) | model, every corner (Python model; parameters from block simulations of the schematic front end with extracted slices) |
+| model_agreement | 1 dB | 0.000 dB (model and transistors both 19.388 dB), 1.0 dB margin | sine64, tt (extracted slice, 50 ps step; model from block simulations at tt, untrimmed) |
 | logic_bench | 0 failures | 0 failures in 10,309 checks | logic (Icarus, against the bench's own reference model) |
 | logic_reset | 0 outputs | 0 unknown outputs after reset | logic (Icarus) |
 | flow_violations | 0 | 0 (DRC, antenna and unrouted nets) | flow (OpenROAD, sky130hd, routed) |
@@ -82,10 +72,10 @@ unless a corner is named.
 |---|---|---|---|
 | ramp_inner_codes: wrong codes 25 mV from every threshold | 0 | 0 at every corner | ramp (extracted slice, 100 ps step, trtol = 1) |
 | ramp_judged_samples: fewest judged samples in a code | 5 | 10 at every corner | ramp (extracted slice) |
-| gain_ratio: G x H / gain_ref | 0.95 to 1.05 | 0.981 (ss_hot) to 1.040 (ff_cold), 0.010 margin; 10 ps step (1.039 at 5 ps, ff_cold) | fe_op (schematic front end, extracted slices as load) |
-| front_end_memory: +-300 mV held after full scale against after quiet samples | 0.4 mV | 0.03 (ff_cold) to 0.25 mV (ss_cold) | memory (schematic) |
+| gain_ratio: G x H / gain_ref | 0.95 to 1.05 | 0.981 (ss_hot) to 1.038 (ff_cold), 0.012 margin; 10 ps step (1.039 at 5 ps, ff_cold) | fe_op (schematic front end, extracted slices as load) |
+| front_end_memory: +-300 mV held after full scale against after quiet samples | 0.4 mV | 0.015 (ff_cold) to 0.258 mV (ss_cold), 0.142 mV margin | memory (schematic) |
 | bias_loop_overshoot, bias_tail_overshoot | 10% | 0% at every corner | bias_step (schematic) |
-| decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 1.0 (tt, ss_hot, ff_cold) to 2.0 mV (ss_cold), no margin at ss_cold; overdrives of 3, 2, 1 and 0.5 mV from quiet trips to 0.25 mV at 50 ps with trtol = 1 | decision (extracted slice) |
+| decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 0.5 (ff_cold), 1.0 (tt) and 2.0 mV (ss_cold, ss_hot), no margin at the slow corners; overdrives of 3, 2, 1 and 0.5 mV from quiet trips to 0.25 mV at 50 ps with trtol = 1, each overdrive level right after an opposite full-scale sample; the same figures with time points forced at the sampling edges (decision_grid); the order of the search was not varied, so at the slow corners, where it sits on its limit, it is a figure of this one search | decision (extracted slice) |
 | tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold (schematic front end) |
 | buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot, 2% margin) to 1.18 GHz | buffer_ac (schematic buffer, extracted slices as load) |
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
@@ -100,19 +90,19 @@ quiet ones at comparators 1, 4 and 7 (decision_memory, the run of commit 4b9fb56
 slice, searches to 0.25 mV at 50 ps with trtol = 1). The trim
 bench seeds its scan within 6.3 to 16.3 mV of the untrimmed trips (bracket +-20 mV) and its
 trimmed search within 1.1 to 2.1 mV of the trimmed trips (bracket +-4 mV); no search widened
-(trim, tt, 8 samples, extracted slice).
+(trim, tt, 8 samples, extracted slice, run of commit eaa0fc1; not read again since).
 The design review (row 20) asked the final front end for a largest trim step of at most 7.8 mV
 and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps reads 7.70 and
 29.19 mV (the run of commit 4b9fb56, split, grid forced), so both targets are met. A comparator's therm output settles 0.64 (ss_hot), 0.71 (ss_cold), 0.84 (tt) and 1.03 ns
 (ff_cold) before the falling edge of clk_digital that captures it, with the input alternating
 between -350 and +350 mV so that comparators 1 and 7 see 50 mV of overdrive (capture_margin, a
 study bench outside CI, extracted slice, 20 ps step, trtol = 1; 0.645 ns at ss_hot with a 10 ps
-step), less than the half period that
-the timing plan counted on (signoff/pending). The 64-sample sine at 97 MHz
-gives 19.59 dB (sine64, tt, extracted slice, 50 ps step), where an ideal quantizer sampling the source at the clock edges
-gives 19.61 dB.
+step, run before the T/H's later tracking edge, which does not drive the latch clocks), less than
+the half period that the timing plan counted on (signoff/pending). The 64-sample sine at 97 MHz
+gives 19.39 dB (sine64, tt, extracted slice, 50 ps step with trtol = 1, run of commit 4b9fb56),
+where an ideal quantizer sampling the source at the clock edges gives 19.61 dB.
 
-The drawn slice alone (`signoff run signoff/comparator_slice.toml`, the same run) ends
+The drawn slice alone (`signoff run signoff/comparator_slice.toml`, the run of commit 4b9fb56) ends
 `SIGNOFF PASS`: DRC clean, LVS match, extraction, its gain row at every corner and its layout
 fault caught.
 
@@ -143,8 +133,11 @@ common mode moved; the front-end repairs (design review rows 17 and 18) mended b
 
 ### Simulation cost
 
-The run of commit 4b9fb56 took 44.0 minutes of CI's own time on this 8-core machine (2,639 s
-by `.ci/run`'s own stamps, 288 core minutes of user time in all). The jobs started in the order
+The run of commit 66e8a10 (the same design, later documents) took 38.9 minutes of CI's own time
+on this 8-core machine (2,331 s by `.ci/run`'s own stamps, 262 core minutes of user time), with
+every figure equal to the run of commit 4b9fb56, which took 44.0 minutes (2,639 s, 288 core
+minutes) and whose jobs the table gives; in the later run trim_taps took 23.1 minutes and 91
+core minutes, the ramps 17 to 19 and decision 9 to 11. The jobs started in the order
 of the rows: the four ramps, the first three trim samples and trim_taps, whose eight processes
 shared the eight cores with seven other jobs, so that it was still the longest job:
 
@@ -252,7 +245,8 @@ with in trim_taps (design notes, Trip memory):
   trip-level input was still near balance, and the next level's swing decided it (comparator 4's
   order difference 0.80 to 0.89 mV at tt). The clock buffer now starts the tracking phase 0.9
   (ff_cold) to 1.5 ns (ss_cold) after the latch edge, which leaves comparator 4's order
-  difference at 0.19 mV at tt (memory_order), the memory of the previous level. That memory
+  difference at 0.19 mV at tt (memory_order: extracted first drawing, 50 ps with trtol = 1, trips to
+  0.05 mV, the same at 25 and 12.5 ps), the memory of the previous level. That memory
   grows at the slow corners, where the preamp has less time to recover (decision_memory, on
   signoff/pending).
 - The time step at the sampling edge. With a 50 ps largest step and trtol = 1 the held level of a
@@ -264,7 +258,8 @@ with in trim_taps (design notes, Trip memory):
   decision_grid, gives the same decision_overdrive and memory figures within 0.25 mV).
 
 With both, trim_taps' two orders of levels give every trip within 0.125 mV of each other, and
-trim_taps runs in eight processes (trim_taps, `--groups 2 --chains 4`).
+trim_taps runs in eight processes (trim_taps, `--groups 2 --chains 4`; tt, extracted first drawing,
+50 ps with trtol = 1 and the grid, trips to 0.1 mV; design notes, trim_taps reproducible and split).
 
 ## The drawn slice
 

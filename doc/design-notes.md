@@ -796,7 +796,8 @@ below) and is followed by comparator 7's (300 mV above): the next level's pull l
 (a negative difference), while a memory of the previous level raises it (a positive one). The
 later edge removes the pull and leaves the preamp less time after the T/H moves to recover from
 the previous level, so the memory grows. The decision bench (first drawing extracted, 50 ps with
-trtol = 1, trips to 0.125 mV), original driver against the 8 um source:
+trtol = 1, trips searched to 0.25 mV and printed as the middle of the last bracket, levels interleaved
+across comparators 1, 4 and 7 as the bench sets them), original driver against the 8 um source:
 
 | Corner | memory_mv | Comparator 4 after +400, quiet, after -400 mV | min_overdrive_mv |
 |---|---|---|---|
@@ -820,7 +821,7 @@ master's input pair neutralised (a copy of its gate-drain capacitance cross-coup
 from the preamp while it regenerates, and a preamp that recovers faster (the 400 MHz aimed at
 for ss_hot, or its outputs equalised by a strong switch while the T/H tracks), each a change to
 the drawn slice. The 8 um driver is kept because the trim is found at tt, where it takes the
-pull out of the trips (next section), and because it lowers the worst memory figure.
+pull out of the trips (below), and because it lowers the worst memory figure.
 
 ### The time step at the sampling edge
 
@@ -849,6 +850,17 @@ The converter session now has the model bench's grid, 10 ps from 0.4 to 1.0 ns a
 falling clock edge, as an option, and trim_taps uses it. The bias filter's settling is over
 before the first code's bisection narrows: a wide search takes about 126 clocks, and from clock
 60 on the held level moves by 0.03 mV or less.
+
+### A guard clock in trim_taps
+
+Before the grid, a trim_taps search deciding each level on the first of its two clocks, so that
+the next level arrives a clock after the decision (the guard that took the next level's pull
+out of the memory study), was tried on the first drawing with the original T/H driver (50 ps,
+trtol = 1, trips to 0.1 mV, tt, extracted). It read 8.35 and 28.85 mV in one transient with the
+levels up, 8.35 and 29.00 mV with them down, and 8.15 and 29.09 mV in four chains of codes,
+with the steps of one comparator scattered by 0.36 mV (standard deviation) and the outer
+comparators' trips 1 mV apart between the orders. The cause was the time step at the sampling
+edge (the section above), which the guard does not touch, so the guard was not kept.
 
 ### trim_taps reproducible and split
 
@@ -1077,7 +1089,9 @@ order as CI (levels up) was stopped before it finished and gave no figure.
 
 With the later tracking edge and the sampling-edge grid, the repaired drawing and its
 per-device netlist (the layout and reducer files of commit 449d7e9's parent, on commit 4b9fb56,
-in a separate work tree) read 7.825 mV and 29.081 mV (trim_taps split, levels up, tt), inside
+in a separate work tree) read 7.825 mV and 29.081 mV (trim_taps split, levels up, tt, the
+repaired drawing extracted with its per-device netlist, 50 ps with trtol = 1, grid forced,
+trips to 0.1 mV), inside
 both rows; its trips lie 0.06 to 0.62 mV above the first drawing's. Levels down it reads 7.75
 and 28.931 mV, within 0.2 mV of the up order in both figures, but single trips of comparators 2,
 3 and 6 lie about 0.31 mV higher in the up order at every code (0.375 mV at most), an order
