@@ -51,7 +51,7 @@ still misses (0.375 to 2.125 mV, below).
 | dnl_trimmed | 0.2 LSB | 0.030 LSB worst of 8 samples (0.019 to 0.030), 0.170 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows, no sampling-edge grid, levels interleaved up the comparators (the order of levels and the grid move a trip by up to about 1 mV, 0.01 LSB, far inside the margin) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.195 LSB worst of 8 samples (0.073 to 0.195), 0.155 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
 | trim_step | 8.0 mV | 7.70 mV, 0.30 mV margin, steps from 7.19 to 7.70 mV; trips to 0.1 mV at 50 ps with trtol = 1 and time points forced at the sampling edges, eight processes; the levels going down read 7.75 mV, one transient 7.65 mV in either order (run of commit 4b9fb56) | trim_taps, tt (extracted slice) |
-| trim_range | 28 mV | 29.19 mV, 1.19 mV margin, same run and trips; 29.19 mV going down, 29.10 mV in one transient | trim_taps, tt (extracted slice) |
+| trim_range | 28 mV | 29.19 mV, 1.19 mV margin: the offset that the trim corrects to within half a step on each side (the tap itself travels 3.5 steps either way from the middle of its eight codes, and the half step of the last code is added); same run and trips; 29.19 mV going down, 29.10 mV in one transient | trim_taps, tt (extracted slice) |
 | track_bandwidth | 600 MHz | 895 MHz (ff_cold) to 1022 MHz, 295 MHz margin | track_ac, every corner (schematic front end, extracted slices as load) |
 | buffer_settling | 12.5 mV | 0.61 (ff_cold) to 1.45 mV (ss_cold), 25 ps step (0.602 against 0.606 mV at 10 ps, ff_cold, before the later tracking edge) | settling, every corner (schematic front end, extracted slices as load) |
 | slice_decision | 0 wrong | 0 at every corner at 3 mV past the quiet trip (trips to 0.25 mV at 50 ps with trtol = 1, two-clock windows) | decision (extracted slice) |

@@ -70,7 +70,7 @@ step) and the power split (a study bench at tt); the project's README names each
 | DNL after trim, worst of 8 mismatch samples | | | 0.054 LSB | trim, tt (extracted slice; trips to 0.25 mV at 50 ps, trtol = 1) |
 | DNL before trim, worst of 8 samples | | | 0.239 LSB | trim, tt (extracted slice; scan trips to 2.5 mV at 200 ps) |
 | Trim step, largest | | | 7.75 mV | trim_taps, tt (extracted slice, mismatch-free; trips to 0.1 mV at 50 ps, trtol = 1) |
-| Trim range, corrected offset | 28.80 mV | | | trim_taps, tt |
+| Trim range, offset corrected to within half a step, each side | 28.80 mV | | | trim_taps, tt |
 | Tracking bandwidth from a 500 ohm source | 895 MHz (ff_cold) | 914 MHz | 1022 MHz (ss_cold) | track_ac (schematic front end, extracted slices as load) |
 | Settling error 1.25 ns into hold | 0.60 mV (ff_cold) | 0.92 mV | 1.34 mV (ss_cold) | settling (schematic front end, extracted slices as load, 25 ps step) |
 | Hold noise, rms | 0.27 mV (ss_cold) | 0.30 mV | 0.32 mV (ss_hot) | noise (.noise estimate, schematic front end, extracted slices as load) |
@@ -137,11 +137,12 @@ typical, under the 18 mW limit.
 
 ![comparator slice](comparator_slice.png)
 
-The comparator slice is drawn and extracted: 48.00 x 178.61 um (8,574 um2), DRC and LVS clean in
-the kit's rules. The preamp inputs sit in common-centroid quads centred on the slice's axis, every
-differential pair is wired on mirrored coordinates, every matched row has end dummies and the trim
-sub-ladder is one row with dummies at its ends. The
-other analog blocks and the back end are not drawn yet, so the converter has no total area.
+The comparator slice is drawn and extracted: 48.00 x 149.57 um (7,180 um2), DRC and LVS clean in
+the kit's rules. The four preamp input devices sit in common-centroid quads with end dummies, the
+tails are interdigitated, the latches are mirrored about the slice's axis and the trim sub-ladder
+is one row. The couplings of its differential pairs to the clocks, nbias and vdd are not matched
+between the two sides (the project's README, The drawn slice). The other analog blocks and the
+back end are not drawn yet, so the converter has no total area.
 
 ## Finding and writing the trim
 
