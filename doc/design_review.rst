@@ -8,7 +8,7 @@ first converter and ran cases that no bench ran, and a fourth read the plan for 
 the model and the flow; their findings 16 to 26 are rows 17 to 27 here, in order. A fifth round
 tried the landed converter from a fresh clone, read the drawn slice and its extraction, ran the
 model on records it was not fitted on and read the plan for the next stages; its findings 27 to
-42 are rows 28 to 43. The table keeps every
+42 are rows 28 to 43, and a later check of the back end's timing is row 44. The table keeps every
 case that held, its severity, the fix or the reason for none, and the bench, test or run that
 covers it. Where a cover is not built yet, the part stands in ``signoff/pending``.
 
@@ -360,3 +360,9 @@ covers it. Where a cover is not built yet, the part stands in ``signoff/pending`
      - minor
      - Waits for the drawn front end.
      - Not built (``signoff/pending``, front_end_layout).
+   * - 44
+     - The SDC took therm as settled 1.0 ns after the mean clock arrival; it settles up to
+       2.23 ns after the clk edge.
+     - minor
+     - therm's delays count from the clk pin: max 2.3, min 0.9 ns.
+     - Rows ``therm_arrival``, ``therm_earliest``; ``flow``.

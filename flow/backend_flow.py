@@ -55,6 +55,33 @@ def antenna_count(path):
     return int(found[-1])
 
 
+def therm_input_delays(path):
+    """therm's max and min input delays in the SDC, which must count from the clk pin.
+
+    The therm_arrival rows measure therm from the rising edge at the clk pin, so a therm delay
+    with any other reference (a -reference_pin, as at_mean_arrival gives) or set more than once
+    fails.
+    """
+    found = {}
+    for line in _read(path).splitlines():
+        words = line.split()
+        if words[:1] != ["set_input_delay"] or "$therm" not in words:
+            continue
+        match = re.fullmatch(r"set_input_delay -clock clk -(max|min) (\S+) \$therm", " ".join(words))
+        if not match:
+            raise FlowError(f"{path}: therm's delay does not count from the clk pin alone: {line.strip()}")
+        side, value = match.groups()
+        if side in found:
+            raise FlowError(f"{path}: therm's {side} delay is set twice")
+        try:
+            found[side] = float(value)
+        except ValueError:
+            raise FlowError(f"{path}: therm's {side} delay reads {value}") from None
+    if sorted(found) != ["max", "min"]:
+        raise FlowError(f"{path}: therm's max and min input delays are not both set")
+    return found["max"], found["min"]
+
+
 def session_figures(path):
     """Worst slack at each corner, unrouted nets and typical power from report.tcl's output."""
     text = _read(path)

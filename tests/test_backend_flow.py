@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
 
 from backend_flow import (FlowError, antenna_count, figures, klayout_drc_count, route_drc_count,
-                          session_figures)
+                          session_figures, therm_input_delays)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "flow")
 
@@ -88,3 +88,28 @@ def test_run_with_a_missing_report_fails(tmp_path):
     os.remove(os.path.join(str(tmp_path), "reports", "sky130hd", "lestrel_backend", "base", "6_drc.lyrdb"))
     with pytest.raises(FlowError):
         figures(str(tmp_path))
+
+
+# therm's input delays in the SDC
+def test_therm_delays_read_from_the_clk_pin():
+    assert therm_input_delays(case("sdc_therm_pin.sdc")) == (2.5, 0.9)
+
+
+@pytest.mark.parametrize("name", ["sdc_therm_mean.sdc", "sdc_therm_no_min.sdc", "sdc_therm_twice.sdc",
+                                  "sdc_therm_garbled.sdc", "absent.sdc"])
+def test_therm_delays_from_elsewhere_or_garbled_fail(name):
+    with pytest.raises(FlowError):
+        therm_input_delays(case(name))
+
+
+def test_project_sdc_holds_the_therm_arrival_rows():
+    """The rows that hold therm's measured arrival name the SDC's own delays as their limits."""
+    import tomllib
+    root = os.path.join(os.path.dirname(__file__), "..")
+    latest, earliest = therm_input_delays(os.path.join(root, "flow", "lestrel_backend.sdc"))
+    with open(os.path.join(root, "signoff", "lestrel.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    assert rows["therm_arrival"]["figure"] == "therm_arrival.latest_ns"
+    assert rows["therm_arrival"]["max"] == latest and "min" not in rows["therm_arrival"]
+    assert rows["therm_earliest"]["figure"] == "therm_arrival.earliest_ns"
+    assert rows["therm_earliest"]["min"] == earliest and "max" not in rows["therm_earliest"]

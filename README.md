@@ -35,7 +35,7 @@ the whole run of commit 4b9fb56 (`.ci/run` in a fresh clone, empty HOME, all eig
 minutes), which has the T/H's later tracking edge and trim_taps split with time points forced at
 the sampling edges. Rows whose figures did not change since the runs of commits eaa0fc1 and
 5d9a846 read the same there. The comparator slice is the extracted one (the first drawing, its
-fingers merged) in every converter bench (ramp, trim, trim_taps, decision, near_trip,
+fingers merged) in every converter bench (ramp, trim, trim_taps, decision, therm_arrival, near_trip,
 near_threshold, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder
 and clock buffer are schematics with estimated wire loads. The mismatch rows take 8 fixed-seed
 samples at tt. "Every corner" means tt, ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C) and
@@ -63,7 +63,7 @@ still misses (0.375 to 2.125 mV, below).
 | logic_bench | 0 failures | 0 failures in 10,309 checks | logic (Icarus, against the bench's own reference model) |
 | logic_reset | 0 outputs | 0 unknown outputs after reset | logic (Icarus) |
 | flow_violations | 0 | 0 (DRC, antenna and unrouted nets) | flow (OpenROAD, sky130hd, routed) |
-| flow_slack_slow, flow_slack_fast | 0 ns | +0.051 ns (slow, ss 100 C 1.60 V) and +0.122 ns (fast), with a 5% derate | flow (OpenROAD, sky130hd, routed) |
+| flow_slack_slow, flow_slack_fast | 0 ns | +0.080 ns (slow, ss 100 C 1.60 V) and +0.089 ns (fast), with a 5% derate and therm's input delays of 0.9 to 2.3 ns from the clk pin (make flow after the SDC's change) | flow (OpenROAD, sky130hd, routed) |
 
 The project adds rows of its own for the design review's cases. They hold at every corner
 unless a corner is named.
@@ -78,6 +78,8 @@ unless a corner is named.
 | decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 0.5 (ff_cold), 1.0 (tt) and 2.0 mV (ss_cold, ss_hot), no margin at the slow corners; overdrives of 3, 2, 1 and 0.5 mV from quiet trips to 0.25 mV at 50 ps with trtol = 1, each overdrive level right after an opposite full-scale sample; the same figures with time points forced at the sampling edges (decision_grid); the order of the search was not varied, so at the slow corners, where it sits on its limit, it is a figure of this one search | decision (extracted slice) |
 | tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold (schematic front end) |
 | buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot, 2% margin) to 1.18 GHz | buffer_ac (schematic buffer, extracted slices as load) |
+| therm_arrival: latest therm crossing after clk_digital's rising edge, 3 mV past each quiet trip right after opposite full scale | 2.3 ns (the SDC's max input delay) | 1.684 (ff_cold) to 2.226 ns (ss_hot), 0.074 ns margin; 2.249 ns at ss_hot at 25 ps | therm_arrival (extracted slice, 50 ps step, trtol = 1; signoff sim at the four corners) |
+| therm_earliest: earliest therm crossing after a full-scale decision | at least 0.9 ns (the SDC's min input delay) | 1.077 (ff_cold) to 1.530 ns (ss_cold) | therm_arrival (the same runs) |
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
 | near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV either side of a trip searched to 1 uV at a 200 ps step with xtrtol = 7 and bypass (transparent trips at that setting lie within 0.05 mV of 10 ps) | near_trip, tt (extracted slice) |
 | trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt (extracted slice) |
@@ -93,12 +95,16 @@ trimmed search within 1.1 to 2.1 mV of the trimmed trips (bracket +-4 mV); no se
 (trim, tt, 8 samples, extracted slice, run of commit eaa0fc1; not read again since).
 The design review (row 20) asked the final front end for a largest trim step of at most 7.8 mV
 and a range of at least 29 mV, short of the rows' 8 and 28 mV; trim_taps reads 7.70 and
-29.19 mV (the run of commit 4b9fb56, split, grid forced), so both targets are met. A comparator's therm output settles 0.64 (ss_hot), 0.71 (ss_cold), 0.84 (tt) and 1.03 ns
-(ff_cold) before the falling edge of clk_digital that captures it, with the input alternating
-between -350 and +350 mV so that comparators 1 and 7 see 50 mV of overdrive (capture_margin, a
-study bench outside CI, extracted slice, 20 ps step, trtol = 1; 0.645 ns at ss_hot with a 10 ps
-step, run before the T/H's later tracking edge, which does not drive the latch clocks), less than
-the half period that the timing plan counted on (signoff/pending). The 64-sample sine at 97 MHz
+29.19 mV (the run of commit 4b9fb56, split, grid forced), so both targets are met. A comparator's therm output crosses mid-rail at the latest 1.893 (tt), 2.001 (ss_cold),
+2.226 (ss_hot) and 1.684 ns (ff_cold) after the rising edge of clk_digital, 3 mV past its quiet
+trip right after an opposite full-scale sample, and at the earliest 1.077 ns (ff_cold) after a
+full-scale decision (therm_arrival, whole converter, extracted slice, 50 ps step with trtol = 1;
+2.249 ns at ss_hot at 25 ps). The back end's first flop takes therm on the falling edge, 2.5 ns
+after the rising one at the clk pin, so the latest decision leaves it about 0.27 ns there, not
+the half period that the timing plan counted on (signoff/pending). The back end's SDC counts
+therm's input delays from the clk pin, max 2.3 ns and min 0.9 ns, and the rows therm_arrival and
+therm_earliest hold the bench to those numbers; the routed back end meets setup on these paths
+with +0.080 ns at the slow Liberty corner, the clock tree's 0.55 ns latency included (make flow). The 64-sample sine at 97 MHz
 gives 19.39 dB (sine64, tt, extracted slice, 50 ps step with trtol = 1, run of commit 4b9fb56),
 where an ideal quantizer sampling the source at the clock edges gives 19.61 dB.
 

@@ -107,6 +107,7 @@ no wrong code.
 |---|---|
 | Sampling instant | falling edge of clkp |
 | Latency | code[2:0] changes 3 clocks after its sampling instant, about 0.5 ns after a falling edge of clkp |
+| therm to the back end | therm crosses mid-rail 1.08 ns (ff_cold) at the earliest and 2.23 ns (ss_hot) at the latest after the rising edge of clk_digital that starts the decision (therm_arrival, extracted slice, 50 ps step; the latest 3 mV past a trip right after an opposite full-scale sample); the back end's first flop takes it on the falling edge, and its SDC counts therm's input delays from the clk pin, 0.9 to 2.3 ns |
 | Reset | rst_n low clears the code and sets every trim code to 4 (100b); the back end leaves reset on the second rising edge after rst_n rises |
 | Test-mode entry | transparent rises on the first rising edge with test_mode high; the first frame starts on the third edge after that |
 | Test-mode frame | 8 clocks; frame is high with the first bit; scan_out carries therm[6] down to therm[0], one bit a clock, then an idle clock |
@@ -180,9 +181,11 @@ The following are not met or not measured.
   ladder at ss_cold and 96 mV above it at the ff crossing with 1.71 V, 85 C and high resistors,
   against 80 mV), and the preamp gain with 80 mV of common-mode difference at ff_cold (2.89
   against 3). The rows that these budgets serve are met.
-- A comparator's output settles only 0.64 ns (ss_hot) to 1.03 ns (ff_cold) before the clock edge
-  of the back end's first capture flop, with 50 mV of overdrive, where the timing plan counted on
-  half a period. It exceeds the flop's setup time at the slow corner, and decisions closer to a
-  trip are resolved by the second flop stage.
+- A comparator's output crosses mid-rail up to 2.23 ns (ss_hot) after the rising edge of
+  clk_digital, 3 mV past its trip right after an opposite full-scale sample (therm_arrival), so
+  it settles about 0.27 ns before the falling edge at the back end's clk pin that captures it,
+  where the timing plan counted on half a period. The routed back end meets setup on these paths
+  with therm so constrained (+0.080 ns at the slow Liberty corner, the clock tree's latency
+  included), and decisions closer to a trip are resolved by the second flop stage.
 - The clock jitter in the model is an estimate from the switch gate's noise at rest, and the
   hold noise is a .noise estimate; neither is a transient noise simulation.

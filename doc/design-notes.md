@@ -1021,6 +1021,37 @@ falling edge, so the encoder has a whole period. With that change in the RTL the
 +0.051 ns at slow and +0.122 ns at fast, with no violation (flow bench, commit 30617e5). The worst path is
 then test_mode, 1 ns after the rising edge, into the code register's enable on the falling edge.
 
+### therm's input delay in the SDC
+
+The SDC set therm's max input delay at 1.0 ns (min 0.1 ns) from the registers' mean clock
+arrival, on the comment that therm settles within the 0.7 ns regeneration and the CMOS stage. The
+routed tree puts that mean 0.559 ns after the clk pin at the slow Liberty corner, so the flow
+timed therm as arriving 1.56 ns after clk_digital's rising edge. No bench compared the two:
+capture_margin is a study at 50 mV of overdrive, and the flow times the back end against the
+SDC alone. The therm_arrival bench (the whole converter, extracted slices, trim code 4, 10 fF on
+each therm and on clk_digital, 50 ps step with trtol = 1) searches every comparator's quiet trip
+to 0.25 mV, then decides 3 mV past it right after an opposite full-scale sample, both sides, and
+times therm's last mid-rail crossing from clk_digital's rising mid-rail crossing: 1.893 (tt),
+2.001 (ss_cold), 2.226 (ss_hot) and 1.684 ns (ff_cold), the latest always a rising therm. Held
+to 1.559 ns, the therm_arrival row failed at every corner. At 25 ps ss_hot reads 2.249 ns
+(comparator 7 rising; single arrivals move by up to 0.06 ns, the falling ones most), and at ff,
+1.89 V, 85 C, outside the four corners, 2.256 ns (therm_arrival_extra). The earliest change
+after a full-scale decision is 1.077 ns at ff_cold (1.425 ns at ss_hot at both steps) and
+0.997 ns at that ff hot corner. The waveforms at ss_hot (25 ps) show clk_digital high for about
+2.5 ns and the last therm crossing about 0.25 ns before clk_digital falls at the core's pin.
+
+The fix is in the SDC: therm's delays count from the clk pin, where clk_digital arrives, so the
+bench's figure is the delay itself and no tree latency has to be taken off it. Max 2.3 ns covers
+all of the figures above; min 0.9 ns covers the earliest. The rows therm_arrival and
+therm_earliest hold the bench to the SDC's two numbers, and a unit test checks that the rows and
+the SDC agree. With max 2.25 ns the flow gave the therm paths +0.095 ns of setup slack at slow
+(a buf_2 of 0.249 ns after each port, dfrtn_1 setup 0.358 ns, the capture edge 0.552 ns late);
+with 2.3 ns the repair chose buf_6 (0.216 ns) and the flow reads +0.080 ns at slow and
++0.089 ns at fast, the therm paths +0.080 and +0.164 ns, no violation (make flow; OpenSTA on its
+routed database). The delay buffers that the flow put on each therm input are gone: the hold
+check on these paths has about 3 ns to spare at either min delay. The setup margin is now about
+0.08 ns, not the 0.67 ns that the flow reported before.
+
 ## Model
 
 ### DC sweeps of the whole core in gmin stepping
