@@ -176,8 +176,8 @@ The following are not met or not measured.
   that the wiring of those blocks would move, is not known.
 - Mismatch is simulated at tt only. The trim is found at tt and held at the other corners, where
   the DNL after trim is not simulated.
-- Three design budgets without a row are missed: the extracted preamp bandwidth (442 MHz at tt
-  and 328 MHz at ss_hot against 500 MHz, slice_gain), the buffer's output common mode (81.5 mV below the
+- Three design budgets without a row are missed: the extracted preamp bandwidth (371 MHz at tt
+  and 276 MHz at ss_hot against 500 MHz, slice_gain, the drawing in use), the buffer's output common mode (81.5 mV below the
   ladder at ss_cold and 96 mV above it at the ff crossing with 1.71 V, 85 C and high resistors,
   against 80 mV), and the preamp gain with 80 mV of common-mode difference at ff_cold (2.89
   against 3). The rows that these budgets serve are met.
