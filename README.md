@@ -33,7 +33,9 @@ resistor corner so that G x H stays within 5% of gain_ref at every corner and cr
 Every figure below comes from ngspice, the model, Icarus or OpenROAD through the bench named, in
 the whole run of commit 4b9fb56 (`.ci/run` in a fresh clone, empty HOME, all eight cores, 44.0
 minutes), which has the T/H's later tracking edge and trim_taps split with time points forced at
-the sampling edges. Rows whose figures did not change since the runs of commits eaa0fc1 and
+the sampling edges. The CI run of commit b5129ee (the same converter, therm's input delays in the
+back end's SDC changed, the therm_arrival bench added) read every figure of that run again except
+dnl_trimmed and the flow's slack, which the table gives from it, and gave the therm rows. Rows whose figures did not change since the runs of commits eaa0fc1 and
 5d9a846 read the same there. The comparator slice is the extracted one (the first drawing, its
 fingers merged) in every converter bench (ramp, trim, trim_taps, decision, therm_arrival, near_trip,
 near_threshold, sine64) and in the block benches that load the buffer; the T/H, buffer, ladder
@@ -48,7 +50,7 @@ still misses (0.375 to 2.125 mV, below).
 | function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step, trtol = 1) |
 | function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice, 100 ps step, trtol = 1) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
-| dnl_trimmed | 0.2 LSB | 0.030 LSB worst of 8 samples (0.019 to 0.030), 0.170 LSB margin; trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows, no sampling-edge grid, levels interleaved up the comparators (the order of levels and the grid move a trip by up to about 1 mV, 0.01 LSB, far inside the margin) | trim, tt (extracted slice) |
+| dnl_trimmed | 0.2 LSB | 0.033 LSB worst of 8 samples (0.019 to 0.033, sample 2), 0.167 LSB margin, CI run of commit b5129ee; 0.030 LSB in the run of 4b9fb56, with the same design and bench (the cause of the 0.003 LSB move, 0.3 mV on one trip, was not found; the CI run's Python was Debian's 3.13 with NumPy 2.5.5, the earlier run's was not recorded); trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows, no sampling-edge grid, levels interleaved up the comparators (the order of levels and the grid move a trip by up to about 1 mV, 0.01 LSB, far inside the margin) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.195 LSB worst of 8 samples (0.073 to 0.195), 0.155 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
 | trim_step | 8.0 mV | 7.70 mV, 0.30 mV margin, steps from 7.19 to 7.70 mV; trips to 0.1 mV at 50 ps with trtol = 1 and time points forced at the sampling edges, eight processes; the levels going down read 7.75 mV, one transient 7.65 mV in either order (run of commit 4b9fb56) | trim_taps, tt (extracted slice) |
 | trim_range | 28 mV | 29.19 mV, 1.19 mV margin: the offset that the trim corrects to within half a step on each side (the tap itself travels 3.5 steps either way from the middle of its eight codes, and the half step of the last code is added); same run and trips; 29.19 mV going down, 29.10 mV in one transient | trim_taps, tt (extracted slice) |
@@ -63,7 +65,7 @@ still misses (0.375 to 2.125 mV, below).
 | logic_bench | 0 failures | 0 failures in 10,309 checks | logic (Icarus, against the bench's own reference model) |
 | logic_reset | 0 outputs | 0 unknown outputs after reset | logic (Icarus) |
 | flow_violations | 0 | 0 (DRC, antenna and unrouted nets) | flow (OpenROAD, sky130hd, routed) |
-| flow_slack_slow, flow_slack_fast | 0 ns | +0.080 ns (slow, ss 100 C 1.60 V) and +0.089 ns (fast), with a 5% derate and therm's input delays of 0.9 to 2.3 ns from the clk pin (make flow after the SDC's change) | flow (OpenROAD, sky130hd, routed) |
+| flow_slack_slow, flow_slack_fast | 0 ns | +0.080 ns (slow, ss 100 C 1.60 V) and +0.089 ns (fast), with a 5% derate and therm's input delays of 0.9 to 2.3 ns from the clk pin (CI run of commit b5129ee, and make flow before it) | flow (OpenROAD, sky130hd, routed) |
 
 The project adds rows of its own for the design review's cases. They hold at every corner
 unless a corner is named.
@@ -78,8 +80,8 @@ unless a corner is named.
 | decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 0.5 (ff_cold), 1.0 (tt) and 2.0 mV (ss_cold, ss_hot), no margin at the slow corners; overdrives of 3, 2, 1 and 0.5 mV from quiet trips to 0.25 mV at 50 ps with trtol = 1, each overdrive level right after an opposite full-scale sample; the same figures with time points forced at the sampling edges (decision_grid); the order of the search was not varied, so at the slow corners, where it sits on its limit, it is a figure of this one search | decision (extracted slice) |
 | tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold (schematic front end) |
 | buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot, 2% margin) to 1.18 GHz | buffer_ac (schematic buffer, extracted slices as load) |
-| therm_arrival: latest therm crossing after clk_digital's rising edge, 3 mV past each quiet trip right after opposite full scale | 2.3 ns (the SDC's max input delay) | 1.684 (ff_cold) to 2.226 ns (ss_hot), 0.074 ns margin; 2.249 ns at ss_hot at 25 ps | therm_arrival (extracted slice, 50 ps step, trtol = 1; signoff sim at the four corners) |
-| therm_earliest: earliest therm crossing after a full-scale decision | at least 0.9 ns (the SDC's min input delay) | 1.077 (ff_cold) to 1.530 ns (ss_cold) | therm_arrival (the same runs) |
+| therm_arrival: latest therm crossing after clk_digital's rising edge, 3 mV past each quiet trip right after opposite full scale | 2.3 ns (the SDC's max input delay) | 1.684 (ff_cold) to 2.226 ns (ss_hot), 0.074 ns margin; 2.249 ns at ss_hot at 25 ps | therm_arrival (extracted slice, 50 ps step, trtol = 1; CI run of commit b5129ee, the same figures as signoff sim before it) |
+| therm_earliest: earliest therm crossing after a full-scale decision | at least 0.9 ns (the SDC's min input delay) | 1.077 (ff_cold) to 1.530 ns (ss_cold) | therm_arrival (the same runs; 1.262 at tt, 1.425 at ss_hot) |
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
 | near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV either side of a trip searched to 1 uV at a 200 ps step with xtrtol = 7 and bypass (transparent trips at that setting lie within 0.05 mV of 10 ps) | near_trip, tt (extracted slice) |
 | trim_load: codes read back wrong | 0 | 0 in every sample | trim, tt (extracted slice) |
@@ -138,6 +140,15 @@ hot, fs cold and ff hot with 1.71 V, and the preamp gain had fallen to 2.4 where
 common mode moved; the front-end repairs (design review rows 17 and 18) mended both.
 
 ### Simulation cost
+
+The CI run of commit b5129ee took 76.2 minutes of CI's own time (4,572 s by `.ci/run`'s stamps,
+538 core minutes of user time), over the 60-minute bar. The benches that it shares with the run
+of commit 66e8a10 below took about twice the CPU time with no change to them (decision 1,100 to
+1,350 s of ngspice CPU a corner against about 600, trim_taps 161 core minutes against 91), so the
+machine ran slower that day. Jobs over 20 minutes: trim_taps 40, the ramps 28 to 33, the first
+three trim samples 29 to 30 and decision at ff_cold 22. therm_arrival, listed last, started at 59
+minutes: four jobs of 10 to 13 minutes, 45 core minutes of ngspice CPU (615 to 809 s a corner,
+136 to 159 clocks).
 
 The run of commit 66e8a10 (the same design, later documents) took 38.9 minutes of CI's own time
 on this 8-core machine (2,331 s by `.ci/run`'s own stamps, 262 core minutes of user time), with

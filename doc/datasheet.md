@@ -59,7 +59,8 @@ each with its resistor and capacitor corner. The comparator slice is the extract
 converter bench; the track-and-hold, buffer, ladder and clock buffer are schematics with
 estimated wiring. Mismatch figures take 8 fixed-seed samples at tt. Every figure is from the
 whole sign-off run of commit eaa0fc1, except the ramp's (commit 5d9a846, at the released time
-step) and the power split (a study bench at tt); the project's README names each bench.
+step), the power split (a study bench at tt), and therm's arrival at the back end with the back
+end's slack (the CI run of commit b5129ee); the project's README names each bench.
 
 | Parameter | Min | Typ (tt) | Max | Run |
 |---|---|---|---|---|
@@ -107,7 +108,7 @@ no wrong code.
 |---|---|
 | Sampling instant | falling edge of clkp |
 | Latency | code[2:0] changes 3 clocks after its sampling instant, about 0.5 ns after a falling edge of clkp |
-| therm to the back end | therm crosses mid-rail 1.08 ns (ff_cold) at the earliest and 2.23 ns (ss_hot) at the latest after the rising edge of clk_digital that starts the decision (therm_arrival, extracted slice, 50 ps step; the latest 3 mV past a trip right after an opposite full-scale sample); the back end's first flop takes it on the falling edge, and its SDC counts therm's input delays from the clk pin, 0.9 to 2.3 ns |
+| therm to the back end | therm crosses mid-rail 1.08 ns (ff_cold) at the earliest and 2.23 ns (ss_hot) at the latest after the rising edge of clk_digital that starts the decision (therm_arrival, extracted slice, 50 ps step, CI run of commit b5129ee; the latest 3 mV past a trip right after an opposite full-scale sample); the back end's first flop takes it on the falling edge, and its SDC counts therm's input delays from the clk pin, 0.9 to 2.3 ns |
 | Reset | rst_n low clears the code and sets every trim code to 4 (100b); the back end leaves reset on the second rising edge after rst_n rises |
 | Test-mode entry | transparent rises on the first rising edge with test_mode high; the first frame starts on the third edge after that |
 | Test-mode frame | 8 clocks; frame is high with the first bit; scan_out carries therm[6] down to therm[0], one bit a clock, then an idle clock |
@@ -186,6 +187,6 @@ The following are not met or not measured.
   it settles about 0.27 ns before the falling edge at the back end's clk pin that captures it,
   where the timing plan counted on half a period. The routed back end meets setup on these paths
   with therm so constrained (+0.080 ns at the slow Liberty corner, the clock tree's latency
-  included), and decisions closer to a trip are resolved by the second flop stage.
+  included, flow in the same run), and decisions closer to a trip are resolved by the second flop stage.
 - The clock jitter in the model is an estimate from the switch gate's noise at rest, and the
   hold noise is a .noise estimate; neither is a transient noise simulation.
