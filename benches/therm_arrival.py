@@ -45,6 +45,8 @@ def edge_window(clock):
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step (ps)")
+    parser.add_argument("--order", choices=["up", "down"], default="up",
+                        help="comparators in the searches and checks from 1 to 7 (up) or from 7 to 1 (down)")
     parser.add_argument("--record", action="store_true",
                         help="write time, clk_digital and therm to therm_arrival_record.npz in the run folder")
     arguments = parser.parse_args(arguments)
@@ -53,6 +55,8 @@ def main(arguments=None):
     environment = Environment()
     comparators = list(range(1, COMPARATORS + 1))
     therm = [f"therm{k - 1}" for k in comparators]
+    if arguments.order == "down":
+        comparators.reverse()
     session = ConverterSession(environment, "therm_arrival", therm + ["clk_digital"], backend=False,
                                step=arguments.step_ps * 1e-12, codes=[DEFAULT_CODE] * COMPARATORS)
     nominal = np.array([THRESHOLDS_MV[k - 1] + (DEFAULT_CODE - 3.5) * STEP_MV for k in comparators])
@@ -98,9 +102,9 @@ def main(arguments=None):
     if not earliest:
         raise MeasurementError("no full-scale decision changed a therm output")
 
-    for comparator, trip in zip(comparators, trips):
+    for comparator, trip in sorted(zip(comparators, trips)):
         print(f"trip_c{comparator}_mv = {trip:.3f}")
-    for arrival, (comparator, sign, _) in zip(latest, checks):
+    for arrival, (comparator, sign, _) in sorted(zip(latest, checks), key=lambda item: (item[1][0], -item[1][1])):
         side = "above" if sign > 0 else "below"
         print(f"arrival_c{comparator}_{side}_ns = {arrival * 1e9:.3f}")
     print(f"latest_ns = {max(latest) * 1e9:.3f}")

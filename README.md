@@ -80,7 +80,7 @@ unless a corner is named.
 | decision_overdrive: smallest overdrive decided right, and every larger one | 2 mV | 0.5 (ff_cold), 1.0 (tt) and 2.0 mV (ss_cold, ss_hot), no margin at the slow corners; overdrives of 3, 2, 1 and 0.5 mV from quiet trips to 0.25 mV at 50 ps with trtol = 1, each overdrive level right after an opposite full-scale sample; the same figures with time points forced at the sampling edges (decision_grid); the order of the search was not varied, so at the slow corners, where it sits on its limit, it is a figure of this one search | decision (extracted slice) |
 | tail_margin: buffer tail Vsd - Vdsat at +-300 mV | 50 mV | 175 mV | fe_op, ss_cold (schematic front end) |
 | buffer_pole | 0.8 GHz | 0.82 GHz (ss_hot, 2% margin) to 1.18 GHz | buffer_ac (schematic buffer, extracted slices as load) |
-| therm_arrival: latest therm crossing after clk_digital's rising edge, 3 mV past each quiet trip right after opposite full scale | 2.3 ns (the SDC's max input delay) | 1.684 (ff_cold) to 2.226 ns (ss_hot), 0.074 ns margin; 2.249 ns at ss_hot at 25 ps | therm_arrival (extracted slice, 50 ps step, trtol = 1; CI run of commit b5129ee, the same figures as signoff sim before it) |
+| therm_arrival: latest therm crossing after clk_digital's rising edge, 3 mV past each quiet trip right after opposite full scale | 2.3 ns (the SDC's max input delay) | 1.684 (ff_cold) to 2.226 ns (ss_hot), 0.074 ns margin; quiet trips to 0.25 mV, levels interleaved up the comparators, each check right after an opposite full-scale sample; 2.249 ns at ss_hot at 25 ps; with the comparators taken from 7 down to 1, 2.219 (ss_hot) and 1.882 ns (tt) against 2.226 and 1.893 (therm_arrival_down) | therm_arrival (extracted slice, 50 ps step, trtol = 1; CI run of commit b5129ee, the same figures as signoff sim before it) |
 | therm_earliest: earliest therm crossing after a full-scale decision | at least 0.9 ns (the SDC's min input delay) | 1.077 (ff_cold) to 1.530 ns (ss_cold) | therm_arrival (the same runs; 1.262 at tt, 1.425 at ss_hot) |
 | preamp_gain_c1, _c4, _c7 | 3 | 3.43 (ff_cold) to 4.89 | fe_op (extracted slice, schematic buffer and ladder) |
 | near_trip_scan: undefined scan bits | 0 | 0, with the input 1 uV either side of a trip searched to 1 uV at a 200 ps step with xtrtol = 7 and bypass (transparent trips at that setting lie within 0.05 mV of 10 ps) | near_trip, tt (extracted slice) |

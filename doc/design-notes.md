@@ -1037,7 +1037,9 @@ to 1.559 ns, the therm_arrival row failed at every corner. At 25 ps ss_hot reads
 (comparator 7 rising; single arrivals move by up to 0.06 ns, the falling ones most), and at ff,
 1.89 V, 85 C, outside the four corners, 2.256 ns (therm_arrival_extra). The earliest change
 after a full-scale decision is 1.077 ns at ff_cold (1.425 ns at ss_hot at both steps) and
-0.997 ns at that ff hot corner. The waveforms at ss_hot (25 ps) show clk_digital high for about
+0.997 ns at that ff hot corner. With the comparators searched and checked from 7 down to 1
+(therm_arrival_down) the latest reads 2.219 (ss_hot) and 1.882 ns (tt), within 0.011 ns of the
+order up, though single arrivals move by up to 0.08 ns; the earliest moves by 0.003 ns. The waveforms at ss_hot (25 ps) show clk_digital high for about
 2.5 ns and the last therm crossing about 0.25 ns before clk_digital falls at the core's pin.
 
 The fix is in the SDC: therm's delays count from the clk pin, where clk_digital arrives, so the
