@@ -33,7 +33,7 @@ resistor corner so that G x H stays within 5% of gain_ref at every corner and cr
 Every figure below comes from ngspice, the model, Icarus or OpenROAD through the bench named, in
 the whole run of commit 4b9fb56 (`.ci/run` in a fresh clone, empty HOME, all eight cores, 44.0
 minutes), which has the T/H's later tracking edge and trim_taps split with time points forced at
-the sampling edges. The CI run of commit b5129ee (the same converter, therm's input delays in the
+the sampling edges. The CI runs of commits b5129ee and f00c108 (the same converter, therm's input delays in the
 back end's SDC changed, the therm_arrival bench added) read every figure of that run again except
 dnl_trimmed and the flow's slack, which the table gives from it, and gave the therm rows. Rows whose figures did not change since the runs of commits eaa0fc1 and
 5d9a846 read the same there. The comparator slice is the extracted one (the first drawing, its
@@ -50,7 +50,7 @@ still misses (0.375 to 2.125 mV, below).
 | function_typical: ramp code errors | 0 | 0 | ramp, tt (extracted slice, 100 ps step, trtol = 1) |
 | function_corners: ramp code errors | 0 | 0 at every corner | ramp (extracted slice, 100 ps step, trtol = 1) |
 | all_codes | 8 | 8 at every corner | ramp (extracted slice) |
-| dnl_trimmed | 0.2 LSB | 0.033 LSB worst of 8 samples (0.019 to 0.033, sample 2), 0.167 LSB margin, CI run of commit b5129ee; 0.030 LSB in the run of 4b9fb56, with the same design and bench (the cause of the 0.003 LSB move, 0.3 mV on one trip, was not found; the CI run's Python was Debian's 3.13 with NumPy 2.5.5, the earlier run's was not recorded); trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows, no sampling-edge grid, levels interleaved up the comparators (the order of levels and the grid move a trip by up to about 1 mV, 0.01 LSB, far inside the margin) | trim, tt (extracted slice) |
+| dnl_trimmed | 0.2 LSB | 0.033 LSB worst of 8 samples (0.019 to 0.033, sample 2), 0.167 LSB margin, CI runs of commits b5129ee and f00c108 (the same figure twice); 0.030 LSB in the run of 4b9fb56, with the same design and bench (the cause of the 0.003 LSB move, 0.3 mV on one trip, was not found; the CI run's Python was Debian's 3.13 with NumPy 2.5.5, the earlier run's was not recorded); trips to 0.25 mV at 50 ps with trtol = 1, one-clock windows, no sampling-edge grid, levels interleaved up the comparators (the order of levels and the grid move a trip by up to about 1 mV, 0.01 LSB, far inside the margin) | trim, tt (extracted slice) |
 | dnl_untrimmed (stretch) | 0.35 LSB | 0.195 LSB worst of 8 samples (0.073 to 0.195), 0.155 LSB margin; scan trips to 2.5 mV (+-1.25 mV) at a 200 ps step with xtrtol = 7 and bypass, so a width to +-0.025 LSB | trim, tt (extracted slice) |
 | trim_step | 8.0 mV | 7.70 mV, 0.30 mV margin, steps from 7.19 to 7.70 mV; trips to 0.1 mV at 50 ps with trtol = 1 and time points forced at the sampling edges, eight processes; the levels going down read 7.75 mV, one transient 7.65 mV in either order (run of commit 4b9fb56) | trim_taps, tt (extracted slice) |
 | trim_range | 28 mV | 29.19 mV, 1.19 mV margin: the offset that the trim corrects to within half a step on each side (the tap itself travels 3.5 steps either way from the middle of its eight codes, and the half step of the last code is added); same run and trips; 29.19 mV going down, 29.10 mV in one transient | trim_taps, tt (extracted slice) |
@@ -141,14 +141,16 @@ common mode moved; the front-end repairs (design review rows 17 and 18) mended b
 
 ### Simulation cost
 
-The CI run of commit b5129ee took 76.2 minutes of CI's own time (4,572 s by `.ci/run`'s stamps,
-538 core minutes of user time), over the 60-minute bar. The benches that it shares with the run
-of commit 66e8a10 below took about twice the CPU time with no change to them (decision 1,100 to
-1,350 s of ngspice CPU a corner against about 600, trim_taps 161 core minutes against 91), so the
-machine ran slower that day. Jobs over 20 minutes: trim_taps 40, the ramps 28 to 33, the first
-three trim samples 29 to 30 and decision at ff_cold 22. therm_arrival, listed last, started at 59
-minutes: four jobs of 10 to 13 minutes, 45 core minutes of ngspice CPU (615 to 809 s a corner,
-136 to 159 clocks).
+The CI run of commit f00c108 (the design of b5129ee; fresh clone, empty HOME, eight cores) took
+70.9 minutes of CI's own time (4,252 s by `.ci/run`'s stamps, 498 core minutes of user time),
+over the 60-minute bar, with every figure equal to the run of b5129ee (76.2 minutes, 538 core
+minutes). Jobs over 20 minutes: trim_taps 37 (150 core minutes of ngspice CPU), the ramps 28 to
+32, the first three trim samples 28 to 30 (trim 113 core minutes in all), and decision at
+ff_cold 20 (decision 70 core minutes). therm_arrival started at 53 minutes: four jobs of 10 to
+13 minutes, 46 core minutes. The benches that these runs share with the run of commit 66e8a10
+below took about one and a half to two times its CPU time with no change to them (trim_taps 150
+against 91 core minutes, decision about 1,050 s a corner against about 600); the cause was not
+found.
 
 The run of commit 66e8a10 (the same design, later documents) took 38.9 minutes of CI's own time
 on this 8-core machine (2,331 s by `.ci/run`'s own stamps, 262 core minutes of user time), with

@@ -60,7 +60,7 @@ converter bench; the track-and-hold, buffer, ladder and clock buffer are schemat
 estimated wiring. Mismatch figures take 8 fixed-seed samples at tt. Every figure is from the
 whole sign-off run of commit eaa0fc1, except the ramp's (commit 5d9a846, at the released time
 step), the power split (a study bench at tt), and therm's arrival at the back end with the back
-end's slack (the CI run of commit b5129ee); the project's README names each bench.
+end's slack (the CI runs of commits b5129ee and f00c108, the same figures); the project's README names each bench.
 
 | Parameter | Min | Typ (tt) | Max | Run |
 |---|---|---|---|---|
